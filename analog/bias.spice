@@ -11,17 +11,17 @@ xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 * L=1 copies lost 5 % of their current. At L=4 the DAC unit stays within -2.4 % to +1.2 %
 * of its tt ratio to IREF over the four corners.
 xsw iref pdb vbr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 20 uA at 25 mV drop
-xdr vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ W/L 16 at L=4
+xdr vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 mult=8 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ W/L 16 at L=4
 xoffr vbr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ off rail in power-down
 
 * PMOS REFERENCE STACK
 * The stack is a unit replica with its cascode. The drop across rc sets the source
 * devices' drain-source voltage near 0.33 V, which leaves 0.25 V for the cascode at 1.7 V.
-xmr sr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 DAC units
-xmc vbp vbpc sr vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ 20 unit cascodes
+xmr sr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 mult=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 DAC units
+xmc vbp vbpc sr vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 mult=20 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ 20 unit cascodes
 xrc vbp rm vss sky130_fd_pr__res_high_po w=1 l=20                                               $ 6.9 kohm, 0.14 V at 20 uA
 xrm rm vdd vbpc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ the boost switch's drop at a quarter of its current
-xsk vbpc vbr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 ad=2.32 as=2.32 pd=16.6 ps=16.6        $ 20 uA copy of IREF
+xsk vbpc vbr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 mult=8 ad=2.32 as=2.32 pd=16.6 ps=16.6        $ 20 uA copy of IREF
 xoffp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ off rail in power-down
 xoffpc vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -34,8 +34,8 @@ xbi boostb boost vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.
 xbin boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbli boostl boostb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long: boostl falls after the gate switch opens
 xblin boostl boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbr sb gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=80 ad=0.55 as=0.55 pd=4.38 ps=4.38    $ 80 units
-xbc db gc sb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xbr sb gb vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=80 mult=80 ad=0.55 as=0.55 pd=4.38 ps=4.38    $ 80 units
+xbc db gc sb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=80 mult=80 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xbgc gc boost vbpc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ cascode gates join vbpc only in boost
 xbuc gc boostl vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbg gb boost vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ gates join vbp only in boost
@@ -47,7 +47,7 @@ xbrc3 vbp yb vss sky130_fd_pr__res_high_po w=1 l=20
 xbrc4 vbp yb vss sky130_fd_pr__res_high_po w=1 l=20
 xbs1 yb boost vbpc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ connects the 4x branch
 xbs2 vbpc boost zb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xbsk zb gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=32 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ 80 uA
+xbsk zb gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=32 mult=32 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ 80 uA
 xbgn gn boost vbr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ sink gate joins vbr only in boost
 xbdn gn boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ sink off otherwise
 
@@ -57,28 +57,28 @@ xkdb db boostl vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12
 xkzb zb boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * VIC TAIL GATE
-xnr0 s0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 uA
-xnc0 vbn vbpc s0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ W/L 16: VIC tail is 16 x at L=1
+xnr0 s0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 mult=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 uA
+xnc0 vbn vbpc s0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 mult=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ W/L 16: VIC tail is 16 x at L=1
 xoffn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ off rail in power-down
 
 * NMOS CASCODE GATE
-xnr1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 uA
-xnc1 vbnc vbpc s1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnr1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 mult=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 uA
+xnc1 vbnc vbpc s1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 mult=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ W/L 1: about vbn + 0.3 V
 xoffnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR BIAS
-xnr2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=10 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 10 uA
-xnc2 vbcmp vbpc s2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnr2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=10 mult=10 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 10 uA
+xnc2 vbcmp vbpc s2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=10 mult=10 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xdcmp vbcmp vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ comparator tails copy W=4 L=1 at 10 uA
 xoffcmp vbcmp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SUMMING-NODE REFERENCE
 * IREF across 54 kohm of the same poly as the 60 kohm reference resistor, so vsum is
 * 0.9 x the SoC reference voltage at every corner.
-xnr3 s3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 uA
-xnc3 vsum vbpc s3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnr3 s3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 mult=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 uA
+xnc3 vsum vbpc s3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 mult=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xrsum vsum vss vss sky130_fd_pr__res_high_po w=1.41 l=233                                           $ 54 kohm, width of Rdeg and the IREF resistor
 xoffsum vsum pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

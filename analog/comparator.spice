@@ -10,13 +10,13 @@ xsense_p mirror_p sump tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=
 xref_p gate_p vsum tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsense_p
 xdiode_p mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, for a mirror pole well above the crossover
 xload_p gate_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdiode_p
-xtail_p tail_p vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four vbcmp units, 40 uA, sets gm for 150 ohm at 10 MHz
+xtail_p tail_p vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four vbcmp units, 40 uA, sets gm for 150 ohm at 10 MHz
 
 xsense_n mirror_n sumn tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 xref_n gate_n vsum tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 xdiode_n mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the sump side
 xload_n gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the sump side
-xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
+xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 
 * LOOP COMPENSATION
 * The node pole sets the crossover, so the lead-lag on the sink gate brings the high-frequency
@@ -32,7 +32,7 @@ xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xcomp_p
 xinput_p drain_p gate_p common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for offset, 11 fF on the sink gate
 xinput_n drain_n gate_n common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
 xclock common lat switch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop at 80 uA
-xlatch_tail switch vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 80 uA while deciding
+xlatch_tail switch vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 80 uA while deciding
 xcross_np out_p out_n drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length for regeneration speed
 xcross_nn out_n out_p drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xcross_np
 xcross_pp out_p out_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hvt for leakage, wide for regeneration

@@ -6,10 +6,10 @@
 * COMMON-MODE SOURCES
 * Each returns (640 - 255) / 2 uA of the VIC tails plus the 200 uA comparator bias.
 * L=1 keeps vbp's load near 2 pF; the L=1 to L=5.2 ratio held within 2 % over corners.
-xcmp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.65 l=1 m=20 ad=2.22 as=2.22 pd=15.9 ps=15.9     $ 392.5 uA at 0.33 V drain-source
-xcmn sn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.65 l=1 m=20 ad=2.22 as=2.22 pd=15.9 ps=15.9
-xccp sump vbpc sp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=80 ad=2.13 as=2.13 pd=15.3 ps=15.3 $ unit cascode density, 392 x 1.5 um
-xccn sumn vbpc sn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=80 ad=2.13 as=2.13 pd=15.3 ps=15.3
+xcmp sp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.65 l=1 m=20 mult=20 ad=2.22 as=2.22 pd=15.9 ps=15.9     $ 392.5 uA at 0.33 V drain-source
+xcmn sn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.65 l=1 m=20 mult=20 ad=2.22 as=2.22 pd=15.9 ps=15.9
+xccp sump vbpc sp vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=80 mult=80 ad=2.13 as=2.13 pd=15.3 ps=15.3 $ unit cascode density, 392 x 1.5 um
+xccn sumn vbpc sn vdd sky130_fd_pr__pfet_01v8 w=7.35 l=0.5 m=80 mult=80 ad=2.13 as=2.13 pd=15.3 ps=15.3
 
 * STEERING PAIRS
 * lvt: with the body at vdd and the source near 1.1 V a standard PMOS is barely on at ss_cold.

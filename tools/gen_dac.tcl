@@ -22,7 +22,7 @@ for {set bit 7} {$bit >= 0} {incr bit -1} {
     }
 
     # one cascode per bit, the unit cascode repeated by the kit's m
-    puts $out "xc$bit c$bit vbpc s$bit vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=$units ad=0.44 as=0.44 pd=3.58 ps=3.58   \$ short L keeps vbpc above 0 V at ss_cold"
+    puts $out "xc$bit c$bit vbpc s$bit vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=$units mult=$units ad=0.44 as=0.44 pd=3.58 ps=3.58   \$ short L keeps vbpc above 0 V at ss_cold"
 
     # Steering drivers fall fast and rise slowly, so the side being switched on
     # closes before the other opens (make before break).

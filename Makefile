@@ -4,7 +4,7 @@ CONFIG := signoff/didsar.toml
 BENCH ?= ramp
 CORNER ?= tt
 
-.PHONY: all build dac test bench signoff ci clean
+.PHONY: all build dac test bench crossings signoff ci clean
 all: build
 
 include rtl/cosim.mk
@@ -19,7 +19,15 @@ test: build
 	bash tests/run_tests.sh
 
 bench: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
+
+# Crossing corners, outside CI: each block's shortest bench at every crossing. The ramp at the
+# worst of them runs as `make bench CONFIG=benches/records.toml BENCH=ramp CORNER=a,b,c`.
+CROSSINGS := ff_low_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
+JOBS ?= 4
+crossings: build
+	signoff sim benches/records.toml vic sah sah_idle dac sumnode comparator stability pd \
+	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 signoff: build
 	signoff run $(CONFIG)

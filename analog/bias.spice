@@ -1,5 +1,3 @@
-* didsar bias generator
-
 .subckt bias iref pd boost vbp vbpc vbn vbnc vbcmp vsum vdd vss
 
 * CONTROL
@@ -7,11 +5,14 @@ xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS REFERENCE
-* IREF lands on a long diode. The copies' drains sit at vbpc, only 0.2 V at ss_cold, where
-* L=1 copies lost 5 % of their current. At L=4 the DAC unit stays within -2.4 % to +1.2 %
-* of its tt ratio to IREF over the four corners.
+* The copy that sinks the PMOS stack sits below vbpc, only 0.2 V at ss_cold, where an
+* uncascoded copy lost 4 % of IREF against the diode. The diode and every copy now stand
+* under equal lvt cascodes whose gates are the diode's own gate, so each sink drain sits about
+* 0.11 V above ground on either side. The DAC unit then runs 0.3 to 0.8 % under IREF / 20 over
+* the four corners.
 xsw iref pdb vbr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 20 uA at 25 mV drop
-xdr vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 mult=8 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ W/L 16 at L=4
+xdrc vbr vbr dr vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion, drops vbr by all but 0.11 V
+xdr dr vbr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 mult=8 ad=2.32 as=2.32 pd=16.6 ps=16.6     $ W/L 16 at L=4
 xoffr vbr pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ off rail in power-down
 
 * PMOS REFERENCE STACK
@@ -21,7 +22,8 @@ xmr sr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 mult=20 ad=0.55 as=0
 xmc vbp vbpc sr vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 mult=20 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ 20 unit cascodes
 xrc vbp rm vss sky130_fd_pr__res_high_po w=1 l=20                                               $ 6.9 kohm, 0.14 V at 20 uA
 xrm rm vdd vbpc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ the boost switch's drop at a quarter of its current
-xsk vbpc vbr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 mult=8 ad=2.32 as=2.32 pd=16.6 ps=16.6        $ 20 uA copy of IREF
+xskc vbpc vbr ks vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as xdrc, saturated down to 0.08 V at ss_cold
+xsk ks vbr vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=8 mult=8 ad=2.32 as=2.32 pd=16.6 ps=16.6        $ 20 uA copy of IREF
 xoffp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ off rail in power-down
 xoffpc vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -47,7 +49,8 @@ xbrc3 vbp yb vss sky130_fd_pr__res_high_po w=1 l=20
 xbrc4 vbp yb vss sky130_fd_pr__res_high_po w=1 l=20
 xbs1 yb boost vbpc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ connects the 4x branch
 xbs2 vbpc boost zb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xbsk zb gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=32 mult=32 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ 80 uA
+xbskc zb gn zk vss sky130_fd_pr__nfet_01v8_lvt w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58 $ 4x xskc, so the boosted density matches
+xbsk zk gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=32 mult=32 ad=2.32 as=2.32 pd=16.6 ps=16.6       $ 80 uA
 xbgn gn boost vbr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ sink gate joins vbr only in boost
 xbdn gn boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ sink off otherwise
 

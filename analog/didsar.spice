@@ -1,4 +1,3 @@
-* didsar macro: analog core with the sequencer in d_cosim
 * The deck defines the d_cosim model seq_cosim, because only a deck may name the project root.
 
 .subckt didsar inp inn clk rst_n pd start iref code7 code6 code5 code4 code3 code2 code1 code0

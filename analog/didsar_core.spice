@@ -1,5 +1,3 @@
-* didsar analog core
-
 .subckt didsar_core inp inn clk pd iref boost trk_req cmp_en b7 b6 b5 b4 b3 b2 b1 b0 cmp vdd vss
 xbias iref pd boost vbp vbpc vbn vbnc vbcmp vsum vdd vss bias
 xclkgen clk pd trk_req cmp_en trk trkb bp bpb lat latb vdd vss clkgen

@@ -1,5 +1,3 @@
-* didsar summing nodes: common-mode sources and steering pairs
-
 .subckt sumnode sump sumn c7 c6 c5 c4 c3 c2 c1 c0 steer7 steer6 steer5 steer4 steer3 steer2 steer1 steer0
 + steerb7 steerb6 steerb5 steerb4 steerb3 steerb2 steerb1 steerb0 vbp vbpc vdd vss
 

@@ -1,24 +1,25 @@
 * didsar ramp testbench body: 16 conversions of a full-scale ramp, back to back
 
 * RAMP INPUTS
-* Codes n = 16 i + (8 + 5 i) mod 16 at their bin centres, (n - 127) / 213 V differential, so
-* the low four bits take all sixteen values and no input is within 7 LSB of either end.
-.param v0=-0.558685
-.param v1=-0.460094
-.param v2=-0.436620
-.param v3=-0.338028
-.param v4=-0.239437
-.param v5=-0.215962
-.param v6=-0.117371
-.param v7=-0.018779
-.param v8=0.004695
-.param v9=0.103286
-.param v10=0.201878
-.param v11=0.300469
-.param v12=0.323944
-.param v13=0.422535
-.param v14=0.521127
-.param v15=0.544601
+* Bin centres (n - 127) / 213 V of the codes 1, 22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184,
+* 204, 215, 226 and 253. The ends lie 1.8 LSB inside the full scale of +-0.6 V, and the low four
+* bits take all sixteen values, so a crossed bit moves some codes.
+.param v0=-0.591549
+.param v1=-0.492958
+.param v2=-0.394366
+.param v3=-0.370892
+.param v4=-0.272300
+.param v5=-0.173709
+.param v6=-0.075117
+.param v7=-0.051643
+.param v8=0.046948
+.param v9=0.145540
+.param v10=0.169014
+.param v11=0.267606
+.param v12=0.361502
+.param v13=0.413146
+.param v14=0.464789
+.param v15=0.591549
 
 * TIMING
 * Reset ends before the second clock edge. The first conversion starts when the wake
@@ -86,12 +87,13 @@ ccode2 code2 0 5f
 ccode1 code1 0 5f
 ccode0 code0 0 5f
 cvalid valid 0 5f
+cready ready 0 5f
 
 * 199 cycles: the hold-off and sixteen conversions
 .tran 0.5n {199*period}
 
 .control
-save v(period) v(dp) v(dn) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) v(vdd)
+save v(period) v(dp) v(dn) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) v(vdd) v(xdut.xcore.sump) v(xdut.xcore.sumn)
 run
 
 let period = v(period)[0]
@@ -135,6 +137,24 @@ meas tran idd avg i(vdd) from=$&tstart to=$&tstop
 let power_mw = -idd * v(vdd)[0] * 1e3
 if good = 16
   echo "power_mw = $&power_mw"
+end
+
+* SUMMING NODES
+* Lowest and highest node voltage from the first sample to the end, park steps included.
+let sentinel = 1e3
+let sump_min = sentinel
+let sump_max = sentinel
+let sumn_min = sentinel
+let sumn_max = sentinel
+meas tran sump_min min v(xdut.xcore.sump) from=$&tstart to=$&tstop
+meas tran sump_max max v(xdut.xcore.sump) from=$&tstart to=$&tstop
+meas tran sumn_min min v(xdut.xcore.sumn) from=$&tstart to=$&tstop
+meas tran sumn_max max v(xdut.xcore.sumn) from=$&tstart to=$&tstop
+if (sump_min < sentinel) & (sump_max < sentinel) & (sumn_min < sentinel) & (sumn_max < sentinel)
+  let sum_min_v = min(sump_min, sumn_min)
+  let sum_max_v = max(sump_max, sumn_max)
+  echo "sum_min_v = $&sum_min_v"
+  echo "sum_max_v = $&sum_max_v"
 end
 .endc
 .end

@@ -51,6 +51,14 @@ xbsk zb gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=32 mult=32 ad=2.32 as=2.32 
 xbgn gn boost vbr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ sink gate joins vbr only in boost
 xbdn gn boostb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ sink off otherwise
 
+* boost-off charge
+* The switches left their channel charge on vbp and vbpc when boost fell. vbp stepped by 0.6
+* to 0.9 mV, and the 20 uA branch alone took it back with a time constant near 290 ns at
+* ss_hot, under the first conversion. A dummy of half the switch width that lands on each
+* line takes the charge back as boostb rises.
+xbdp vbp boostb vbp vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58    $ half of xbs0, xbg and xbs1 (through yb)
+xbdpc vbpc boostb vbpc vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ half of xbs1, xbs2 and xbgc
+
 * inner nodes parked when idle
 xksb sb boostl vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkdb db boostl vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -14,14 +14,22 @@ xcontrolonp controlp trk basep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 xcontroloffp controlp trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate load only
 
 * P SIDE GATE RESET
-* The guard keeps the reset device under vdd, but itself sees up to 2 V drain to source while a 1.5 V input is tracked.
-xguardp gatep vdd stackp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 0.2 ns
+* The boosted gate reaches 3.2 V at ff_hot with a 1.5 V input. The hold device keeps the guard's
+* source at vdd while tracking, so the guard sees the gate minus vdd (1.3 V) instead of 2 V.
+* The guard sits in its own p-well over deep n-well, tied to its source: with the well at vss
+* its drain junction saw the whole 3.2 V.
+xholdp stackp trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ charges the stack node only
+xguardp gatep vdd stackp stackp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 0.2 ns
 xresetp stackp trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 0.2 ns
 
 * P SIDE BASE RESET
 * The base is grounded only once the gate is low. Grounding it on trkb pulled the input node through the
 * still conducting base switch at the sampling edge and doubled the pedestal.
-xreleasep releasep gatep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, loses to the clear device
+* The release device reads the gate through the sense device, which stops at vdd less a threshold,
+* because the boosted gate was 3.2 V above the release drain. The sense device has its own
+* p-well over deep n-well, tied to its source, like the guard.
+xsensep gatep vdd sensep sensep sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives one gate
+xreleasep releasep sensep vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, loses to the clear device
 xclearp releasep trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4x the release device
 xbaseresetp basep releasep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ base to ground within a refresh
 
@@ -44,11 +52,13 @@ xcontrolonn controln trk basen vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 xcontroloffn controln trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as p side
 
 * N SIDE GATE RESET
-xguardn gaten vdd stackn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as p side
+xholdn stackn trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as p side
+xguardn gaten vdd stackn stackn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as p side
 xresetn stackn trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as p side
 
 * N SIDE BASE RESET
-xreleasen releasen gaten vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as p side
+xsensen gaten vdd sensen sensen sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as p side
+xreleasen releasen sensen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as p side
 xclearn releasen trk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as p side
 xbaseresetn basen releasen vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as p side
 

@@ -3,6 +3,7 @@ sah tracking, held error and droop
 .include analog/vic.spice
 
 vdd vdd 0 {vdd}
+vss vss 0 0
 
 * INPUT
 * 1.2 V common mode through 1 kohm a side, 0.5 ns edges
@@ -62,13 +63,17 @@ vsump sump 0 1.08
 vsumn sumn 0 1.08
 xvic hp hn sump sumn vbn vdd 0 vic
 
-xsah inp inn hp hn trk trkb bp bpb vdd 0 sah
+xsah inp inn hp hn trk trkb bp bpb vdd vss sah
 
 * hp and the bottom plates have leaked to ground after a long power-down
 .ic v(hp)=0 v(hn)=0 v(xsah.bottomp)=0 v(xsah.bottomn)=0
 
 .control
-save v(hp) v(hn) v(srcp) v(srcn) v(diff)
+save v(hp) v(hn) v(srcp) v(srcn) v(diff) v(inp) v(inn) v(trk) v(trkb) v(bp) v(bpb) v(vdd) v(vss)
+foreach side p n
+  save v(xsah.gate$side) v(xsah.top$side) v(xsah.base$side) v(xsah.control$side)
+  save v(xsah.stack$side) v(xsah.sense$side) v(xsah.release$side) v(xsah.bottom$side)
+end
 tran 0.05n 4440n 0 0.05n
 
 let lsb = 4.6875e-3
@@ -152,6 +157,128 @@ let ymean = mean(hold_error)
 let slope = mean((level - xmean)*(hold_error - ymean))/mean((level - xmean)*(level - xmean))
 let bend = vecmax(abs(hold_error - ymean - slope*(level - xmean)))
 
+* DEVICE VOLTAGES
+* Every MOS of the sampler as name, polarity (1 NMOS, -1 PMOS), drain, gate, source and body.
+* The gate counts against source and drain alike. The body counts against either terminal,
+* reverse (body below an NMOS terminal, above a PMOS one) and forward apart.
+set devices = ( xs1p 1 inp xsah.gatep hp vss
++ xs1dummyp 1 hp trkb hp vss
++ xchargep -1 vdd xsah.gatep xsah.topp xsah.topp
++ xpassp -1 xsah.topp xsah.controlp xsah.gatep xsah.topp
++ xbasefollowp 1 inp xsah.gatep xsah.basep vss
++ xcontrolfollowp 1 xsah.controlp xsah.gatep xsah.basep vss
++ xcontrolonp 1 xsah.controlp trk xsah.basep vss
++ xcontroloffp -1 xsah.controlp trk vdd vdd
++ xholdp -1 xsah.stackp trkb vdd vdd
++ xguardp 1 xsah.gatep vdd xsah.stackp xsah.stackp
++ xresetp 1 xsah.stackp trkb vss vss
++ xsensep 1 xsah.gatep vdd xsah.sensep xsah.sensep
++ xreleasep -1 xsah.releasep xsah.sensep vdd vdd
++ xclearp 1 xsah.releasep trk vss vss
++ xbaseresetp 1 xsah.basep xsah.releasep vss vss
++ xs2p 1 xsah.bottomp bp vss vss
++ xs2dummyp 1 xsah.bottomp bpb xsah.bottomp vss
++ xs1n 1 inn xsah.gaten hn vss
++ xs1dummyn 1 hn trkb hn vss
++ xchargen -1 vdd xsah.gaten xsah.topn xsah.topn
++ xpassn -1 xsah.topn xsah.controln xsah.gaten xsah.topn
++ xbasefollown 1 inn xsah.gaten xsah.basen vss
++ xcontrolfollown 1 xsah.controln xsah.gaten xsah.basen vss
++ xcontrolonn 1 xsah.controln trk xsah.basen vss
++ xcontroloffn -1 xsah.controln trk vdd vdd
++ xholdn -1 xsah.stackn trkb vdd vdd
++ xguardn 1 xsah.gaten vdd xsah.stackn xsah.stackn
++ xresetn 1 xsah.stackn trkb vss vss
++ xsensen 1 xsah.gaten vdd xsah.sensen xsah.sensen
++ xreleasen -1 xsah.releasen xsah.sensen vdd vdd
++ xclearn 1 xsah.releasen trk vss vss
++ xbaseresetn 1 xsah.basen xsah.releasen vss vss
++ xs2n 1 xsah.bottomn bp vss vss
++ xs2dummyn 1 xsah.bottomn bpb xsah.bottomn vss )
+
+let vds_max = 0
+let vgs_max = 0
+let vbs_max = 0
+let vbs_forward = 0
+set vds_device = none
+set vgs_device = none
+set vbs_device = none
+set forward_device = none
+let row = 0
+let rows = $#devices / 6
+while row < rows
+  let column = 6*row + 1
+  set name = $devices[$&column]
+  let column = column + 1
+  set kind = $devices[$&column]
+  let column = column + 1
+  set drain = $devices[$&column]
+  let column = column + 1
+  set gate = $devices[$&column]
+  let column = column + 1
+  set source = $devices[$&column]
+  let column = column + 1
+  set body = $devices[$&column]
+
+  let dvds = -1
+  let dvgs = -1
+  let dvgd = -1
+  let dsource = -1e3
+  let ddrain = -1e3
+  let dvds = vecmax(abs(v($drain) - v($source)))
+  let dvgs = vecmax(abs(v($gate) - v($source)))
+  let dvgd = vecmax(abs(v($gate) - v($drain)))
+  if dvds < 0 | dvgs < 0 | dvgd < 0
+    echo "no voltages for $name"
+    let failed = failed + 1
+  end
+  if dvgd > dvgs
+    let dvgs = dvgd
+  end
+
+  * body below an NMOS terminal or above a PMOS one is reverse
+  let polarity = $kind
+  let dsource = vecmax(polarity*(v($source) - v($body)))
+  let ddrain = vecmax(polarity*(v($drain) - v($body)))
+  let dreverse = dsource
+  if ddrain > dsource
+    let dreverse = ddrain
+  end
+  let dsource = -1e3
+  let ddrain = -1e3
+  let dsource = vecmax(polarity*(v($body) - v($source)))
+  let ddrain = vecmax(polarity*(v($body) - v($drain)))
+  let dforward = dsource
+  if ddrain > dsource
+    let dforward = ddrain
+  end
+  if dreverse < -100 | dforward < -100
+    echo "no body voltages for $name"
+    let failed = failed + 1
+  end
+  if dvds > vds_max
+    let vds_max = dvds
+    set vds_device = $name
+  end
+  if dvgs > vgs_max
+    let vgs_max = dvgs
+    set vgs_device = $name
+  end
+  if dreverse > vbs_max
+    let vbs_max = dreverse
+    set vbs_device = $name
+  end
+  if dforward > vbs_forward
+    let vbs_forward = dforward
+    set forward_device = $name
+  end
+  let row = row + 1
+end
+if rows <> 34
+  let failed = failed + 1
+end
+echo "worst drain-source: $vds_device, gate: $vgs_device, body reverse: $vbs_device, body forward: $forward_device"
+
 let track09 = 1e3*err09
 let track15 = 1e3*err15
 let bend_lsb = bend/lsb
@@ -161,6 +288,10 @@ if failed = 0
   echo "track_err_15_mv = $&track15"
   echo "hold_bend_lsb = $&bend_lsb"
   echo "droop_lsb = $&droop_lsb"
+  echo "vds_max_v = $&vds_max"
+  echo "vgs_max_v = $&vgs_max"
+  echo "vbs_max_v = $&vbs_max"
+  echo "vbs_forward_v = $&vbs_forward"
 end
 .endc
 

@@ -34,9 +34,12 @@ vstart startin 0 pwl(0 0 {wake0+1u-0.25n} 0 {wake0+1u+0.25n} {vdd} 2200n {vdd} 2
 + {wake1+1u-0.25n} 0 {wake1+1u+0.25n} {vdd} 4650n {vdd} 4650.5n 0)
 rstart startin start 50
 
-* +0.5625 V differential, 1.2 V common mode, through 1 kohm a side
-vinp dp 0 1.48125
-vinn dn 0 0.91875
+* +0.52734375 V differential (bin centre of code 240 at 256 codes over 1.2 V), 1.2 V common
+* mode, through 1 kohm a side. It reads 247 at 227 LSB/V and 235 at 204 LSB/V, at least
+* 3 LSB inside the top at every conversion gain the corners allow, and still tests the parked
+* DAC's recovery near the top of the range.
+vinp dp 0 1.463671875
+vinn dn 0 0.936328125
 rinp dp inp 1k
 rinn dn inn 1k
 
@@ -56,14 +59,27 @@ cready ready 0 5f
 .tran 0.5n 4850n
 
 .control
-save v(vdd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
+save v(vdd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(xdut.xcore.lat) v(xdut.xcore.vbp)
+save @m.xdut.xcore.xcomparator.xsink_p.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xcomparator.xsink_n.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xdac.xu7_0.msky130_fd_pr__pfet_01v8[id]
 run
 
 let half = v(vdd)[0] / 2
+let sink_p = @m.xdut.xcore.xcomparator.xsink_p.msky130_fd_pr__nfet_01v8[id]
+let sink_n = @m.xdut.xcore.xcomparator.xsink_n.msky130_fd_pr__nfet_01v8[id]
+let unit = @m.xdut.xcore.xdac.xu7_0.msky130_fd_pr__pfet_01v8[id]
+let residue = sink_n - sink_p
 echo "# case, conversion after wake, code bits MSB first (V)" > wake_codes.txt
+echo "# case, conversion after wake, residue at the last decision (A), DAC unit current (A), vbp (V)" > wake_residue.txt
+
 * The case comes from the time of valid (pd rises again at 2400 ns), and conversions are
 * counted within each case, so a missing conversion cannot move a code into the other case.
 let rows = 0
+let failed = 0
+let settled0 = -1
+let settled1 = -1
 let count0 = 0
 let count1 = 0
 let rise = 1
@@ -90,17 +106,57 @@ while rise <= 6
     meas tran b1 find v(code1) at=$&read
     meas tran b0 find v(code0) at=$&read
     echo "$&case $&conversion $&b7 $&b6 $&b5 $&b4 $&b3 $&b2 $&b1 $&b0" >> wake_codes.txt
+
+    * RESIDUE AT THE LAST DECISION
+    * The LSB decision is latched on the last lat edge, 12.5 ns before valid rises. The sink
+    * currents are read 0.2 ns ahead of it, before the latch kicks the sink gates. The DAC
+    * unit and vbp are averaged over the eight decisions.
+    let search = tvalid - 20n
+    let tlatch = -1
+    let sampled = -1
+    let unit_mean = -1
+    let vbp_mean = -1
+    meas tran tlatch when v(xdut.xcore.lat)=half rise=1 td=$&search
+    if tlatch < search | tlatch > tvalid
+      let failed = failed + 1
+    end
+    let before = tlatch - 0.2n
+    let start = tlatch - 175.2n
+    meas tran sampled find residue at=$&before
+    meas tran unit_mean avg unit from=$&start to=$&before
+    meas tran vbp_mean avg v(xdut.xcore.vbp) from=$&start to=$&before
+    if sampled = -1 | unit_mean <= 0 | vbp_mean <= 0
+      let failed = failed + 1
+    end
+    echo "$&case $&conversion $&sampled $&unit_mean $&vbp_mean" >> wake_residue.txt
+    if case = 0
+      let settled0 = unit_mean
+    else
+      let settled1 = unit_mean
+    end
     let rows = rows + 1
   end
   let rise = rise + 1
 end
 echo "conversions = $&rows"
 
-* BIAS SETTLING
-* DAC gate line 700 ns after the release, against its value just before the first conversion
-meas tran vbp_700 find v(xdut.xcore.vbp) at=1299.8n
-meas tran vbp_990 find v(xdut.xcore.vbp) at=1589.8n
-let vbp_error_mv = abs(vbp_700 - vbp_990) * 1e3
-echo "vbp_error_mv = $&vbp_error_mv"
+* BIAS AT 700 NS
+* DAC unit 700 ns after each release against the last conversion of its case
+let unit0 = -1
+let unit1 = -1
+meas tran unit0 find unit at=1299.8n
+meas tran unit1 find unit at=3725.7n
+if unit0 <= 0 | unit1 <= 0 | rows < 6
+  let failed = failed + 1
+else
+  let unit_700ns_pct = 100 * abs(unit0 / settled0 - 1)
+  if 100 * abs(unit1 / settled1 - 1) > unit_700ns_pct
+    let unit_700ns_pct = 100 * abs(unit1 / settled1 - 1)
+  end
+  echo "unit_700ns_pct = $&unit_700ns_pct"
+end
+if failed > 0
+  echo "residue not measured at $&failed conversions" > wake_residue.txt
+end
 .endc
 .end

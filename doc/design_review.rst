@@ -69,8 +69,12 @@ unless stated otherwise.
      - costs margin, blocks wake with weaker bias
      - The bias adds a 4x copy of the vbp/vbpc reference stack at 4x current while boost is
        high. Ten cycles of boost were not enough at ss_hot, so the sequencer boosts for the
-       whole 37-cycle hold-off, and the copy's gates leave the lines before it turns off.
-     - wake bench at every corner (prints vbp_error_mv, the vbp error 700 ns after release).
+       whole 37-cycle hold-off, the copy's gates leave the lines before it turns off, and
+       half-width dummies take back the switches' charge when boost falls.
+     - wake bench at every corner. It prints bias_err_lsb, the DAC error at the wake code from
+       the unit current during the first conversion against the last one (project row
+       wake_bias, at most 0.25 LSB), and unit_700ns_pct, the unit current 700 ns after
+       release against its settled value.
    * - DR8
      - A dac or comparator bench without the VIC has nowhere to sink 640 uA, so the nodes rise
        and the figures mean nothing.

@@ -84,8 +84,33 @@ foreach name {dac_weights_short_msb.txt dac_weights_short_msb_falling.txt} {
 check "dac missing bit fails" [expr {[post dnl_post.tcl [file join $cases dac_weights_missing_bit.txt]] eq ""}]
 check "dac full sweep file fails" [expr {[post dnl_post.tcl [file join $cases dac_one_wide_step.txt]] eq ""}]
 
-set output [post wake_post.tcl [file join $cases wake_two_cases.txt]]
-check "wake worst case" [expr {[figure $output err_lsb] ne "" && [near [figure $output err_lsb] 2.0]}]
+# WAKE
+check "fine code above the trial" [near [measure::fine_code 247 1e-6 1e-6] 247.0]
+check "fine code under the trial" [near [measure::fine_code 246 -2e-6 1e-6] 245.5]
+check "fine code of an odd code uses its own trial" [near [measure::fine_code 245 0 2e-6] 244.5]
+check "fine code of 256 fails" [fails {measure::fine_code 256 0 1e-6}]
+check "fine code without unit fails" [fails {measure::fine_code 200 0 0}]
+check "fine code of a word fails" [fails {measure::fine_code 200 x 1e-6}]
+check "bias error high unit" [near [measure::bias_error_lsb 1.01e-6 1e-6 255] 1.275]
+check "bias error low unit at code 0" [near [measure::bias_error_lsb 0.99e-6 1e-6 0] 1.275]
+check "bias error at midscale" [near [measure::bias_error_lsb 1.01e-6 1e-6 128] 0.005]
+check "code margin at the bottom" [expr {[measure::code_margin {3 250}] == 3}]
+check "code margin at the top" [expr {[measure::code_margin {250 3}] == 3 && [measure::code_margin {5 252}] == 3}]
+check "code margin of 256 fails" [fails {measure::code_margin {256}}]
+
+foreach {codes residues} {wake_two_cases.txt wake_two_residues.txt
+                          wake_two_cases_reversed.txt wake_two_residues_reversed.txt} {
+    set output [post wake_post.tcl [file join $cases $codes] [file join $cases $residues]]
+    check "wake worst case $codes" [expr {[figure $output err_lsb] ne "" && [near [figure $output err_lsb] 2.0]}]
+    check "wake fine error $codes" [expr {[figure $output fine_err_lsb] ne "" && [near [figure $output fine_err_lsb] 1.6 1e-6]}]
+    check "wake bias error $codes" [expr {[figure $output bias_err_lsb] ne "" && [near [figure $output bias_err_lsb] 0.239 1e-6]}]
+    check "wake margin $codes" [expr {[figure $output code_margin_lsb] eq "8"}]
+}
+check "wake near the top fails" [expr {[post wake_post.tcl [file join $cases wake_near_top.txt] [file join $cases wake_near_top_residues.txt]] eq ""}]
+check "wake missing residue row fails" [expr {[post wake_post.tcl [file join $cases wake_two_cases.txt] [file join $cases wake_residue_missing.txt]] eq ""}]
+check "wake missing residue file fails" [expr {[post wake_post.tcl [file join $cases wake_two_cases.txt] [file join $cases no_such_file.txt]] eq ""}]
+check "wake garbled residues fail" [expr {[post wake_post.tcl [file join $cases wake_two_cases.txt] [file join $cases garbled_table.txt]] eq ""}]
+check "wake garbled codes fail" [expr {[post wake_post.tcl [file join $cases garbled_table.txt] [file join $cases wake_two_residues.txt]] eq ""}]
 
 foreach name {offset_two_codes.txt offset_two_codes_reversed.txt} {
     set output [post offset_post.tcl [file join $cases $name]]

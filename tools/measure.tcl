@@ -134,3 +134,35 @@ proc measure::worst_difference {as bs} {
     }
     return $worst
 }
+
+# WAKE
+# Code as a continuous value from the residue at the LSB decision, where the DAC held the
+# code with bit 0 set. residue is positive when the input lies above that trial, and one
+# LSB is two units of differential current. The comparator's offset shifts every value of
+# one corner alike, so only differences between conversions are meaningful.
+proc measure::fine_code {code residue unit} {
+    foreach value [list $code $residue $unit] {
+        if {![string is double -strict $value]} { error "fine code: not a number: '$value'" }
+    }
+    if {$code != int($code) || $code < 0 || $code > 255} { error "fine code: no 8-bit code: $code" }
+    if {$unit <= 0} { error "fine code: unit current must be positive, got $unit" }
+    return [expr {(int($code) | 1) - 0.5 + $residue / (2.0 * $unit)}]
+}
+
+# Error of the DAC's differential current at a code, in LSB, when every unit carries
+# unit instead of settled.
+proc measure::bias_error_lsb {unit settled code} {
+    if {$settled <= 0 || $unit <= 0} { error "bias error: unit currents must be positive" }
+    return [expr {abs($unit / $settled - 1.0) * abs(2.0 * $code - 255.0) / 2.0}]
+}
+
+# Distance of the nearest code to either end of an 8-bit range.
+proc measure::code_margin {codes} {
+    if {[llength $codes] == 0} { error "code margin needs codes" }
+    set margin 255
+    foreach code $codes {
+        if {$code < 0 || $code > 255} { error "code margin: no 8-bit code: $code" }
+        set margin [expr {min($margin, $code, 255 - $code)}]
+    }
+    return $margin
+}

@@ -26,6 +26,21 @@ schematic in development decks at the corner named, unless a project bench is na
   resistance per current in the main branch, and four copies of its resistor in the boost
   branch, make the boosted and unboosted vbpc agree over corners. The boost-off step is now
   about 1 mV, and wake reads within 1 LSB at all four corners.
+- **Boost-off step under the first conversion.** When boost fell at the end of the hold-off,
+  its switches left their channel charge on the lines: vbp stepped by 0.6 mV at ss_hot and
+  0.9 mV at tt, vbpc by 4.5 mV, and the 20 uA branch alone took them back with a time constant
+  of about 290 ns at ss_hot. The first conversion, 100 to 250 ns later, saw the DAC unit 0.28 %
+  high at ss_hot (0.3 LSB at code 246). A dummy of half the width of the switches that land on
+  each line (7 um on vbp, 7 um on vbpc), driven by boostb, now takes the charge back. The bias
+  error at the first conversion is 0.008 LSB at tt, 0.011 at ss_cold and 0.038 at ss_hot (wake
+  bench, project row wake_bias). Ending boost some cycles before the hold-off was not taken.
+  At ss_hot vbp only reaches its final value about 800 ns after release even with boost,
+  because vbr first charges from IREF alone against the gates of both NMOS copies and the boost
+  sink, and ten cycles of boost once left vbp 15 mV away at 700 ns there (above). So ss_hot is
+  the corner to recheck after any change to boost. For the same reason the unit current is
+  still 0.93 % (ss_hot) and 1.13 % (ss_cold) from its final value 700 ns after release, against
+  the plan's 0.2 % (unit_700ns_pct of the wake bench). The first conversion at 1 us does not
+  see it.
 - **DAC unit low at ss_cold.** The NMOS copies feeding the PMOS reference sit at vbpc, which is
   only 0.2 V at ss_cold. With L=1 copies the unit fell 5 % under IREF / 20 there. The IREF diode
   and its copies are now L=4, and vbn for the VIC tails comes from its own diode fed by a PMOS
@@ -65,6 +80,24 @@ schematic in development decks at the corner named, unless a project bench is na
   top plate sits at input plus vdd, so the top follows the gate down and pushes charge through
   the boost capacitor into the input. It is common mode and nearly signal independent, so it is
   budgeted, not fixed.
+- **Sampler devices beyond the 1.8 V model range.** The kit's 1.8 V models hold for VDS and
+  VGS up to 1.95 V and VBS from +0.3 to -1.95 V. With a 1.5 V side at ff_hot the boosted gate
+  reaches 3.25 V. While tracking, the guard of the gate reset saw 2.36 V drain to source and the
+  whole 3.24 V across its drain junction, and the release PMOS 3.24 V from gate to drain. A PMOS
+  now holds the guard's source at vdd while tracking (1.3 V across the guard), the guard sits
+  in its own p-well tied to its source, and the release PMOS reads the gate through a sense
+  NMOS that stops at vdd less a threshold. Tracking, bend and droop are unchanged.
+- **Guard at the sampling edge (not fixed).** For about 0.2 ns after trk falls the guard still
+  sees 2.41 V (ff_hot) to 2.58 V (ss_hot) drain to source. The pass PMOS stays on until the top
+  plate falls under vdd plus a threshold, so the guard drains the bootstrap capacitor as well
+  as the gate, while the reset device has already pulled its source to ground. At ss_cold no
+  guard with its gate at vdd can conduct from a 3.1 V gate within 1.95 V. Grounding the base on
+  trkb, with the guard's source reset to the base, kept the guard under 1.95 V, but the base
+  follower then kicked inp by 0.33 V, hp fell by 0.5 V with S2 open, the bottom plate reached
+  -0.47 V (S2's drain junction forward biased, 2.37 V across the S2 dummy's gate) and the bend
+  rose from 0.015 to 0.043 LSB at ff_hot. The S2 dummy also sees 2.03 V gate to drain at ff_hot
+  with the present circuit (bottom plate at -0.1 V while S2 is open), and the release node
+  dips to -0.41 V when the base is dragged down through the bootstrap capacitor.
 - **Rdeg from the hand estimate.** 3.5 kohm gave 228 uA/V. Rdeg is 3.82 kohm (res_high_po
   w=1.41, the width of the reference resistor), and a W=60 pair holds the Gm referred to IREF
   within -2.4 % to +2.9 % over the four corners.

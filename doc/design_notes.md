@@ -96,8 +96,11 @@ schematic in development decks at the corner named, unless a project bench is na
   follower then kicked inp by 0.33 V, hp fell by 0.5 V with S2 open, the bottom plate reached
   -0.47 V (S2's drain junction forward biased, 2.37 V across the S2 dummy's gate) and the bend
   rose from 0.015 to 0.043 LSB at ff_hot. The S2 dummy also sees 2.03 V gate to drain at ff_hot
-  with the present circuit (bottom plate at -0.1 V while S2 is open), and the release node
-  dips to -0.41 V when the base is dragged down through the bootstrap capacitor.
+  with the present circuit (bottom plate at -0.1 V while S2 is open), the base dips to -0.22 V
+  when tracking starts after power-down (1.97 V across the control switch at tt), and the
+  release node dips to -0.41 V when the base is dragged down through the bootstrap capacitor,
+  which forward biases the clear device's drain. Driving the clear device from the sense node
+  moved these by a few tens of mV either way and was not kept.
 - **Rdeg from the hand estimate.** 3.5 kohm gave 228 uA/V. Rdeg is 3.82 kohm (res_high_po
   w=1.41, the width of the reference resistor), and a W=60 pair holds the Gm referred to IREF
   within -2.4 % to +2.9 % over the four corners.

@@ -32,15 +32,16 @@ schematic in development decks at the corner named, unless a project bench is na
   of about 290 ns at ss_hot. The first conversion, 100 to 250 ns later, saw the DAC unit 0.28 %
   high at ss_hot (0.3 LSB at code 246). A dummy of half the width of the switches that land on
   each line (7 um on vbp, 7 um on vbpc), driven by boostb, now takes the charge back. The bias
-  error at the first conversion is 0.008 LSB at tt, 0.011 at ss_cold and 0.038 at ss_hot (wake
-  bench, project row wake_bias). Ending boost some cycles before the hold-off was not taken.
-  At ss_hot vbp only reaches its final value about 800 ns after release even with boost,
-  because vbr first charges from IREF alone against the gates of both NMOS copies and the boost
-  sink, and ten cycles of boost once left vbp 15 mV away at 700 ns there (above). So ss_hot is
-  the corner to recheck after any change to boost. For the same reason the unit current is
-  still 0.93 % (ss_hot) and 1.13 % (ss_cold) from its final value 700 ns after release, against
-  the plan's 0.2 % (unit_700ns_pct of the wake bench). The first conversion at 1 us does not
-  see it.
+  error at the first conversion is 0.008 LSB at tt, 0.011 at ss_cold, 0.038 at ss_hot and
+  0.025 at ff_hot (wake bench, project row wake_bias).
+- **Boost kept for the whole hold-off.** Ending boost some cycles before the hold-off was not
+  taken. At ss_hot vbp only reaches its final value about 800 ns after release even with boost,
+  because vbr first charges from IREF alone (about 300 ns to 0.6 V, with the boost sink's gates
+  joined to it) and vbp does not start to fall until then. Ten cycles of boost once left vbp
+  15 mV away at 700 ns there (above), so ss_hot is the corner to recheck after any change to
+  boost. For the same reason the unit current is still 0.93 % (ss_hot) and 1.13 % (ss_cold)
+  from its final value 700 ns after release, against the plan's 0.2 % (unit_700ns_pct of the
+  wake bench). The first conversion at 1 us does not see it.
 - **DAC unit low at ss_cold.** The NMOS copies feeding the PMOS reference sit at vbpc, which is
   only 0.2 V at ss_cold. With L=1 copies the unit fell 5 % under IREF / 20 there. The IREF diode
   and its copies are now L=4, and vbn for the VIC tails comes from its own diode fed by a PMOS

@@ -53,8 +53,8 @@ unless stated otherwise.
      - With the DAC keeping its last code while tracking, a side's residue reaches 255 uA
        against Ib, a sink is cut off and the node falls. The recovery kicks hp.
      - blocks wake, costs margin everywhere
-     - The sequencer parks the DAC at 1000_0000 in reset, in power-down, while tracking and
-       when idle.
+     - The sequencer parks the DAC at 1000_0000 in reset, in power-down, while tracking (from
+       cycle 0, after a halfway step in cycle 9, DR16) and when idle.
      - ramp and wake benches (the parked code is in the sequencer RTL; its own bench is
        pending).
    * - DR6
@@ -128,3 +128,25 @@ unless stated otherwise.
        The sah_idle bench starts an idle stretch with both bootstrap capacitors drained and
        compares the first sample after three refresh cycles with a normal sample of the same
        input (project row sah_after_idle).
+   * - DR14
+     - A falling ramp from +0.59 V to -0.59 V reads 255 and 0 at its ends at ss_cold (fit error
+       4.46 LSB), because the conversion gain runs from 206 LSB/V at ff_hot to 227 LSB/V at the
+       cold corners against 213. The project's ramp stayed 7 LSB inside the ends and missed it.
+     - blocks converter_ramp under a full-scale ramp
+     - The ramp's ends lie 1.8 LSB inside the full scale. The NMOS copy that sinks the DAC
+       reference stack and the IREF diode sit under equal lvt cascodes, which brings the unit
+       within 0.8 % of IREF / 20 at every corner (4.9 % spread before). The VIC pair is
+       W=240 L=0.35, which holds the static Gm within 3.6 % (5.3 % before), and Rdeg is
+       4.21 kohm. The contributors are tabled in the design notes.
+     - ramp at every corner, with the project row conversion_gain (204 to 216 LSB/V) and
+       converter_ramp on the full-scale ramp.
+   * - DR16
+     - The park step at the end of a conversion (code 253 back to 1000_0000 on the full-scale
+       ramp) pulled sump to 0.955 V at ss_hot, and the summing-node rows read settled points
+       only.
+     - costs margin, the range was unobserved in transient
+     - The sequencer returns the DAC halfway to 1000_0000 in cycle 9 and the rest of the way in
+       cycle 0, so no step exceeds 64 units. The nodes stay within 1.01 to 1.14 V at both
+       slow corners.
+     - project rows summing_node_transient_low and summing_node_transient_high from the ramp
+       at ss_cold and ss_hot; tests/seq_tb.sv checks the halfway code in cycle 9.

@@ -47,6 +47,18 @@ schematic in development decks at the corner named, unless a project bench is na
   and its copies are now L=4, and vbn for the VIC tails comes from its own diode fed by a PMOS
   copy. The unit is within -2.4 % to +1.2 % of its tt ratio over the four corners.
 
+- **DAC unit 4.1 % under IREF / 20 at ss_cold.** The L=4 copy that sinks the PMOS reference
+  stack had its drain at vbpc (0.20 V at ss_cold, 0.52 V at ff_hot) while the diode sat at its
+  gate voltage (0.59 to 0.68 V). These devices lose about 7 % of current per volt of drain
+  even at L=4 and L=8 (a drain sweep of the copy at ss_cold, tt and ff_hot), so the unit ran
+  0.951 (ss_cold) to 0.991 (ff_hot) of IREF / 20, which alone spread the conversion gain by 4 %.
+  No NMOS cascode fits under vbpc at ss_cold, so the diode and every copy now sit under equal
+  lvt cascodes whose gates are the diode's gate: the diode side drops to the same drain voltage
+  (about 0.11 V) as the copy. The unit is now 0.992 (ss_cold) to 0.997 (ff_hot) of IREF / 20.
+  A diode-connected lvt device above the diode alone (no copy cascode) dropped the diode to
+  0.05 V and gave a ratio of 1.33 to 1.60. The boost sink got the same cascode at 4x, so the
+  boosted current density still matches.
+
 ## Summing nodes
 
 - **Common-mode source ratio.** Sources of L=1 against L=5.2 DAC units gave 0.9 of the W/L
@@ -56,6 +68,13 @@ schematic in development decks at the corner named, unless a project bench is na
   source near 1.15 V passed only 56 uA at 70 mV at ss_cold. The steering pairs are
   pfet_01v8_lvt (L=0.35, the least length the kit models for lvt), which pass 225 to 290 uA at
   the same drop over the four corners.
+
+- **Park step out of range at ss_hot.** The full-scale ramp's last conversion ends at code
+  253, and the return to 1000_0000 moved 125 units off sump at once. The node fell to 0.955 V
+  at ss_hot (0.942 V with the comparator before its preamplifier) 3.6 ns after the edge that
+  ends cycle 8. The sequencer now returns the DAC halfway in cycle 9 and to 1000_0000 in cycle
+  0, so no step exceeds 64 units. The nodes then stay within 1.014 to 1.139 V at ss_hot and
+  1.026 to 1.138 V at ss_cold during the ramp, with the same codes.
 
 ## Comparator
 
@@ -112,6 +131,40 @@ schematic in development decks at the corner named, unless a project bench is na
   At ss_cold the end codes reached 0 and 255 and the fit error was 4.0 LSB. Rdeg is now
   4.03 kohm, which sets the converter gain to 214 LSB/V at tt and 205 to 227 LSB/V over the four
   corners, and the ramp meets its row at every corner.
+
+- **Conversion gain spread over the corners.** With the ramp's ends moved out to 1.8 LSB
+  inside the full scale, the first cut read code 0 at -0.59 V at ss_cold (gain 226.9 LSB/V,
+  against 205.5 at ff_hot). The gain is the VIC's Gm over the DAC unit, so we split it into the
+  static Gm (vic bench, referred to a 20 uA IREF), the unit's ratio to IREF / 20 (reference
+  operating point and dac bench), and what a conversion adds on top. Every figure is from the
+  schematic.
+
+  | | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|
+  | static Gm, W=60 L=0.5 pair (uA/V) | 204.0 | 209.8 | 202.3 | 199.1 |
+  | static Gm, W=240 L=0.35 pair, Rdeg 4.21 kohm | 206.4 | 210.3 | 204.2 | 203.0 |
+  | unit / (IREF / 20), uncascoded sink | 0.978 | 0.951 | 0.977 | 0.991 |
+  | unit / (IREF / 20), cascoded sinks | 0.996 | 0.992 | 0.995 | 0.997 |
+  | conversion gain, first cut (LSB/V) | 214.1 | 226.9 | | 205.5 |
+  | conversion gain, second attempt | 210.4 | 216.6 | 208.2 | 204.7 |
+  | conversion gain, third attempt | 209.0 | 215.4 | 207.9 | 204.4 |
+
+  - The pair's 2/gm, drain and body terms scale the degeneration differently at each corner.
+    Widening the pair shrank the static Gm spread from 5.3 % (W=60) to 3.9 % (W=120 L=0.35)
+    and 3.6 % (W=240 L=0.35), and W=480 L=0.5 gave no more. Tying the body to the source made
+    it worse (4.7 %). The drain voltage moves it by 0.1 % for 100 mV.
+  - The bench's IREF mirror delivers 0.3 % (ff_hot) to 0.8 % (ss_cold) less than the ideal
+    reference of the vic bench, which the DAC unit follows and the Gm does not.
+  - A conversion added 2.6 % (ff_hot) to 3.6 % (ss_cold) over the static figures with the
+    first comparator. The codes against the held hp - hn showed it (the sampler itself loses
+    0.2 to 0.4 %), and halving the clock did not change the ss_cold codes. It came from the
+    latch's kick on the sink gates, which the comparator's preamplifier removed (comparator
+    section). What is left is within the gain figure's own resolution: 16 codes at bin centres
+    fix the slope to about 0.4 %.
+  - Attempt 2 (cascoded sinks, W=120 L=0.35 pair, Rdeg 4.25 kohm) read 216.6 at ss_cold, over
+    the window, with the end code clipped at 0. Attempt 3 (W=240 L=0.35 pair, Rdeg 4.21 kohm,
+    comparator preamplifier) holds 204.4 to 215.4 LSB/V, inside the 204 to 216 window by
+    0.4 LSB/V at ff_hot and 0.6 LSB/V at ss_cold.
 
 ## Clock generator
 

@@ -4,7 +4,7 @@ CONFIG := signoff/didsar.toml
 BENCH ?= ramp
 CORNER ?= tt
 
-.PHONY: all build dac test bench signoff ci clean
+.PHONY: all build dac test bench sine signoff ci clean
 all: build
 
 include rtl/cosim.mk
@@ -20,6 +20,10 @@ test: build
 
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# transistor sine, about 25 CPU-minutes a corner, outside CI
+sine: build
+	signoff sim benches/records.toml sine --corner $(CORNER)
 
 signoff: build
 	signoff run $(CONFIG)

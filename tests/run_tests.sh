@@ -6,7 +6,8 @@ root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 passed=0
 failed=0
 status=0
-for suite in "tclsh $root/tests/test_measure.tcl" "bash $root/tests/run_seq_tests.sh"; do
+for suite in "tclsh $root/tests/test_measure.tcl" "python3 $root/tests/test_sndr.py" \
+    "bash $root/tests/run_seq_tests.sh"; do
     output="$($suite 2>&1)" || status=1
     echo "$output"
     while read -r line; do

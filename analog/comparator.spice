@@ -26,11 +26,20 @@ xcomp_p comp_p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, zero a decade 
 xzero_n gate_n comp_n vss sky130_fd_pr__res_high_po w=0.35 l=1.2 $ matches xzero_p
 xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xcomp_p
 
+* PREAMPLIFIER
+* The latch kicks its inputs by tens of mV at each edge. On the sink gates the two shunt loops
+* recovered from that at rates set by the DAC code and flipped late decisions, so a
+* resistor-loaded pair takes the gates and the latch sits on its matched outputs.
+* Each output is the drain on the opposite gate, so pre_p rises with gate_p.
+xamp_p pre_n gate_p amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for offset, lvt for tail headroom on 0.70 V gates at ff_hot
+xamp_n pre_p gate_n amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xamp_p
+xamp_tail amp_tail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbcmp units, 10 uA a side
+xamp_load_p pre_p vdd vss sky130_fd_pr__res_high_po w=0.35 l=58 $ about 60 kohm, 0.6 V at 10 uA over res corners because vbcmp follows IREF
+xamp_load_n pre_n vdd vss sky130_fd_pr__res_high_po w=0.35 l=58 $ matches xamp_load_p
+
 * REGENERATIVE LATCH
-* The inputs sit on the sink gates (0.70 to 0.93 V over residue and corners). A standard-Vt pair
-* would leave the biased tail too little headroom at ff_hot, so the pair is lvt.
-xinput_p drain_p gate_p common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for offset, 11 fF on the sink gate
-xinput_n drain_n gate_n common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
+xinput_p drain_p pre_p common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for offset
+xinput_n drain_n pre_n common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
 xclock common lat switch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop at 80 uA
 xlatch_tail switch vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 80 uA while deciding
 xcross_np out_p out_n drain_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum length for regeneration speed

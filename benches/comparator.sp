@@ -14,10 +14,15 @@ xiref iref vsup 0 iref_source
 
 * INPUT
 * +-0.25 LSB of differential input against codes 128 and 127 leaves -0.5 and +0.5 uA at
-* the sinks, through 1 kohm a side at 1.2 V common mode. The sign changes at 75 ns.
+* the sinks, through 1 kohm a side at 1.2 V common mode. The sign changes at 75 ns. The
+* shifts correct each input for the corner (control section).
 .param half_lsb={0.25 / 213}
-vinp dp 0 pwl(0 {1.2 + half_lsb / 2} 75n {1.2 + half_lsb / 2} 75.5n {1.2 - half_lsb / 2})
-vinn dn 0 pwl(0 {1.2 - half_lsb / 2} 75n {1.2 - half_lsb / 2} 75.5n {1.2 + half_lsb / 2})
+.param shift_neg=0
+.param shift_pos=0
+vinp dp 0 pwl(0 {1.2 + (half_lsb + shift_neg) / 2} 75n {1.2 + (half_lsb + shift_neg) / 2}
++ 75.5n {1.2 + (shift_pos - half_lsb) / 2})
+vinn dn 0 pwl(0 {1.2 - (half_lsb + shift_neg) / 2} 75n {1.2 - (half_lsb + shift_neg) / 2}
++ 75.5n {1.2 - (shift_pos - half_lsb) / 2})
 rinp dp inp 1k
 rinn dn inn 1k
 
@@ -45,6 +50,24 @@ ccmp cmp 0 5f
 
 .control
 save v(vdd) v(xfront.lat) v(cmp) v.xfront.vsrcp#branch v.xfront.vsrcn#branch v.xfront.vvicp#branch v.xfront.vvicn#branch
+tran 50p 125n
+
+* INPUT CORRECTION
+* The step between codes 127 and 128 is not 2 uA at every corner: at ss_hot the two inputs
+* left only -0.05 and +0.05 uA at the sinks. A first run measures the sink difference before
+* each latch edge, and the second moves each input to -0.5 or +0.5 uA at 2 uA per LSB.
+let first = ((v.xfront.vsrcn#branch - v.xfront.vvicn#branch) - (v.xfront.vsrcp#branch - v.xfront.vvicp#branch))
+meas tran first_neg find first at=62n
+meas tran first_pos find first at=112n
+let shift_neg = (-0.5e-6 - first_neg) / (2e-6 * 213)
+let shift_pos = (0.5e-6 - first_pos) / (2e-6 * 213)
+let first_neg_ua = first_neg * 1e6
+let first_pos_ua = first_pos * 1e6
+echo "first_neg_ua = $&first_neg_ua"
+echo "first_pos_ua = $&first_pos_ua"
+alterparam shift_neg = $&shift_neg
+alterparam shift_pos = $&shift_pos
+reset
 tran 50p 125n
 
 * DECISIONS

@@ -55,6 +55,24 @@ schematic in development decks at the corner named, unless a project bench is na
   15 ns to return. In the converter the parked DAC code keeps every residue within 128 uA, so
   this only showed in a bench that began with an unbalanced sampler (next section).
 
+- **Latch kickback turned into a code-dependent error.** The converter lost up to 1.3 LSB during
+  conversion at ff_hot (sine SNDR 43.1 dB). In 16 saved conversions of the sine there, 25 of the
+  128 decisions went against the sign of the sink current at the latch edge, by up to 7.8 uA
+  (3.9 LSB), while that current itself was within 0.6 uA of the held input's ideal residue.
+  When lat rose, the latch pair's source fell by about 0.4 V and pulled both sink gates down by
+  59 to 75 mV. Both shunt loops then recovered, but at different rates, because the DAC's
+  cascode drains hang on whichever node their bits steer to. Before the latch outputs split,
+  the gate difference moved by up to 25 mV, on average +9.6 mV at trial codes 192 to 255 and
+  -10.5 mV at 0 to 63. That is a gain error of about 2.5 % (the codes followed 206.7 LSB/V, the
+  sink currents 201.7 LSB/V) with a binary-weighted part on top. At tt the same kick (up to
+  22 mV) flipped 24 decisions but stayed close to a pure gain error (215.3 against 209.9 LSB/V,
+  0.23 LSB rms about the line). It is also the conversion's 2 % of gain noted under DR14. A
+  resistor-loaded lvt pair (20 uA) now takes the sink gates, and the latch sits on its
+  outputs. The kick on the sink gates fell to about 11 mV common mode, one decision in 128
+  went against the sink current (by 0.05 uA), and the codes against the held value fell from
+  0.54 to 0.23 LSB rms at ff_hot. The conversion gain falls by about 2.5 % at every corner
+  (201.6 LSB/V at ff_hot).
+
 ## Sampler and V-I converter
 
 - **Base reset clocked on trkb.** The bootstrap capacitor's base was grounded while the
@@ -99,5 +117,11 @@ schematic in development decks at the corner named, unless a project bench is na
 - **Transient time step.** The converter benches asked for a 0.1 ns print step, which ngspice
   also takes as the largest internal step. 0.5 ns gave the same sixteen ramp codes and power
   within 0.01 % at tt in 57 % of the time.
+- **Comparator bench input at ss_hot.** The bench's inputs of +-0.25 LSB around codes 128 and
+  127 left only -0.05 and +0.05 uA at the sinks at ss_hot, because the step between the two
+  codes is about 1.1 uA there rather than 2 uA. The comparator passed that case only because
+  the latch kickback (previous section) pushed each decision the expected way. The bench now
+  runs twice: the first run measures the sink difference before each latch edge, and the
+  second moves each input by that error at 2 uA per LSB.
 - **ngspice vectors across analyses.** A loop counter made with let in one analysis's plot is
   lost when the next analysis opens a new plot. Loop variables now live in the const plot.

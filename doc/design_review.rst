@@ -124,3 +124,16 @@ unless stated otherwise.
        The sah_idle bench starts an idle stretch with both bootstrap capacitors drained and
        compares the first sample after three refresh cycles with a normal sample of the same
        input (project row sah_after_idle).
+   * - DR19
+     - A near-Nyquist sine of 64 conversions reads 42.5 dB SNDR at ff_hot with nothing clipped,
+       and the codes miss the held value by up to 1.3 LSB. The latch pair sat on the sink gates
+       and pulled both down by 59 to 75 mV at each latch edge. The two shunt loops recovered at
+       rates set by the DAC code, because the cascode drains of the set bits load one node and
+       the rest the other, and the difference (up to 25 mV at the gates before the latch
+       outputs split) flipped 25 of 128 decisions in 16 saved conversions.
+     - blocks the SNDR at ff_hot
+     - A resistor-loaded lvt pair (20 uA) takes the sink gates and the latch sits on its
+       outputs, so the kick lands on two matched nodes. The kick on the sink gates falls to
+       about 11 mV, and the conversion gain falls by about 2.5 % at every corner.
+     - transistor sine (``make sine CORNER=...``, outside CI, records in the Transistor sine
+       document), ramp at tt and ff_hot, comparator and stability benches at the four corners.

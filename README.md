@@ -103,15 +103,17 @@ make signoff    # the main job: builds the sequencer library, then signoff run s
 make test       # measurement, sequencer and reset tests
 ```
 
-One bench at one corner, while designing: `make bench BENCH=ramp CORNER=tt`. CI (`bash .ci/run`)
+One bench at one corner, while designing: `make bench BENCH=ramp CORNER=tt`. The transistor sine
+runs outside CI with `make sine CORNER=ff_hot` (about ten CPU minutes a corner in the development
+build), and its records are in the Transistor sine notes. CI (`bash .ci/run`)
 installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on
 every configuration in signoff/ and prints signoff/pending.
 
 ## Requirements
 
 ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog 12 or later,
-Tcl 8.6, GNU make and a C++ compiler, and the SKY130 kit under $PDK_ROOT (sky130A, combined
-ngspice models).
+Tcl 8.6, Python 3 with numpy, GNU make and a C++ compiler, and the SKY130 kit under $PDK_ROOT
+(sky130A, combined ngspice models).
 
 ## Layout of the repository
 
@@ -120,7 +122,7 @@ ngspice models).
 | analog/ | one SPICE subcircuit a block, the core and the macro |
 | rtl/ | the sequencer, its d_cosim wrapper and build rules |
 | benches/ | ngspice testbench decks and their fixtures |
-| tools/ | measurements computed from bench output (Tcl), the DAC netlist generator |
+| tools/ | measurements computed from bench output (Tcl, and Python with numpy for the sine), the DAC netlist generator |
 | tests/ | measurement tests and their cases, sequencer testbenches, planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the transistor sine records |

@@ -1,0 +1,46 @@
+# Transistor sine
+
+The sine bench converts a near-Nyquist sine on the whole macro in transistors, so that the
+dynamic errors of a conversion show up in the SNDR. It runs outside CI, because one corner
+takes about as long as three ramps.
+
+## Bench
+
+benches/sine.sp drives the macro as the ramp bench does: the input through 1 kohm a side around
+a 1.2 V common mode, the clock with 0.5 ns edges, reset released before the second edge and the
+first conversion after the wake hold-off. The input is a 1.9375 MHz sine of 0.58 V peak
+differential, 31 cycles in 64 conversions at 4 MS/s, so the record is coherent and needs no
+window. Its phase keeps every sample about 2.8 degrees away from a zero crossing. The deck
+writes the input at each sampling instant, the held differential and the eight code bits of
+each of the 64 conversions to sine_codes.txt.
+
+tools/sndr.py reads that file, takes a numpy FFT of the codes and prints:
+
+| figure | meaning |
+|---|---|
+| sndr_db | signal bin (31) against every other bin but DC |
+| enob | (sndr_db - 1.76) / 6.02 |
+| rms_error_lsb | rms of noise and distortion in LSB, from the same bins |
+| signal_peak_lsb | peak of the fitted signal in LSB |
+| code_min, code_max | code range of the 64 conversions |
+| codes_at_ends | conversions that read 0 or 255 |
+
+It fails on a missing or short table, a field that is not a number, a bit level near the
+threshold, or a record whose strongest bin is not the signal's. An ideal quantiser of the
+same 64 samples gives 48.5 to 49.6 dB (0.31 to 0.29 LSB rms) for conversion gains of 200 to
+215 LSB/V. The goal is at least 45 dB at tt, ss_cold and ff_hot.
+
+Run it with `make sine CORNER=ff_hot`, which is
+`signoff sim benches/records.toml sine --corner ff_hot`. One corner took 8 to 10 minutes of
+CPU time in the development build of ngspice 45.
+
+## Results
+
+Every figure is from the schematic with junction areas and estimated wire loads, in the
+development build of ngspice 45, with the command above.
+
+| date | corner | design | SNDR (dB) | ENOB | rms error (LSB) | codes | at the ends | goal |
+|---|---|---|---|---|---|---|---|---|
+| 2026-12-22 | ff_hot | first cut, latch on the sink gates | 43.05 | 6.86 | 0.594 | 8 to 246 | 0 | missed |
+| 2026-12-22 | ff_hot | comparator preamplifier | 49.17 | 7.88 | 0.286 | 11 to 243 | 0 | met |
+| 2026-12-22 | tt | comparator preamplifier | 50.04 | 8.02 | 0.270 | 6 to 248 | 0 | met |

@@ -56,22 +56,22 @@ schematic in development decks at the corner named, unless a project bench is na
   this only showed in a bench that began with an unbalanced sampler (next section).
 
 - **Latch kickback turned into a code-dependent error.** The converter lost up to 1.3 LSB during
-  conversion at ff_hot (sine SNDR 43.1 dB). In 16 saved conversions of the sine there, 25 of the
-  128 decisions went against the sign of the sink current at the latch edge, by up to 7.8 uA
-  (3.9 LSB), while that current itself was within 0.6 uA of the held input's ideal residue.
-  When lat rose, the latch pair's source fell by about 0.4 V and pulled both sink gates down by
-  59 to 75 mV. Both shunt loops then recovered, but at different rates, because the DAC's
-  cascode drains hang on whichever node their bits steer to. Before the latch outputs split,
-  the gate difference moved by up to 25 mV, on average +9.6 mV at trial codes 192 to 255 and
-  -10.5 mV at 0 to 63. That is a gain error of about 2.5 % (the codes followed 206.7 LSB/V, the
-  sink currents 201.7 LSB/V) with a binary-weighted part on top. At tt the same kick (up to
-  22 mV) flipped 24 decisions but stayed close to a pure gain error (215.3 against 209.9 LSB/V,
-  0.23 LSB rms about the line). It is also the conversion's 2 % of gain noted under DR14. A
-  resistor-loaded lvt pair (20 uA) now takes the sink gates, and the latch sits on its
-  outputs. The kick on the sink gates fell to about 11 mV common mode, one decision in 128
-  went against the sink current (by 0.05 uA), and the codes against the held value fell from
-  0.54 to 0.23 LSB rms at ff_hot. The conversion gain falls by about 2.5 % at every corner
-  (201.6 LSB/V at ff_hot).
+  conversion at ff_hot (sine SNDR 43.1 dB). In 16 saved conversions of the sine there, 25 of the 128
+  decisions went against the sign of the sink current at the latch edge, by up to 7.8 uA (3.9 LSB),
+  while that current itself stayed within 0.6 uA of a linear fit in the held value and the trial
+  code. When lat rose, the latch pair's source fell by about 0.4 V and pulled both sink gates down
+  by 59 to 75 mV. Both shunt loops then recovered, but at different rates, because the DAC's cascode
+  drains hang on whichever node their bits steer to. Before the latch outputs split, the gate
+  difference moved by up to 25 mV, on average +9.6 mV at trial codes 192 to 255 and -10.5 mV at 0 to
+  63. That is a gain error of about 2.5 % (the codes followed 206.7 LSB/V, the sink currents 201.7
+  LSB/V) with a binary-weighted part on top. At tt the same kick (up to 22 mV) turned 24 decisions
+  but left close to a pure gain error (215.3 against 209.9 LSB/V, 0.23 LSB rms about the line). It
+  is also most of the 2 % that a conversion added to the static gain (Ramp clipped at ss_cold,
+  below). A resistor-loaded lvt pair (20 uA) now takes the sink gates, and the latch sits on its
+  outputs. The kick on the sink gates fell to about 11 mV common mode, one decision in 128 went
+  against the sink current (by 0.05 uA), and the codes against the held value fell from 0.54 to 0.23
+  LSB rms at ff_hot. The ramp's conversion gain fell by about 2.5 % at every corner, to 209.1 LSB/V
+  at tt, 222.2 at ss_cold, 207.8 at ss_hot and 200.4 at ff_hot.
 
 ## Sampler and V-I converter
 

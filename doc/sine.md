@@ -44,3 +44,11 @@ development build of ngspice 45, with the command above.
 | 2026-12-22 | ff_hot | first cut, latch on the sink gates | 43.05 | 6.86 | 0.594 | 8 to 246 | 0 | missed |
 | 2026-12-22 | ff_hot | comparator preamplifier | 49.17 | 7.88 | 0.286 | 11 to 243 | 0 | met |
 | 2026-12-22 | tt | comparator preamplifier | 50.04 | 8.02 | 0.270 | 6 to 248 | 0 | met |
+| 2026-12-22 | ss_cold | comparator preamplifier | 48.60 | 7.78 | 0.337 | 0 to 255 | 7 | met, clipped |
+
+The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked
+the comparator's sink gates at every latch edge and the two shunt loops recovered unequally, by
+DAC code (design notes, Comparator). The comparator preamplifier removed that. At ss_cold the
+conversion gain (222 LSB/V in the ramp) puts the 0.58 V sine's peak at 128 LSB, so seven of the
+64 codes sit at 0 or 255 and the figure there includes that clipping. The SNDR there will move
+once the conversion gain is set for the corners.

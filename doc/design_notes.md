@@ -117,11 +117,13 @@ schematic in development decks at the corner named, unless a project bench is na
 - **Transient time step.** The converter benches asked for a 0.1 ns print step, which ngspice
   also takes as the largest internal step. 0.5 ns gave the same sixteen ramp codes and power
   within 0.01 % at tt in 57 % of the time.
-- **Comparator bench input at ss_hot.** The bench's inputs of +-0.25 LSB around codes 128 and
-  127 left only -0.05 and +0.05 uA at the sinks at ss_hot, because the step between the two
-  codes is about 1.1 uA there rather than 2 uA. The comparator passed that case only because
-  the latch kickback (previous section) pushed each decision the expected way. The bench now
-  runs twice: the first run measures the sink difference before each latch edge, and the
-  second moves each input by that error at 2 uA per LSB.
+- **Comparator bench input at ss_hot.** The bench's inputs of +-0.25 LSB around codes 128 and 127
+  left only -0.05 and +0.05 uA at the sinks at ss_hot, because the sink difference stepped by about
+  1.1 uA between the two codes there, 12 ns after a large step, rather than 2 uA. The comparator
+  passed that case only because the latch kickback (see Comparator) pushed each decision the
+  expected way. The bench now runs twice: the first run measures the sink difference before each
+  latch edge, and the second moves each input by that error at 2 uA per LSB. The second run leaves
+  -0.42 and +0.42 uA at ss_hot and -0.50 and +0.50 uA at tt. The first-cut comparator then decides
+  in 1.36 ns at ss_hot, the one with the preamplifier in 1.32 ns.
 - **ngspice vectors across analyses.** A loop counter made with let in one analysis's plot is
   lost when the next analysis opens a new plot. Loop variables now live in the const plot.

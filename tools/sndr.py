@@ -13,7 +13,8 @@ BITS = 8
 COLUMNS = 2 + BITS
 
 
-def read_codes(path, threshold, conversions=CONVERSIONS):
+def read_table(path, threshold, conversions=CONVERSIONS):
+    held = []
     codes = []
     with open(path) as table:
         for number, line in enumerate(table, 1):
@@ -23,20 +24,23 @@ def read_codes(path, threshold, conversions=CONVERSIONS):
             if len(fields) != COLUMNS:
                 raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {COLUMNS}")
             try:
-                levels = [float(field) for field in fields[2:]]
+                values = [float(field) for field in fields[1:]]
             except ValueError:
                 raise ValueError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{path}:{number}: not a finite number")
 
             # A bit near the threshold was read while it moved, so its code is unknown.
             code = 0
-            for level in levels:
-                if not math.isfinite(level) or abs(level - threshold) < threshold / 2:
+            for level in values[1:]:
+                if abs(level - threshold) < threshold / 2:
                     raise ValueError(f"{path}:{number}: bit level {level} is undecided")
                 code = 2 * code + (level > threshold)
+            held.append(values[0])
             codes.append(code)
     if len(codes) != conversions:
         raise ValueError(f"{path}: {len(codes)} conversions, expected {conversions}")
-    return numpy.array(codes, dtype=float)
+    return numpy.array(held), numpy.array(codes, dtype=float)
 
 
 def sndr(codes, signal_bin=SIGNAL_BIN):
@@ -63,6 +67,20 @@ def sndr(codes, signal_bin=SIGNAL_BIN):
     }
 
 
+def against_held(held, codes):
+    # Codes at 0 or 255 may be clipped, so the line is fitted to the others only.
+    inside = (codes > 0) & (codes < 2 ** BITS - 1)
+    if inside.sum() < 3 or numpy.ptp(held[inside]) <= 0:
+        raise ValueError("too few unclipped conversions to fit codes against the held value")
+    slope, offset = numpy.polyfit(held[inside], codes[inside], 1)
+    error = codes[inside] - (slope * held[inside] + offset)
+    return {
+        "held_gain_lsb_per_v": slope,
+        "held_rms_lsb": math.sqrt(numpy.mean(error ** 2)),
+        "held_worst_lsb": float(numpy.max(numpy.abs(error))),
+    }
+
+
 def main(argv):
     if len(argv) > 1:
         path = argv[1]
@@ -70,8 +88,9 @@ def main(argv):
         path = os.path.join(os.environ["SIGNOFF_DIR"], "sine_codes.txt")
     threshold = float(os.environ.get("SIGNOFF_VDD", 1.8)) / 2
     try:
-        codes = read_codes(path, threshold)
+        held, codes = read_table(path, threshold)
         figures = sndr(codes)
+        figures.update(against_held(held, codes))
     except (OSError, ValueError) as problem:
         print(f"sndr: {problem}", file=sys.stderr)
         return 1
@@ -80,6 +99,9 @@ def main(argv):
     print(f"enob = {figures['enob']:.2f}")
     print(f"rms_error_lsb = {figures['rms_error_lsb']:.3f}")
     print(f"signal_peak_lsb = {figures['signal_peak_lsb']:.2f}")
+    print(f"held_gain_lsb_per_v = {figures['held_gain_lsb_per_v']:.2f}")
+    print(f"held_rms_lsb = {figures['held_rms_lsb']:.3f}")
+    print(f"held_worst_lsb = {figures['held_worst_lsb']:.2f}")
     print(f"code_min = {int(codes.min())}")
     print(f"code_max = {int(codes.max())}")
     print(f"codes_at_ends = {int(numpy.sum((codes == 0) | (codes == 2 ** BITS - 1)))}")

@@ -22,13 +22,21 @@ tools/sndr.py reads that file, takes a numpy FFT of the codes and prints:
 | enob | (sndr_db - 1.76) / 6.02 |
 | rms_error_lsb | rms of noise and distortion in LSB, from the same bins |
 | signal_peak_lsb | peak of the fitted signal in LSB |
+| held_gain_lsb_per_v | slope of a line fitted to the codes against the held differential |
+| held_rms_lsb, held_worst_lsb | rms and largest distance of the codes from that line |
 | code_min, code_max | code range of the 64 conversions |
 | codes_at_ends | conversions that read 0 or 255 |
 
-It fails on a missing or short table, a field that is not a number, a bit level near the
-threshold, or a record whose strongest bin is not the signal's. An ideal quantiser of the
-same 64 samples gives 48.5 to 49.6 dB (0.31 to 0.29 LSB rms) for conversion gains of 200 to
-215 LSB/V. The goal is at least 45 dB at tt, ss_cold and ff_hot.
+The line leaves out codes at 0 or 255, which may be clipped. For an ideal converter the codes sit
+about 0.29 LSB rms from it, and the worst a little over 0.5 LSB, because the fitted line takes up
+some of the rounding. A larger distance arises in the conversion itself, after the sampler. The
+script fails on a missing or short table, a field that is not a number, a bit level near the
+threshold, or a record whose strongest bin is not the signal's.
+
+With only 64 samples, an ideal quantiser reads anywhere from about 48.5 to 51.3 dB on this record,
+depending on where the samples fall against the code edges (conversion gain and sampling instant).
+Differences of about 1 dB between runs therefore mean little, and the held-value figures show the
+converter's own error. The goal is at least 45 dB at tt, ss_cold and ff_hot.
 
 Run it with `make sine CORNER=ff_hot`, which is
 `signoff sim benches/records.toml sine --corner ff_hot`. One corner took 8 to 10 minutes of

@@ -4,7 +4,7 @@ CONFIG := signoff/didsar.toml
 BENCH ?= ramp
 CORNER ?= tt
 
-.PHONY: all build dac test bench crossings signoff ci clean
+.PHONY: all build dac test bench crossings sine signoff ci clean
 all: build
 
 include rtl/cosim.mk
@@ -28,6 +28,10 @@ JOBS ?= 4
 crossings: build
 	signoff sim benches/records.toml vic sah sah_idle dac sumnode comparator stability pd \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+
+# Transistor sine, about 25 CPU-minutes a corner, outside CI
+sine: build
+	signoff sim benches/records.toml sine --corner $(CORNER) --out build/sine/$(CORNER)
 
 signoff: build
 	signoff run $(CONFIG)

@@ -54,6 +54,87 @@ schematic in development decks at the corner named, unless a project bench is na
   40 uA amplifier slews the gate at about 0.05 V/ns, so a sink that was cut off needs about
   15 ns to return. In the converter the parked DAC code keeps every residue within 128 uA, so
   this only showed in a bench that began with an unbalanced sampler (next section).
+- **Slow node settling after the sink gm was halved.** A first offset sizing (next section) kept
+  the 40 uA amplifiers and moved the lead-lag to l=2.4 and 1.2 pF for 60 degrees of phase
+  margin. The loop then settled about three times slower. 10 ns after the code step from 64 to
+  128 in the comparator bench the sink difference was still 2.3 uA from its final value at tt
+  and 7.5 uA at ss_hot (0.4 uA or less before), and inputs at codes 192 to 194 read 191 at
+  ss_hot. The
+  amplifier tails are now eight vbcmp units (80 uA a side), which restores the product of
+  amplifier and sink gm, and xzero is l=1.8 with the 0.8 pF capacitor. The 80 uA raise the
+  converter's power at tt from 2.15 to 2.28 mW (ramp bench). The same step then
+  settles within 0.4 uA at every corner, and the codes around 192 and 64 at ss_hot step as
+  before. The phase margin is 53 to 55 degrees at the four corners, under the plan's 60 degree
+  target (the limit is 45).
+- **Conversion gain up with the faster amplifier (not explained).** Widening the amplifier pairs
+  and mirrors together with the doubled current gave 217.7 LSB/V at tt and 231.2 LSB/V at
+  ss_cold, where the ramp's first input read code 0 and the fit error was 1.87 LSB. With the
+  current alone doubled the gain is 216.9 LSB/V at tt and 229.1 LSB/V at ss_cold (ramp
+  0.46 and 0.84 LSB), still 1.3 % above the 214.1 LSB/V of the earlier comparator at tt. The
+  amplifier has no DC path to the summing nodes, so this belongs to the gain that a conversion
+  adds to the static VIC figure, and the gain sizing of the VIC has to be made with this
+  comparator.
+- **Decisions alternate near the threshold (not fixed).** With the DAC held at 1000_0000, the
+  latch clocked and the input ramped by 0.25 LSB a cycle while tracking, the earlier comparator
+  gave alternating decisions over a band of 1 LSB without mismatch and up to 9 LSB with it.
+  Each decision pushes the next one toward the other sign, so the comparator has memory.
+
+## Offset
+
+The converter offset at zero input is the sum of each matched group's imbalance at the summing
+nodes during the MSB trial, plus what the clocked latch adds. We read the groups from an
+operating point at tt with mismatch, once for each of the ten fixed seeds of the offset bench,
+with zero input, the DAC at its parked code 1000_0000 (the MSB trial) and the latch in reset.
+The netlist keeps the offset bench's device order, so each seed draws the same mismatch as in
+the bench. Each imbalance is referred to the summing nodes in LSB, two DAC units of differential
+current:
+
+- common-mode sources: difference of the two cascode currents;
+- DAC: the MSB trial's differential current less one mean unit, that is the MSB against the 127
+  lower units;
+- VIC tails: difference of the tail currents, which reaches the nodes unscaled;
+- VIC pair: the rest of the VIC's differential current at zero input;
+- comparator sinks: sink gm times the difference of the sink thresholds, less the share that the
+  node voltage difference gives through DIBL;
+- error amplifiers: node voltage difference times the sink's output conductance, which covers
+  sense and reference pairs, mirror loads and tails together;
+- compensation: no DC path, so nothing static;
+- latch pair: sink gm times the difference of the latch input thresholds.
+
+| group | devices | before: rms, largest (LSB) | after: rms, largest (LSB) |
+|---|---|---|---|
+| common-mode sources | sumnode xcmp, xcmn, xccp, xccn | 0.63, 0.96 | 0.63, 0.96 |
+| DAC MSB against the lower bits | dac bit 7 against bits 0 to 6 | 0.09, 0.21 | 0.09, 0.21 |
+| VIC tails | vic xtp, xtn | 0.79, 1.51 | 0.79, 1.51 |
+| VIC pair | vic xmp, xmn | 0.32, 0.65 | 0.32, 0.65 |
+| comparator sinks | xsink_p, xsink_n | 3.72, 7.09 | 0.76, 1.44 |
+| error amplifiers | xsense, xref, xdiode, xload, xtail | 0.23, 0.47 | 0.05, 0.11 |
+| compensation | xzero, xcomp | 0 | 0 |
+| latch pair | xinput_p, xinput_n | 7.35, 19.52 | 0.50, 0.80 |
+| sum of the groups | | 7.46, 16.85 | 1.04, 2.15 |
+| offset bench, signed code less 127.5 | | 7.94, 15.5 | 1.63, 3.5 |
+
+All figures are from the schematic at tt over the ten seeds. "Before" is the comparator with
+W=10 L=0.25 sinks, an lvt W=4 L=0.5 latch pair and 40 uA amplifiers, with mult equal to m on
+every kit device. "After" is the present comparator. The bench rows come from
+`signoff sim signoff/didsar.toml offset --corner tt --samples 10`.
+
+The groups add up to the bench for the same seeds. The bench less the sum of the groups was
+-1.5 LSB on average before (-3.9 to -0.1 LSB) and is -0.6 LSB now (-1.6 to +0.7 LSB), which
+includes the 0.5 LSB step of the bench's integer codes. A clocked version of the same deck
+(input ramped by 0.25 LSB a cycle, DAC held at the MSB trial) found the decision threshold of
+the earlier comparator within 1 LSB of the bench for every seed, so the remainder comes from
+the latch dynamics (cross-coupled pairs, reset devices and the memory above), which the static
+reading leaves out.
+
+- **Untrimmed offset 0.5 to 15.5 LSB at tt (7 seeds over 4 LSB).** The sink gm of 1.8 mS turned
+  a few mV of threshold mismatch into several LSB. The latch pair (lvt, 2 um2, 3.9 mV a
+  device) gave up to 19.5 LSB and the sinks (2.5 um2) up to 7.1 LSB. The sinks are now
+  W=10 L=1 (0.88 mS at Ib, 10 um2) and the latch pair is nfet_01v8 W=8 L=2 (16 um2), whose
+  mismatch coefficient is 3.4 mV um against 5.5 mV um for lvt. The sink gates now sit at 0.74
+  to 1.15 V over residue and corners, which leaves the standard-Vt pair enough tail headroom.
+  The offset bench now gives 0.5 to 3.5 LSB over the ten seeds. The largest groups left are
+  the VIC tails, the sinks and the common-mode sources, each under 0.8 LSB rms.
 
 ## Sampler and V-I converter
 

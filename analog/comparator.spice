@@ -1,29 +1,29 @@
 .subckt comparator sump sumn vsum lat latb cmp vbcmp vdd vss
 
 * SHUNT SINKS
-xsink_p sump gate_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 2 mS at Ib with 20 fF of gate, so the amplifier pole stays near 1 GHz
-xsink_n sumn gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xsink_p
+xsink_p sump gate_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 mS at Ib, which refers less gate offset to the node current
+xsink_n sumn gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xsink_p
 
 * ERROR AMPLIFIERS
 * The node drives the diode side of the mirror, so the sink gate follows the node upward.
-xsense_p mirror_p sump tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 20 uA, source low enough for the sink gate swing
+xsense_p mirror_p sump tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 40 uA, source low enough for the sink gate swing
 xref_p gate_p vsum tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsense_p
 xdiode_p mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, for a mirror pole well above the crossover
 xload_p gate_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdiode_p
-xtail_p tail_p vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four vbcmp units, 40 uA, sets gm for 150 ohm at 10 MHz
+xtail_p tail_p vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 80 uA, keeps the loop speed with the lower sink gm
 
 xsense_n mirror_n sumn tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 xref_n gate_n vsum tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 xdiode_n mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the sump side
 xload_n gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the sump side
-xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
+xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 
 * LOOP COMPENSATION
 * The node pole sets the crossover, so the lead-lag on the sink gate brings the high-frequency
 * amplifier gain down to gm x Rz while the low-frequency gain keeps the node impedance low.
-xzero_p gate_p comp_p vss sky130_fd_pr__res_high_po w=0.35 l=1.2 $ sets the crossover, 150 to 600 MHz over residue and corners
+xzero_p gate_p comp_p vss sky130_fd_pr__res_high_po w=0.35 l=1.8 $ sets the damping, within 0.4 uA of a 128 uA step 10 ns later
 xcomp_p comp_p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, zero a decade under the lowest crossover
-xzero_n gate_n comp_n vss sky130_fd_pr__res_high_po w=0.35 l=1.2 $ matches xzero_p
+xzero_n gate_n comp_n vss sky130_fd_pr__res_high_po w=0.35 l=1.8 $ matches xzero_p
 xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xcomp_p
 
 * PREAMPLIFIER
@@ -31,8 +31,8 @@ xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xcomp_p
 * recovered from that at rates set by the DAC code and flipped late decisions, so a
 * resistor-loaded pair takes the gates and the latch sits on its matched outputs.
 * Each output is the drain on the opposite gate, so pre_p rises with gate_p.
-xamp_p pre_n gate_p amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for offset, lvt for tail headroom on 0.70 V gates at ff_hot
-xamp_n pre_p gate_n amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xamp_p
+xamp_p pre_n gate_p amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 standard-Vt for offset, gates 0.74 V or more
+xamp_n pre_p gate_n amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xamp_p
 xamp_tail amp_tail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbcmp units, 10 uA a side
 xamp_load_p pre_p vdd vss sky130_fd_pr__res_high_po w=0.35 l=58 $ about 60 kohm, 0.6 V at 10 uA over res corners because vbcmp follows IREF
 xamp_load_n pre_n vdd vss sky130_fd_pr__res_high_po w=0.35 l=58 $ matches xamp_load_p

@@ -14,8 +14,8 @@ set threshold [expr {[info exists env(SIGNOFF_VDD)] ? $env(SIGNOFF_VDD) / 2.0 : 
 set codes {}
 foreach row [measure::read_table $path 8 2] { lappend codes [measure::code $row $threshold] }
 
-# zero input lies on the 127/128 transition
+# Zero input is the centre of code 127: the trial for 128 compares against +1 uA, half a step.
 set sum 0.0
 foreach code $codes { set sum [expr {$sum + $code}] }
 set mean [expr {$sum / [llength $codes]}]
-puts "offset_lsb = [format %.2f [expr {abs($mean - 127.5)}]]"
+puts "offset_lsb = [format %.2f [expr {abs($mean - 127)}]]"

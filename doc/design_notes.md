@@ -170,6 +170,16 @@ reading leaves out.
   to 1.15 V over residue and corners, which leaves the standard-Vt pair enough tail headroom.
   The offset bench now gives 0.5 to 3.5 LSB over the ten seeds. The largest groups left are
   the VIC tails, the sinks and the common-mode sources, each under 0.8 LSB rms.
+- **Offset sizing with the preamplifier.** The comparator's preamplifier (Latch kickback,
+  below) now takes the sink gates, so its pair carries the offset that the latch pair carried.
+  It is nfet_01v8 W=8 L=2 like the latch pair of the previous entry, and the latch pair behind
+  it stays lvt W=4 L=0.5, whose offset the preamplifier's gain of about 18 divides. The sinks
+  (W=10 L=1), the 80 uA amplifiers and xzero l=1.8 are kept. The table above was not repeated
+  for this comparator.
+- **Offset figure half an LSB off.** The offset script measured codes against 127.5, but a zero
+  input is the centre of code 127 (the MSB trial compares against +1 uA, half a step), so an
+  ideal converter read 0.5 LSB. It now measures against 127. The bench row above ("signed code
+  less 127.5") keeps the old reference.
 
 - **Latch kickback turned into a code-dependent error.** The converter lost up to 1.3 LSB during
   conversion at ff_hot (sine SNDR 43.1 dB). In 16 saved conversions of the sine there, 25 of the 128

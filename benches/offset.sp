@@ -16,8 +16,9 @@ vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
 xiref iref vsup 0 iref_source
 
-* Reset ends before the second clock edge, start waits for the hold-off, and two
-* conversions of a zero differential input follow.
+* Reset ends before the second clock edge, start waits for the hold-off, and four
+* conversions follow, of -0.375, +0.125, -0.125 and +0.375 LSB at 213 LSB/V. Their mean code
+* less 127 resolves the offset to a quarter LSB, where a zero input alone resolves one LSB.
 vclk clkin 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
 rclk clkin clk 50
 vrst rstin 0 pwl(0 0 12.5n 0 13n {vdd})
@@ -26,8 +27,15 @@ vpd pdin 0 0
 rpd pdin pd 50
 vstart startin 0 {vdd}
 rstart startin start 50
-vinp dp 0 1.2
-vinn dn 0 1.2
+.param t0={39*25n}
+.param d0={-0.375/213}
+.param d1={0.125/213}
+.param d2={-0.125/213}
+.param d3={0.375/213}
+vinp dp 0 pwl(0 {1.2+d0/2} {t0+100n} {1.2+d0/2} {t0+100.5n} {1.2+d1/2}
++ {t0+350n} {1.2+d1/2} {t0+350.5n} {1.2+d2/2} {t0+600n} {1.2+d2/2} {t0+600.5n} {1.2+d3/2})
+vinn dn 0 pwl(0 {1.2-d0/2} {t0+100n} {1.2-d0/2} {t0+100.5n} {1.2-d1/2}
++ {t0+350n} {1.2-d1/2} {t0+350.5n} {1.2-d2/2} {t0+600n} {1.2-d2/2} {t0+600.5n} {1.2-d3/2})
 rinp dp inp 1k
 rinn dn inn 1k
 
@@ -44,7 +52,7 @@ ccode0 code0 0 5f
 cvalid valid 0 5f
 cready ready 0 5f
 
-.tran 0.5n 1500n
+.tran 0.5n 2000n
 
 .control
 save v(vdd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
@@ -52,7 +60,7 @@ run
 let half = v(vdd)[0] / 2
 echo "# code bits MSB first (V)" > offset_codes.txt
 let rise = 1
-while rise <= 2
+while rise <= 4
   let tvalid = -1
   meas tran tvalid when v(valid)=half rise=$&rise
   if tvalid > 0

@@ -112,7 +112,7 @@ check "wake missing residue file fails" [expr {[post wake_post.tcl [file join $c
 check "wake garbled residues fail" [expr {[post wake_post.tcl [file join $cases wake_two_cases.txt] [file join $cases garbled_table.txt]] eq ""}]
 check "wake garbled codes fail" [expr {[post wake_post.tcl [file join $cases garbled_table.txt] [file join $cases wake_two_residues.txt]] eq ""}]
 
-foreach {name expected} {offset_two_codes.txt 3.5 offset_two_codes_reversed.txt 3.5 offset_two_codes_below.txt 3.5 offset_ideal.txt 0.0} {
+foreach {name expected} {offset_four_codes.txt 3.75 offset_four_codes_reversed.txt 3.75 offset_four_codes_below.txt 3.5 offset_ideal.txt 0.0} {
     set output [post offset_post.tcl [file join $cases $name]]
     check "offset $name" [expr {[figure $output offset_lsb] ne "" && [near [figure $output offset_lsb] $expected]}]
 }

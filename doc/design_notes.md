@@ -179,7 +179,11 @@ reading leaves out.
 - **Offset figure half an LSB off.** The offset script measured codes against 127.5, but a zero
   input is the centre of code 127 (the MSB trial compares against +1 uA, half a step), so an
   ideal converter read 0.5 LSB. It now measures against 127. The bench row above ("signed code
-  less 127.5") keeps the old reference.
+  less 127.5") keeps the old reference. The bench also converts four inputs of -0.375,
+  +0.125, -0.125 and +0.375 LSB in place of two zero inputs, so the mean code resolves the
+  offset to a quarter LSB. With the present comparator the ten seeds at tt give 0 to 4.0 LSB;
+  the worst seed reads code 131 at all four inputs, so its offset lies within 3.875 to
+  4.125 LSB, on the stretch row's limit.
 
 - **Latch kickback turned into a code-dependent error.** The converter lost up to 1.3 LSB during
   conversion at ff_hot (sine SNDR 43.1 dB). In 16 saved conversions of the sine there, 25 of the 128

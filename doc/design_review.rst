@@ -140,6 +140,19 @@ unless stated otherwise.
        4.21 kohm. The contributors are tabled in the design notes.
      - ramp at every corner, with the project row conversion_gain (204 to 216 LSB/V) and
        converter_ramp on the full-scale ramp.
+   * - DR15
+     - ngspice's m does not set a kit device's mult, and the kit scales mismatch by
+       1/sqrt(l w mult), so every device built with m drew one finger's mismatch. With mult set,
+       ten seeds still gave 0.5 to 15.5 LSB of offset at tt against the 4 LSB stretch row.
+     - every mismatch figure of a group built with m was wrong; the stretch row was far out
+     - mult equals m on every kit device that has m (tools/gen_dac.tcl writes both). The
+       offset's contributors were read one matched group at a time (design notes, Offset): the
+       latch pair on the sink gates (up to 19.5 LSB) and the sinks (up to 7.1 LSB) led. The
+       sinks are W=10 L=1, the error amplifiers run at 80 uA, and the preamplifier's pair,
+       which now takes the sink gates, is nfet_01v8 W=8 L=2. The offset script measures against
+       code 127, the centre for a zero input.
+     - offset bench, ten seeds at tt (0 to 4.0 LSB, stretch row offset_untrimmed); dac bench,
+       ten seeds at every corner.
    * - DR16
      - The park step at the end of a conversion (code 253 back to 1000_0000 on the full-scale
        ramp) pulled sump to 0.955 V at ss_hot, and the summing-node rows read settled points
@@ -150,6 +163,18 @@ unless stated otherwise.
        slow corners.
      - project rows summing_node_transient_low and summing_node_transient_high from the ramp
        at ss_cold and ss_hot; tests/seq_tb.sv checks the halfway code in cycle 9.
+   * - DR18
+     - The first conversion after wake read one code from the settled one at tt and ff_hot,
+       and at ss_cold the wake input read 255, so that corner could not see an upward error.
+       When boost fell, vbp stepped by 0.9 mV and recovered with a time constant of about
+       150 ns.
+     - wake row at zero margin; vacuous at ss_cold
+     - The wake input is the bin centre of code 240 (+0.527 V), 8 to 19 LSB inside the ends
+       at the four corners, and the post script fails below 3 LSB of margin. Half-width dummies
+       on vbp and vbpc take back the boost switches' charge when boost falls. The bench prints
+       the first conversion's error from the residue at the last decision (fine_err_lsb) and
+       the DAC error at the first conversion from its unit current (bias_err_lsb).
+     - wake bench at every corner, project row wake_bias (at most 0.25 LSB).
    * - DR19
      - A near-Nyquist sine of 64 conversions reads 42.5 dB SNDR at ff_hot with nothing clipped,
        and the codes miss the held value by up to 1.3 LSB. The latch pair sat on the sink gates

@@ -10,6 +10,7 @@ import tempfile
 import numpy
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.dont_write_bytecode = True   # keeps tools/ free of __pycache__
 sys.path.insert(0, os.path.join(root, "tools"))
 import sndr
 

@@ -45,18 +45,23 @@ CPU time in the development build of ngspice 45.
 ## Results
 
 Every figure is from the schematic with junction areas and estimated wire loads, in the
-development build of ngspice 45, with the command above.
+development build of ngspice 45, with the command above (the crossing ff_cold is ff at 1.9 V and
+-40 C). The first-cut rows ran the same benches with the first cut's comparator.
 
-| date | corner | design | SNDR (dB) | ENOB | rms error (LSB) | codes | at the ends | goal |
-|---|---|---|---|---|---|---|---|---|
-| 2026-12-22 | ff_hot | first cut, latch on the sink gates | 43.05 | 6.86 | 0.594 | 8 to 246 | 0 | missed |
-| 2026-12-22 | ff_hot | comparator preamplifier | 49.17 | 7.88 | 0.286 | 11 to 243 | 0 | met |
-| 2026-12-22 | tt | comparator preamplifier | 50.04 | 8.02 | 0.270 | 6 to 248 | 0 | met |
-| 2026-12-22 | ss_cold | comparator preamplifier | 48.60 | 7.78 | 0.337 | 0 to 255 | 7 | met, clipped |
+| date | corner | design | SNDR (dB) | ENOB | rms error (LSB) | from held value, rms and worst (LSB) | codes | at the ends | goal |
+|---|---|---|---|---|---|---|---|---|---|
+| 2026-12-22 | tt | first cut, latch on the sink gates | 51.35 | 8.24 | 0.238 | 0.239, 0.53 | 3 to 251 | 0 | met |
+| 2026-12-22 | ff_hot | first cut, latch on the sink gates | 43.05 | 6.86 | 0.594 | 0.605, 1.23 | 8 to 246 | 0 | missed |
+| 2026-12-22 | tt | comparator preamplifier | 50.04 | 8.02 | 0.270 | 0.277, 0.48 | 6 to 248 | 0 | met |
+| 2026-12-22 | ff_hot | comparator preamplifier | 49.17 | 7.88 | 0.286 | 0.287, 0.59 | 11 to 243 | 0 | met |
+| 2026-12-22 | ss_cold | comparator preamplifier | 48.60 | 7.78 | 0.337 | 0.238, 0.52 | 0 to 255 | 7 | met, clipped |
+| 2026-12-22 | ss_hot | comparator preamplifier | 49.34 | 7.90 | 0.291 | SSHOT | 6 to 248 | 0 | met |
+| 2026-12-22 | ff_cold (crossing) | comparator preamplifier | 49.66 | 7.96 | 0.286 | 0.288, 0.49 | 4 to 250 | 0 | met |
 
 The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked
 the comparator's sink gates at every latch edge and the two shunt loops recovered unequally, by
 DAC code (design notes, Comparator). The comparator preamplifier removed that. At ss_cold the
 conversion gain (222 LSB/V in the ramp) puts the 0.58 V sine's peak at 128 LSB, so seven of the
-64 codes sit at 0 or 255 and the figure there includes that clipping. The SNDR there will move
-once the conversion gain is set for the corners.
+64 codes sit at 0 or 255 and the figure there includes that clipping. It will change when the
+conversion gain is set for the corners. At tt both designs sit at the quantisation limit, and the
+1.3 dB between them comes from where the samples fall against the code edges.

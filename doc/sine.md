@@ -55,7 +55,7 @@ development build of ngspice 45, with the command above (the crossing ff_cold is
 | 2026-12-22 | tt | comparator preamplifier | 50.04 | 8.02 | 0.270 | 0.277, 0.48 | 6 to 248 | 0 | met |
 | 2026-12-22 | ff_hot | comparator preamplifier | 49.17 | 7.88 | 0.286 | 0.287, 0.59 | 11 to 243 | 0 | met |
 | 2026-12-22 | ss_cold | comparator preamplifier | 48.60 | 7.78 | 0.337 | 0.238, 0.52 | 0 to 255 | 7 | met, clipped |
-| 2026-12-22 | ss_hot | comparator preamplifier | 49.34 | 7.90 | 0.291 | SSHOT | 6 to 248 | 0 | met |
+| 2026-12-22 | ss_hot | comparator preamplifier | 49.34 | 7.90 | 0.291 | 0.295, 0.46 | 6 to 248 | 0 | met |
 | 2026-12-22 | ff_cold (crossing) | comparator preamplifier | 49.66 | 7.96 | 0.286 | 0.288, 0.49 | 4 to 250 | 0 | met |
 
 The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked

@@ -21,7 +21,7 @@ test: build
 bench: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# transistor sine, about 25 CPU-minutes a corner, outside CI
+# transistor sine, outside CI: 8 to 10 CPU minutes a corner in the development build
 sine: build
 	signoff sim benches/records.toml sine --corner $(CORNER)
 

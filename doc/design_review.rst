@@ -136,4 +136,6 @@ unless stated otherwise.
        outputs, so the kick lands on two matched nodes. The kick on the sink gates falls to
        about 11 mV, and the conversion gain falls by about 2.5 % at every corner.
      - transistor sine (``make sine CORNER=...``, outside CI, records in the Transistor sine
-       document), ramp at tt and ff_hot, comparator and stability benches at the four corners.
+       document): 50.0 dB at tt, 49.2 dB at ff_hot, 48.6 dB at ss_cold with seven codes
+       clipped, codes within 0.59 LSB of the held value. Ramp at tt and ff_hot (0.463 and
+       0.424 LSB), comparator and stability benches at the four corners.

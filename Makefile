@@ -29,7 +29,7 @@ crossings: build
 	signoff sim benches/records.toml vic sah sah_idle dac sumnode comparator stability pd \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
-# Transistor sine, about 25 CPU-minutes a corner, outside CI
+# Transistor sine, outside CI: about 10 CPU minutes a corner
 sine: build
 	signoff sim benches/records.toml sine --corner $(CORNER) --out build/sine/$(CORNER)
 

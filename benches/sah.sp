@@ -70,9 +70,10 @@ xsah inp inn hp hn trk trkb bp bpb vdd vss sah
 
 .control
 save v(hp) v(hn) v(srcp) v(srcn) v(diff) v(inp) v(inn) v(trk) v(trkb) v(bp) v(bpb) v(vdd) v(vss)
+save v(xsah.baseclock)
 foreach side p n
   save v(xsah.gate$side) v(xsah.top$side) v(xsah.base$side) v(xsah.control$side)
-  save v(xsah.stack$side) v(xsah.sense$side) v(xsah.release$side) v(xsah.bottom$side)
+  save v(xsah.stack$side) v(xsah.bottom$side)
 end
 tran 0.05n 4440n 0 0.05n
 
@@ -161,38 +162,36 @@ let bend = vecmax(abs(hold_error - ymean - slope*(level - xmean)))
 * Every MOS of the sampler as name, polarity (1 NMOS, -1 PMOS), drain, gate, source and body.
 * The gate counts against source and drain alike. The body counts against either terminal,
 * reverse (body below an NMOS terminal, above a PMOS one) and forward apart.
-set devices = ( xs1p 1 inp xsah.gatep hp vss
-+ xs1dummyp 1 hp trkb hp vss
+set devices = ( xclockp -1 xsah.baseclock trk vdd vdd
++ xclockn 1 xsah.baseclock trk vss vss
++ xs1p 1 inp xsah.gatep hp vss
++ xs1dummyp 1 hp xsah.baseclock hp vss
 + xchargep -1 vdd xsah.gatep xsah.topp xsah.topp
 + xpassp -1 xsah.topp xsah.controlp xsah.gatep xsah.topp
-+ xbasefollowp 1 inp xsah.gatep xsah.basep vss
++ xbasefollowp -1 inp trkb xsah.basep inp
 + xcontrolfollowp 1 xsah.controlp xsah.gatep xsah.basep vss
 + xcontrolonp 1 xsah.controlp trk xsah.basep vss
-+ xcontroloffp -1 xsah.controlp trk vdd vdd
++ xcontroloffp -1 xsah.controlp xsah.gatep vdd vdd
 + xholdp -1 xsah.stackp trkb vdd vdd
 + xguardp 1 xsah.gatep vdd xsah.stackp xsah.stackp
-+ xresetp 1 xsah.stackp trkb vss vss
-+ xsensep 1 xsah.gatep vdd xsah.sensep xsah.sensep
-+ xreleasep -1 xsah.releasep xsah.sensep vdd vdd
-+ xclearp 1 xsah.releasep trk vss vss
-+ xbaseresetp 1 xsah.basep xsah.releasep vss vss
++ xresetp 1 xsah.stackp trkb xsah.basep xsah.basep
++ xbaseresetp 1 xsah.basep xsah.baseclock vss vss
++ xbasedropp 1 xsah.basep trkb vss vss
 + xs2p 1 xsah.bottomp bp vss vss
 + xs2dummyp 1 xsah.bottomp bpb xsah.bottomp vss
 + xs1n 1 inn xsah.gaten hn vss
-+ xs1dummyn 1 hn trkb hn vss
++ xs1dummyn 1 hn xsah.baseclock hn vss
 + xchargen -1 vdd xsah.gaten xsah.topn xsah.topn
 + xpassn -1 xsah.topn xsah.controln xsah.gaten xsah.topn
-+ xbasefollown 1 inn xsah.gaten xsah.basen vss
++ xbasefollown -1 inn trkb xsah.basen inn
 + xcontrolfollown 1 xsah.controln xsah.gaten xsah.basen vss
 + xcontrolonn 1 xsah.controln trk xsah.basen vss
-+ xcontroloffn -1 xsah.controln trk vdd vdd
++ xcontroloffn -1 xsah.controln xsah.gaten vdd vdd
 + xholdn -1 xsah.stackn trkb vdd vdd
 + xguardn 1 xsah.gaten vdd xsah.stackn xsah.stackn
-+ xresetn 1 xsah.stackn trkb vss vss
-+ xsensen 1 xsah.gaten vdd xsah.sensen xsah.sensen
-+ xreleasen -1 xsah.releasen xsah.sensen vdd vdd
-+ xclearn 1 xsah.releasen trk vss vss
-+ xbaseresetn 1 xsah.basen xsah.releasen vss vss
++ xresetn 1 xsah.stackn trkb xsah.basen xsah.basen
++ xbaseresetn 1 xsah.basen xsah.baseclock vss vss
++ xbasedropn 1 xsah.basen trkb vss vss
 + xs2n 1 xsah.bottomn bp vss vss
 + xs2dummyn 1 xsah.bottomn bpb xsah.bottomn vss )
 
@@ -274,7 +273,7 @@ while row < rows
   end
   let row = row + 1
 end
-if rows <> 34
+if rows <> 32
   let failed = failed + 1
 end
 echo "worst drain-source: $vds_device, gate: $vgs_device, body reverse: $vbs_device, body forward: $forward_device"

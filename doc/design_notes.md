@@ -77,31 +77,71 @@ schematic in development decks at the corner named, unless a project bench is na
   base-to-input switch was still on, which pulled the input and hp by about 55 mV at the sampling
   edge (pedestal -18.5 mV at tt). The base is now grounded through a release node that rises
   only once the boosted gate has fallen. The pedestal fell to -12 mV and the bend to 0.013 LSB.
-- **Top plate dragged at turn-off (not fixed).** The pass PMOS gate rises only to vdd while the
-  top plate sits at input plus vdd, so the top follows the gate down and pushes charge through
-  the boost capacitor into the input. It is common mode and nearly signal independent, so it is
-  budgeted, not fixed.
+- **Top plate dragged at turn-off.** The pass PMOS gate rises only to vdd while the top plate
+  sits at input plus vdd, so the top followed the gate down and pushed charge through the boost
+  capacitor into the input. This was budgeted as common mode until the base-first turn-off below,
+  which opens the base switch before the top plate moves.
 - **Sampler devices beyond the 1.8 V model range.** The kit's 1.8 V models hold for VDS and
   VGS up to 1.95 V and VBS from +0.3 to -1.95 V. With a 1.5 V side at ff_hot the boosted gate
   reaches 3.25 V. While tracking, the guard of the gate reset saw 2.36 V drain to source and the
   whole 3.24 V across its drain junction, and the release PMOS 3.24 V from gate to drain. A PMOS
-  now holds the guard's source at vdd while tracking (1.3 V across the guard), the guard sits
-  in its own p-well tied to its source, and the release PMOS reads the gate through a sense
-  NMOS that stops at vdd less a threshold. Tracking, bend and droop are unchanged.
-- **Guard at the sampling edge (not fixed).** For about 0.2 ns after trk falls the guard still
-  sees 2.41 V (ff_hot) to 2.58 V (ss_hot) drain to source. The pass PMOS stays on until the top
-  plate falls under vdd plus a threshold, so the guard drains the bootstrap capacitor as well
-  as the gate, while the reset device has already pulled its source to ground. At ss_cold no
-  guard with its gate at vdd can conduct from a 3.1 V gate within 1.95 V. Grounding the base on
-  trkb, with the guard's source reset to the base, kept the guard under 1.95 V, but the base
-  follower then kicked inp by 0.33 V, hp fell by 0.5 V with S2 open, the bottom plate reached
-  -0.47 V (S2's drain junction forward biased, 2.37 V across the S2 dummy's gate) and the bend
-  rose from 0.015 to 0.043 LSB at ff_hot. The S2 dummy also sees 2.03 V gate to drain at ff_hot
-  with the present circuit (bottom plate at -0.1 V while S2 is open), the base dips to -0.22 V
-  when tracking starts after power-down (1.97 V across the control switch at tt), and the
-  release node dips to -0.41 V when the base is dragged down through the bootstrap capacitor,
-  which forward biases the clear device's drain. Driving the clear device from the sense node
-  moved these by a few tens of mV either way and was not kept.
+  now holds the guard's source at vdd while tracking (1.3 V across the guard), and the guard sits
+  in its own p-well tied to its source. Tracking, bend and droop were unchanged.
+- **Guard at the sampling edge.** For about 0.2 ns after trk fell the guard still saw 2.41 V
+  (ff_hot) to 2.58 V (ss_hot) drain to source. The pass PMOS stayed on until the top plate fell
+  under vdd plus a threshold, so the guard drained the bootstrap capacitor as well as the gate,
+  while the reset device had already pulled its source to ground. Grounding the base on trkb
+  through the old NMOS base switch kicked inp by 0.33 V and drove the bottom plate to -0.47 V.
+  The S2 dummy saw 2.03 V at ff_hot (bottom plate at -0.1 V while S2 is open), the base dipped to
+  -0.22 V when tracking started after power-down, and the release node undershot to -0.41 V.
+  The fix turns the switch off base first:
+  - The base switch is a PMOS on trkb with its n-well at the input, so it opens at the edge
+    whatever the gate does. The NMOS base switch on the boosted gate stayed on while the base fell.
+  - A small NMOS on trkb (the base drop device) then pulls the base down in 0.15 to 0.3 ns. The pass
+    device is still on, so the gate and the top plate fall with the base and no device sees more
+    than the boost. The guard's stack is reset to the base, not to ground.
+  - A slow copy of trkb (baseclock, 0.3 to 0.55 ns edges from a small inverter and an 18 fF MIM
+    load) drives a strong base hold device. It holds the base near ground at the start of
+    tracking until the top plate has shared its charge with the gate, which was what pulled the
+    base negative.
+  - The PMOS that lifts the pass device's control to vdd is gated by the switch gate instead of
+    trk. In the converter trk falls about 0.1 ns before trkb, and in that gap the old device
+    pushed the control, and through the control follower the base, 0.2 V over inp (S1 saw
+    2.07 V gate to source at ff_hot). On the gate it turns on only once the base drop has taken
+    the gate under vdd.
+  - A 12 fF MIM capacitor on each stack node. The rising gate kicked the bare stack 60 mV over vdd
+    at the start of tracking, and a wider hold device instead forward biased the guard's well.
+  - The S1 dummy moved to baseclock and to the full S1 width, because on trkb it switched before
+    S1 and its channel never forms on a 1.5 V side. The bottom plate dip is now 40 mV at ff_hot.
+  - The sense, release and clear devices are gone.
+
+  Attempts on the way, at tt and ff_hot in development decks of the sah bench:
+
+  | change | worst device voltage | cause |
+  |---|---|---|
+  | PMOS base switch, base reset and stack reset to the base, all on trkb | 2.31 V (tt) | base at -0.5 V at the start of tracking, inp pulled to 0.39 V |
+  | base reset on a NAND of trk and a long-channel delay of trkb | 2.17 V (ff_hot) | delay inverter kicked 0.27 V over vdd by the trkb edge, and the gate lagged a fast base drop (2.1 V on the control follower) |
+  | base reset on a slow inverter of trk (long NMOS), base reset 1 um wide | 2.03 V (ff_hot) | baseclock kicked 0.11 V over vdd, base at -0.1 V at the first tracking |
+  | slow fall from four short NMOS in series, base reset 0.5 um wide | 2.27 V (ff_hot) | floating inner nodes forward biased 0.45 V, base at -0.25 V at the first tracking |
+  | baseclock with the MIM load, base reset only on baseclock | 2.27 V (ff_hot) | base floated after the base switch opened and rose 0.54 V above inp, S1 gate-source 2.2 V |
+  | base drop device on trkb added, S1 dummy on baseclock at full width | 1.947 V (ff_hot) | met in the sah bench, 2.07 V in the converter (control lift on trk) |
+  | control lift on a long-channel PMOS on trk | 2.02 V (ff_hot) | the trk edge kicked the control 0.1 V over vdd |
+  | control lift on the switch gate | 1.96 V (ff_hot) | stack kicked 60 mV over vdd when the gate rises |
+  | wider hold device, or narrower guard | 1.95 V (ff_hot) | guard well forward biased 0.32 to 0.35 V |
+  | stack capacitor, base hold 4 um, base drop 0.75 um | 1.946 V (ff_hot) | met |
+  | base drop 1 um | 1.96 V (ff_hot) | gate lagged the base on the control follower |
+
+  The remaining ff_hot figure (1.946 V) belongs to devices gated by the bench's trkb, whose
+  driver overshoots vdd by 45 mV. Bend and tracking stayed within a few hundredths of an LSB of
+  their old figures. S1 now turns off 0.15 to 0.4 ns after trk falls in the sah bench (ss_hot
+  slowest), against 0.2 ns before, because the gate follows the base down.
+- **Clock overshoot and S1 turn-off in the converter (open).** In a development copy of the ramp
+  deck at ff_hot, clkgen's trkb and bpb overshoot vdd by 66 and 72 mV, so the S2 dummy (bpb
+  against a bottom plate near ground) sees 1.97 V and the base drop device 1.97 V. No row covers
+  the converter's clock edges, and the sah bench drives its own inverters. There S1 is off
+  about 0.25 ns after trk falls and S2 recloses 0.44 ns after, so the margin at the slow corners,
+  where S1 takes 0.4 ns in the sah bench, has not been checked in the converter.
+
 - **Rdeg from the hand estimate.** 3.5 kohm gave 228 uA/V. Rdeg is 3.82 kohm (res_high_po
   w=1.41, the width of the reference resistor), and a W=60 pair holds the Gm referred to IREF
   within -2.4 % to +2.9 % over the four corners.

@@ -26,7 +26,8 @@ xcontroloffp controlp gatep vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.14
 * The hold device keeps the guard's source at vdd while tracking. At the sampling edge the stack
 * is reset to the falling base rather than to ground, so the guard never sees more than the boost.
 * The guard sits in its own p-well over deep n-well tied to the stack, and the reset in its own
-* p-well over deep n-well tied to the base, because the stack rises above vdd at the edges.
+* p-well over deep n-well tied to the base. The stack rises up to 45 mV over vdd at the edges,
+* which left the reset's drain junction with no margin on a grounded well.
 xholdp stackp trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ charges the stack node only
 xguardp gatep vdd stackp stackp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate falls in about 0.2 ns
 xstackcapp stackp vss sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12 fF, the rising gate kicked the bare stack 60 mV over vdd

@@ -136,11 +136,20 @@ schematic in development decks at the corner named, unless a project bench is na
   their old figures. S1 now turns off 0.15 to 0.4 ns after trk falls in the sah bench (ss_hot
   slowest), against 0.2 ns before, because the gate follows the base down.
 - **Clock overshoot and S1 turn-off in the converter (open).** In a development copy of the ramp
-  deck at ff_hot, clkgen's trkb and bpb overshoot vdd by 66 and 72 mV, so the S2 dummy (bpb
-  against a bottom plate near ground) sees 1.97 V and the base drop device 1.97 V. No row covers
-  the converter's clock edges, and the sah bench drives its own inverters. There S1 is off
-  about 0.25 ns after trk falls and S2 recloses 0.44 ns after, so the margin at the slow corners,
-  where S1 takes 0.4 ns in the sah bench, has not been checked in the converter.
+  deck at ff_hot, clkgen's trkb and bpb overshoot vdd by 66 and 72 mV. Every sampler device
+  gated by them against a node near ground or vdd then sees 1.95 to 1.97 V: the S2 dummies
+  (1.97 V), the base drop devices (1.965 V), the hold and reset devices (1.96 V) and the base
+  switches (1.95 V). Every other sampler device stays under 1.935 V there. No row covers the
+  converter's clock edges, and the sah bench drives the sampler from its own inverters, whose
+  overshoot is 45 mV. In the same deck S1 is off 0.20 to 0.25 ns after trk falls and S2 recloses
+  0.44 to 0.46 ns after, so S1 is off first at ff_hot. The slow corners, where S1 takes up to
+  0.4 ns in the sah bench, have not been checked in the converter.
+- **Ramp at ff_hot moves with the deck's numerics.** The converter ramp with the base-first
+  sampler gave a fit error of 0.935 LSB and 206.2 LSB/V from the ramp bench at ff_hot, and
+  1.202 LSB and 204.6 LSB/V from a copy of the same deck that only saves more nodes. The former
+  sampler gave 0.804 LSB and 205.0 LSB/V from the ramp bench. Single codes move by one or two
+  between such runs, so the ff_hot fit error and gain carry about 0.3 LSB and 1.5 LSB/V of
+  numerical spread, and the gain sits near its 204 LSB/V floor.
 
 - **Rdeg from the hand estimate.** 3.5 kohm gave 228 uA/V. Rdeg is 3.82 kohm (res_high_po
   w=1.41, the width of the reference resistor), and a W=60 pair holds the Gm referred to IREF

@@ -1,22 +1,22 @@
 .subckt comparator sump sumn vsum lat latb cmp vbcmp vdd vss
 
 * SHUNT SINKS
-xsink_p sump gate_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.9 mS at Ib, which refers less gate offset to the node current
-xsink_n sumn gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xsink_p
+xsink_p sump gate_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1.3 mS at Ib: less gate offset reaches the node than at L=0.25, and its gate leaves 50 degrees at sf_cold
+xsink_n sumn gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xsink_p
 
 * ERROR AMPLIFIERS
 * The node drives the diode side of the mirror, so the sink gate follows the node upward.
-xsense_p mirror_p sump tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 40 uA, source low enough for the sink gate swing
+xsense_p mirror_p sump tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 20 uA, source low enough for the sink gate swing
 xref_p gate_p vsum tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsense_p
 xdiode_p mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, for a mirror pole well above the crossover
 xload_p gate_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdiode_p
-xtail_p tail_p vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 80 uA, keeps the loop speed with the lower sink gm
+xtail_p tail_p vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four vbcmp units, 40 uA; 80 uA left 31 degrees at sf_cold
 
 xsense_n mirror_n sumn tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 xref_n gate_n vsum tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 xdiode_n mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the sump side
 xload_n gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the sump side
-xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
+xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 
 * LOOP COMPENSATION
 * The node pole sets the crossover, so the lead-lag on the sink gate brings the high-frequency

@@ -40,12 +40,12 @@ converter's own error. The goal is at least 45 dB at tt, ss_cold and ff_hot.
 
 Run it with `make sine CORNER=ff_hot`, which is
 `signoff sim benches/records.toml sine --corner ff_hot`. One corner took 8 to 10 minutes of
-CPU time in the development build of ngspice 45.
+CPU time in ngspice 45 as installed on this machine, the build that CI uses.
 
 ## Results
 
-Every figure is from the schematic with junction areas and estimated wire loads, in the
-development build of ngspice 45, with the command above (the crossing ff_cold is ff at 1.9 V and
+Every figure is from the schematic with junction areas and estimated wire loads, in
+ngspice 45 as installed on this machine, with the command above (the crossing ff_cold is ff at 1.9 V and
 -40 C). The first-cut rows ran the same benches with the first cut's comparator.
 
 | date | corner | design | SNDR (dB) | ENOB | rms error (LSB) | from held value, rms and worst (LSB) | codes | at the ends | goal |

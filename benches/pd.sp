@@ -46,10 +46,11 @@ cready ready 0 5f
 .control
 save v(vdd) i(vdd)
 tran 0.5n 400n
-* the supply sources current, so i(vdd) is negative; the positive start value marks a failed measure
-let idd = 1
+* The supply sources current, so i(vdd) is negative. A failed measure keeps the start value.
+* At the cold crossings the average is a fraction of a nA into vdd, which prints as negative.
+let idd = 1e3
 meas tran idd avg i(vdd) from=200n to=400n
-if idd < 0
+if idd < 1
   let idd_ua = -idd * 1e6
   echo "idd_ua = $&idd_ua"
 end

@@ -163,6 +163,21 @@ unless stated otherwise.
        slow corners.
      - project rows summing_node_transient_low and summing_node_transient_high from the ramp
        at ss_cold and ss_hot; tests/seq_tb.sv checks the halfway code in cycle 9.
+   * - DR17
+     - With a 1.5 V side at ff_hot the boosted S1 gate reaches about 3.2 V, and the guard in its
+       reset path sees about 2 V drain to source. Measured over the sah bench, devices of the
+       first cut saw up to 2.58 V drain to source and 3.29 V gate to drain, beyond the kit's
+       1.8 V model range (VDS and VGS 0 to 1.95 V, VBS +0.3 to -1.95 V).
+     - reliability and model validity
+     - The switch turns off base first: a PMOS base switch on trkb in its own n-well at the
+       input, a small NMOS that pulls the base down while the pass device still conducts, the
+       guard's stack reset to the base, guard and reset each in its own p-well over deep
+       n-well, and a slow local clock for a base hold so the base never dips under ground. The
+       sah bench now reads 1.74 to 1.93 V (VDS), 1.77 to 1.95 V (VGS) and 0.19 to 0.23 V of
+       forward body bias at the four corners.
+     - project rows sah_vds_max, sah_vgs_max and sah_vbs_max from the sah bench at every
+       corner. In the converter clkgen's trkb and bpb overshoot vdd by about 70 mV at ff_hot,
+       which puts a few devices at 1.95 to 1.97 V; no row covers that yet (pending).
    * - DR18
      - The first conversion after wake read one code from the settled one at tt and ff_hot,
        and at ss_cold the wake input read 255, so that corner could not see an upward error.

@@ -114,6 +114,16 @@ schematic in development decks at the corner named, unless a project bench is na
   gave alternating decisions over a band of 1 LSB without mismatch and up to 9 LSB with it.
   Each decision pushes the next one toward the other sign, so the comparator has memory.
 
+- **Phase margin 29.5 degrees at the crossing sf_cold.** The offset sizing (sinks W=10 L=1,
+  80 uA amplifiers) together with the preamplifier left 29.5 degrees at sf_cold (sf, 1.7 V,
+  -40 C) and 41.9 degrees at ss_cold_rc_low, and at sf_cold the comparator bench got no decision
+  at 0.5 uA. The preamplifier's pair size moved the margin by 2 degrees, and a larger lead-lag
+  (xzero l=2.4, 1.2 pF) reached only 38.9 degrees. The 80 uA amplifiers were the cause: with
+  40 uA the same sink gave 50.5 degrees. The sinks are now W=10 L=0.5 with 40 uA amplifiers and
+  xzero l=1.8, which gives 50.0 to 61.6 degrees at the four corners and the eight crossings,
+  decisions in 0.64 to 1.16 ns at all twelve, and 0 to 3.25 LSB of offset over the ten seeds at
+  tt (stability, comparator and offset benches).
+
 ## Offset
 
 The converter offset at zero input is the sum of each matched group's imbalance at the summing

@@ -53,8 +53,8 @@ unless stated otherwise.
      - With the DAC keeping its last code while tracking, a side's residue reaches 255 uA
        against Ib, a sink is cut off and the node falls. The recovery kicks hp.
      - blocks wake, costs margin everywhere
-     - The sequencer parks the DAC at 1000_0000 in reset, in power-down, while tracking (from
-       cycle 0, after a halfway step in cycle 9, DR16) and when idle.
+     - The sequencer parks the DAC at 1000_0000 in reset, in power-down, while tracking and
+       when idle.
      - ramp and wake benches (the parked code is in the sequencer RTL; its own bench is
        pending).
    * - DR6
@@ -155,14 +155,14 @@ unless stated otherwise.
        ten seeds at every corner.
    * - DR16
      - The park step at the end of a conversion (code 253 back to 1000_0000 on the full-scale
-       ramp) pulled sump to 0.955 V at ss_hot, and the summing-node rows read settled points
-       only.
-     - costs margin, the range was unobserved in transient
-     - The sequencer returns the DAC halfway to 1000_0000 in cycle 9 and the rest of the way in
-       cycle 0, so no step exceeds 64 units. The nodes stay within 1.01 to 1.14 V at both
-       slow corners.
+       ramp) pulls the summing node to 0.917 V at ss_hot and 0.937 V at ss_cold, and the
+       summing-node rows read settled points only.
+     - costs margin; the node leaves the range for a few ns while the sampler tracks
+     - Not fixed. A park in two half steps held the node but broke the residue bound of DR5
+       while tracking (near-Nyquist sine 37.8 dB at ss_cold); slower steering and faster sinks
+       moved the dip by 5 to 24 mV. The attempts are in the design notes.
      - project rows summing_node_transient_low and summing_node_transient_high from the ramp
-       at ss_cold and ss_hot; tests/seq_tb.sv checks the halfway code in cycle 9.
+       at ss_cold and ss_hot; the low row is listed in signoff/pending.
    * - DR17
      - With a 1.5 V side at ff_hot the boosted S1 gate reaches about 3.2 V, and the guard in its
        reset path sees about 2 V drain to source. Measured over the sah bench, devices of the

@@ -93,19 +93,16 @@ module seq (
             trk_req <= 1'b0;
             cmp_en  <= 1'b1;
           end
-          // The DAC returns to PARK in two half steps, in cycle 9 and then cycle 0, so the
-          // summing nodes never take more than 64 units at once.
           4'd8: begin
             code    <= {b[7:1], cmp};
             valid   <= 1'b1;
             trk_req <= 1'b1;
             cmp_en  <= 1'b0;
-            b       <= {1'b0, b[7:1]} + 8'd64;
+            b       <= PARK;
           end
           4'd9: begin
             busy  <= 1'b0;
             cycle <= '0;
-            b     <= PARK;
           end
           default: b <= (b & ~trial) | (cmp ? trial : 8'd0) | (trial >> 1);
         endcase

@@ -174,14 +174,9 @@ module seq_tb;
       expect_that(CONVERSION_VALID, valid === (cycle == 9),
                   $sformatf("input %h cycle %0d at %t: valid=%b", value, cycle, $realtime, valid));
 
-      if (cycle == 0) begin
+      if (cycle == 0 || cycle == 9) begin
         expect_that(CONVERSION_PARK, b === PARK,
                     $sformatf("input %h cycle %0d at %t: b=%b", value, cycle, $realtime, b));
-      end else if (cycle == 9) begin
-        expected = {1'b0, value[7:1]} + 8'd64;
-        expect_that(CONVERSION_PARK, b === expected,
-                    $sformatf("input %h cycle %0d at %t: b=%b, expected %b halfway to park",
-                              value, cycle, $realtime, b, expected));
       end else begin
         decided = ~(8'hFF >> (cycle - 1));
         expected = (value & decided) | (PARK >> (cycle - 1));

@@ -69,12 +69,24 @@ schematic in development decks at the corner named, unless a project bench is na
   pfet_01v8_lvt (L=0.35, the least length the kit models for lvt), which pass 225 to 290 uA at
   the same drop over the four corners.
 
-- **Park step out of range at ss_hot.** The full-scale ramp's last conversion ends at code
-  253, and the return to 1000_0000 moved 125 units off sump at once. The node fell to 0.955 V
-  at ss_hot (0.942 V with the comparator before its preamplifier) 3.6 ns after the edge that
-  ends cycle 8. The sequencer now returns the DAC halfway in cycle 9 and to 1000_0000 in cycle
-  0, so no step exceeds 64 units. The nodes then stay within 1.014 to 1.139 V at ss_hot and
-  1.026 to 1.138 V at ss_cold during the ramp, with the same codes.
+- **Park step out of range at the slow corners (not fixed).** The full-scale ramp's last
+  conversion ends at code 253, and the return to 1000_0000 at the end of cycle 8 moves 125
+  units off sump at once. With the present comparator the node falls to 0.917 V at ss_hot and
+  0.937 V at ss_cold about 3.6 ns after that edge (ramp bench, sum_min_v). Three attempts:
+  - Returning halfway in cycle 9 and the rest in cycle 0 held the nodes within 1.01 to 1.14 V,
+    but the DAC then stood away from 1000_0000 while the sampler tracked. A near-Nyquist input
+    that jumps from one end to the other then needs up to 191 uA of residue a side, more than
+    the sinks' bias, and the transistor sine at ss_cold fell to 37.8 dB (held values up to
+    16.7 mV short of the input). With the single park step it reads 49.4 dB. The sequencer
+    parks in one step again, because the design review's bound of 128 uA a side while tracking
+    must hold for any input.
+  - A slower release of the steering switches (pull-up L=0.6 in place of 0.15) moved the dip
+    by 5 mV (0.922 V at ss_hot), because the fast make edge already moves half the current.
+  - Sinks of L=0.25 with the lead-lag at l=1.2 (the loop before the offset sizing) gave
+    0.941 V at ss_hot and would give back the offset.
+  A halfway step in the spare cycle with tracking in cycle 0 alone (25 ns instead of 50 ns)
+  keeps the residue bound, but it needs the sampler's tracking rows moved to 25 ns and was not
+  tried. The rows summing_node_transient_low at ss_cold and ss_hot stay in signoff/pending.
 
 ## Comparator
 

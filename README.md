@@ -104,8 +104,9 @@ make test       # measurement, sequencer and reset tests
 ```
 
 One bench at one corner, while designing: `make bench BENCH=ramp CORNER=tt`. The transistor sine
-runs outside CI with `make sine CORNER=ff_hot` (about ten CPU minutes a corner in the development
-build), and its records are in the Transistor sine notes. CI (`bash .ci/run`)
+runs outside CI with `make sine CORNER=ff_hot` (about ten CPU minutes a corner), and its records
+are in the Transistor sine notes. The crossing corners run outside CI with `make crossings`, and
+their figures are in the Crossing corners notes. CI (`bash .ci/run`)
 installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on
 every configuration in signoff/ and prints signoff/pending.
 
@@ -125,4 +126,4 @@ Tcl 8.6, Python 3 with numpy, GNU make and a C++ compiler, and the SKY130 kit un
 | tools/ | measurements computed from bench output (Tcl, and Python with numpy for the sine), the DAC netlist generator |
 | tests/ | measurement tests and their cases, sequencer testbenches, planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table, design notes and the transistor sine records |
+| doc/ | design review table, design notes, the transistor sine records and the crossing corners |

@@ -57,6 +57,10 @@ ngspice 45 as installed on this machine, with the command above (the crossing ff
 | 2026-12-22 | ss_cold | comparator preamplifier | 48.60 | 7.78 | 0.337 | 0.238, 0.52 | 0 to 255 | 7 | met, clipped |
 | 2026-12-22 | ss_hot | comparator preamplifier | 49.34 | 7.90 | 0.291 | 0.295, 0.46 | 6 to 248 | 0 | met |
 | 2026-12-22 | ff_cold (crossing) | comparator preamplifier | 49.66 | 7.96 | 0.286 | 0.288, 0.49 | 4 to 250 | 0 | met |
+| 2026-12-22 | ss_cold | final sizing with a park in two half steps | 37.78 | 5.98 | 1.129 | 0.320, 0.53 | 5 to 249 | 0 | missed |
+| 2026-12-22 | tt | final sizing | 50.12 | 8.03 | 0.268 | 0.273, 0.46 | 6 to 248 | 0 | met |
+| 2026-12-22 | ss_cold | final sizing | 49.44 | 7.92 | 0.298 | 0.298, 0.48 | 2 to 252 | 0 | met |
+| 2026-12-22 | ff_hot | final sizing | 48.72 | 7.80 | 0.307 | 0.321, 0.59 | 9 to 245 | 0 | met |
 
 The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked
 the comparator's sink gates at every latch edge and the two shunt loops recovered unequally, by
@@ -65,3 +69,11 @@ conversion gain (222 LSB/V in the ramp) puts the 0.58 V sine's peak at 128 LSB, 
 64 codes sit at 0 or 255 and the figure there includes that clipping. It will change when the
 conversion gain is set for the corners. At tt both designs sit at the quantisation limit, and the
 1.3 dB between them comes from where the samples fall against the code edges.
+
+The final sizing is the design of this tree: the W=240 VIC pair with Rdeg 4.21 kohm, the
+cascoded reference sinks, the comparator with its preamplifier and offset sizing (sinks L=0.5,
+40 uA amplifiers), and the sampler that turns off base first. Its conversion gain (209 LSB/V at
+tt, 215 at ss_cold) keeps the sine off the rails at every corner. A park of the DAC in two half
+steps, tried for the summing-node dip, left the DAC away from 1000_0000 while the sampler tracked,
+so a near-Nyquist input pushed more residue into a sink than its bias and the held values fell up
+to 16.7 mV short at ss_cold. The sequencer parks in one step again (design notes, Summing nodes).

@@ -332,6 +332,7 @@ reading leaves out.
   | conversion gain, first cut (LSB/V) | 214.1 | 226.9 | | 205.5 |
   | conversion gain, second attempt | 210.4 | 216.6 | 208.2 | 204.7 |
   | conversion gain, third attempt | 209.0 | 215.4 | 207.9 | 204.4 |
+  | conversion gain, final comparator | 209.4 | 215.4 | 208.2 | 205.0 |
 
   - The pair's 2/gm, drain and body terms scale the degeneration differently at each corner.
     Widening the pair shrank the static Gm spread from 5.3 % (W=60) to 3.9 % (W=120 L=0.35)
@@ -348,7 +349,9 @@ reading leaves out.
   - Attempt 2 (cascoded sinks, W=120 L=0.35 pair, Rdeg 4.25 kohm) read 216.6 at ss_cold, over
     the window, with the end code clipped at 0. Attempt 3 (W=240 L=0.35 pair, Rdeg 4.21 kohm,
     comparator preamplifier) holds 204.4 to 215.4 LSB/V, inside the 204 to 216 window by
-    0.4 LSB/V at ff_hot and 0.6 LSB/V at ss_cold.
+    0.4 LSB/V at ff_hot and 0.6 LSB/V at ss_cold. With the comparator's final sizing (sinks
+    L=0.5, 40 uA amplifiers) the ramp reads 205.0 to 215.4 LSB/V. The crossing ss_cold_rc_low
+    reads 216.1 LSB/V (Crossing corners notes).
 
 ## Clock generator
 

@@ -21,7 +21,7 @@ xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 
 * LOOP COMPENSATION
 * The node pole sets the crossover, so the lead-lag on the sink gate brings the high-frequency
 * amplifier gain down to gm x Rz while the low-frequency gain keeps the node impedance low.
-xzero_p gate_p comp_p vss sky130_fd_pr__res_high_po w=0.35 l=1.8 $ sets the damping, within 0.4 uA of a 128 uA step 10 ns later
+xzero_p gate_p comp_p vss sky130_fd_pr__res_high_po w=0.35 l=1.8 $ sets the damping, 50 to 62 degrees over the corners and crossings
 xcomp_p comp_p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, zero a decade under the lowest crossover
 xzero_n gate_n comp_n vss sky130_fd_pr__res_high_po w=0.35 l=1.8 $ matches xzero_p
 xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xcomp_p
@@ -31,14 +31,14 @@ xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xcomp_p
 * recovered from that at rates set by the DAC code and flipped late decisions, so a
 * resistor-loaded pair takes the gates and the latch sits on its matched outputs.
 * Each output is the drain on the opposite gate, so pre_p rises with gate_p.
-xamp_p pre_n gate_p amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 standard-Vt for offset, gates 0.74 V or more
+xamp_p pre_n gate_p amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 standard-Vt for offset, gates 0.70 V or more over the corners and crossings
 xamp_n pre_p gate_n amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xamp_p
 xamp_tail amp_tail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two vbcmp units, 10 uA a side
 xamp_load_p pre_p vdd vss sky130_fd_pr__res_high_po w=0.35 l=58 $ about 60 kohm, 0.6 V at 10 uA over res corners because vbcmp follows IREF
 xamp_load_n pre_n vdd vss sky130_fd_pr__res_high_po w=0.35 l=58 $ matches xamp_load_p
 
 * REGENERATIVE LATCH
-xinput_p drain_p pre_p common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2 for offset
+xinput_p drain_p pre_p common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, its offset divided by the preamplifier gain
 xinput_n drain_n pre_n common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xinput_p
 xclock common lat switch vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop at 80 uA
 xlatch_tail switch vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 80 uA while deciding

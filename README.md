@@ -38,36 +38,37 @@ reach the transistor drivers through bridges with a 0.3 ns model delay and 0.1 n
 
 Every figure below is from the schematic with junction areas and estimated wire loads. No block
 is drawn yet, and no figure comes from the model, which is not built yet. The figures are from
-`signoff run signoff/didsar.toml` on 2026-12-21 in a development session, with the session's
-faster build of ngspice 45. The same run in CI's stock build of ngspice 45 gave identical figures
-in about six times the CPU time (19 minutes 56 seconds for the whole of .ci/run on 8 cores). The ramp inputs are the bin centres of codes 16 i + (8 + 5 i) mod 16 (i = 0 to
-15), so the low four bits of the sixteen codes take every value.
+`signoff run signoff/didsar.toml` on 2026-12-22 in ngspice 45 as installed on this machine, the
+build CI uses (14 minutes on 8 cores for the run). The ramp inputs are the bin centres of codes 1,
+22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184, 204, 215, 226 and 253, so the ends lie 1.8 LSB
+inside the full scale and the low four bits take every value.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
-| converter_ramp_typical | ramp fit error (LSB) | at most 1.5 | 0.534 | | | | schematic | met |
-| converter_ramp | ramp fit error (LSB) | at most 1.5 | 0.534 | 0.485 | 0.554 | 1.186 | schematic | met |
+| converter_ramp_typical | ramp fit error (LSB) | at most 1.5 | 0.483 | | | | schematic | met |
+| converter_ramp | ramp fit error (LSB) | at most 1.5 | 0.483 | 0.513 | 0.338 | 0.434 | schematic | met |
 | converter_monotonic | ramp steps down | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
-| wake | first code after wake (LSB) | at most 1 | 1 | 0 | 0 | 1 | schematic | met |
-| power | power at 4 MS/s (mW) | at most 4.6 | 2.148 | | | | schematic | met |
-| powerdown_current | power-down current (uA) | at most 2 | | | | 0.165 | schematic | met |
-| comparator_resolve | decision time, 0.5 uA (ns) | at most 8 | 0.965 | 1.434 | 1.426 | 0.774 | schematic | met |
-| dac_dnl | DNL, worst of ten seeds (LSB) | at most 0.7 | 0.394 | 0.461 | 0.384 | 0.346 | schematic with mismatch | met |
-| summing_node_low | lowest node voltage (V) | 0.95 to 1.2 | | 1.036 | 1.057 | | schematic | met |
-| summing_node_high | highest node voltage (V) | 0.95 to 1.2 | | 1.040 | 1.063 | | schematic | met |
-| loop_stability | phase margin (degrees) | at least 45 | 64.0 | 63.2 | 57.9 | 62.9 | schematic | met |
+| wake | first code after wake (LSB) | at most 1 | 0 | 0 | 0 | 0 | schematic | met |
+| power | power at 4 MS/s (mW) | at most 4.6 | 2.212 | | | | schematic | met |
+| powerdown_current | power-down current (uA) | at most 2 | | | | 0.178 | schematic | met |
+| comparator_resolve | decision time, 0.5 uA (ns) | at most 8 | 0.834 | 1.126 | 1.156 | 0.661 | schematic | met |
+| dac_dnl | DNL, worst of ten seeds (LSB) | at most 0.7 | 0.378 | 0.442 | 0.365 | 0.330 | schematic with mismatch | met |
+| summing_node_low | lowest settled node voltage (V) | 0.95 to 1.2 | | 1.073 | 1.071 | | schematic | met |
+| summing_node_high | highest settled node voltage (V) | 0.95 to 1.2 | | 1.079 | 1.078 | | schematic | met |
+| loop_stability | phase margin (degrees) | at least 45 | 57.6 | 55.1 | 54.1 | 55.8 | schematic | met |
 | sndr_model | SNDR near Nyquist (dB) | at least 45 | | | | | model | open, model not built |
 | model_agreement | model against transistors (LSB) | at most 1 | | | | | model | open, model not built |
 | sequencer_bench | failed checks | at most 0 | | | | | RTL around the model | open, model not built |
 | sequencer_reset | unknown outputs after reset | at most 0 | 0 | | | | RTL in Icarus | met |
 | sequencer_setup, _hold, _routed | slack (ns), violations | at least 0, at most 0 | | | | | OpenROAD flow | open, flow not built |
-| offset_untrimmed (stretch) | offset, worst of ten seeds (LSB) | at most 4 | 14.5 | | | | schematic with mismatch | missed, gates nothing |
-| rate_5msps (stretch) | ramp at 5 MS/s (LSB) | at most 1.5 | 0.534 | | | | schematic | met |
+| offset_untrimmed (stretch) | offset, worst of ten seeds (LSB) | at most 4 | 3.25 | | | | schematic with mismatch | met, gates nothing |
+| rate_5msps (stretch) | ramp at 5 MS/s (LSB) | at most 1.5 | 0.483 | | | | schematic | met, gates nothing |
 
 An empty cell is a corner that the row does not name. A row marked open is listed in
 signoff/pending with its reason. The dac row runs ten mismatch seeds at every corner. Its DNL
 comes from the measured bit weights, which reproduced full 256-code sweeps within 0.003 LSB on
-40 runs (design notes).
+40 runs (design notes). The offset bench converts four inputs from -0.375 to +0.375 LSB, so its
+figure resolves a quarter LSB.
 
 The project adds rows of its own for the plan's budgets of blocks that the specification does
 not bound, and for cases of the design review that need a bench of their own. They come from
@@ -75,19 +76,30 @@ the same run.
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
-| sah_tracking_low | tracking error, 0.9 V side (mV) | at most 0.235 | 0.011 | 0.009 | 0.025 | 0.006 | schematic | met |
-| sah_tracking_high | tracking error, 1.5 V side (mV) | at most 0.235 | 0.008 | 0.006 | 0.018 | 0.026 | schematic | met |
-| sah_hold_bend | bend of the held error (LSB) | at most 0.1 | 0.013 | 0.010 | 0.008 | 0.014 | schematic | met |
-| sah_droop | droop over 225 ns (LSB) | at most 0.25 | 0.001 | 0.000 | 0.001 | 0.001 | schematic | met |
+| conversion_gain | ramp slope (LSB/V) | 204 to 216 | 209.35 | 215.42 | 208.19 | 204.95 | schematic | met |
+| summing_node_transient_low | lowest node voltage in the ramp (V) | 0.95 to 1.2 | | 0.937 | 0.917 | | schematic | missed, pending |
+| summing_node_transient_high | highest node voltage in the ramp (V) | 0.95 to 1.2 | | 1.181 | 1.193 | | schematic | met |
+| sah_tracking_low | tracking error, 0.9 V side (mV) | at most 0.235 | 0.021 | 0.018 | 0.049 | 0.014 | schematic | met |
+| sah_tracking_high | tracking error, 1.5 V side (mV) | at most 0.235 | 0.012 | 0.011 | 0.029 | 0.026 | schematic | met |
+| sah_hold_bend | bend of the held error (LSB) | at most 0.1 | 0.008 | 0.007 | 0.004 | 0.006 | schematic | met |
+| sah_droop | droop over 225 ns (LSB) | at most 0.25 | 0.002 | 0.001 | 0.001 | 0.002 | schematic | met |
 | sah_after_idle | first sample after a drained idle (LSB) | at most 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | schematic | met |
-| vic_linearity | VIC linearity error (LSB) | at most 0.4 | 0.008 | 0.116 | 0.015 | 0.111 | schematic | met |
-| vic_tail_margin | tail margin at full scale (V) | at least 0 | 0.159 | 0.138 | 0.155 | 0.171 | schematic | met |
+| sah_vds_max | largest sampler VDS (V) | at most 1.95 | 1.829 | 1.737 | 1.740 | 1.931 | schematic | met |
+| sah_vgs_max | largest sampler VGS or VGD (V) | at most 1.95 | 1.875 | 1.789 | 1.771 | 1.946 | schematic | met |
+| sah_vbs_max | largest sampler reverse VBS (V) | at most 1.95 | 1.829 | 1.737 | 1.740 | 1.931 | schematic | met |
+| wake_bias | DAC error from the bias at the first conversion (LSB) | at most 0.25 | 0.010 | 0.057 | 0.009 | 0.040 | schematic | met |
+| vic_linearity | VIC linearity error (LSB) | at most 0.4 | 0.080 | 0.017 | 0.093 | 0.184 | schematic | met |
+| vic_tail_margin | tail margin at full scale (V) | at least 0 | 0.224 | 0.190 | 0.226 | 0.249 | schematic | met |
 | sequencer_rtl | failed RTL checks | at most 0 | 0 | | | | RTL in Icarus | met |
 
 The run also planted three faults, each in a copy of the project, and each failed its row: the
-SR latch's set and clear crossed in the comparator (comparator_resolve), b[0] and b[2] crossed
-between sequencer and DAC (converter_ramp_typical, 1.91 LSB in a separate run), and a power-down
-synchroniser set only at clock edges (sequencer_rtl).
+SR latch's set and clear crossed in the comparator (comparator_resolve, 12.5 ns at every corner),
+b[0] and b[2] crossed between sequencer and DAC (converter_ramp_typical, 1.894 LSB), and a
+power-down synchroniser set only at clock edges (sequencer_rtl, 6 failed checks).
+
+Outside CI, the transistor sine near Nyquist reads 50.1 dB at tt, 49.4 dB at ss_cold and 48.7 dB
+at ff_hot (Transistor sine notes), and the block benches and the ramp at the crossing corners
+are in the Crossing corners notes.
 
 ## Sign-off
 

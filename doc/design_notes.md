@@ -58,6 +58,13 @@ schematic in development decks at the corner named, unless a project bench is na
   A diode-connected lvt device above the diode alone (no copy cascode) dropped the diode to
   0.05 V and gave a ratio of 1.33 to 1.60. The boost sink got the same cascode at 4x, so the
   boosted current density still matches.
+- **Slower wake of the unit current with the cascoded sinks (not fixed).** The lvt cascodes add
+  gate area on vbr, which charges from IREF alone after release. 700 ns after release the unit
+  current is now 3.8 % (ss_cold) and 3.7 % (ss_hot) from its final value, against 1.1 % and
+  0.9 % before and the plan's 0.2 %; tt and ff_hot read 0.41 % and 0.14 % (unit_700ns_pct of the
+  wake bench in the sign-off run). The first conversion at 1 us still lands on the settled code
+  at every corner, with 0.06 LSB of bias error at most (wake_bias). A boost of the vbr line
+  itself, not only of vbp and vbpc, is the next step; it was not tried.
 
 ## Summing nodes
 

@@ -35,9 +35,9 @@ vstart startin 0 pwl(0 0 {wake0+1u-0.25n} 0 {wake0+1u+0.25n} {vdd} 2200n {vdd} 2
 rstart startin start 50
 
 * +0.52734375 V differential (bin centre of code 240 at 256 codes over 1.2 V), 1.2 V common
-* mode, through 1 kohm a side. It reads 247 at 227 LSB/V and 235 at 204 LSB/V, at least
-* 3 LSB inside the top at every conversion gain the corners allow, and still tests the parked
-* DAC's recovery near the top of the range.
+* mode, through 1 kohm a side. By hand it converts to 247 at 227 LSB/V and to 235 at 204 LSB/V,
+* at least 3 LSB inside the top at every conversion gain the corners allow, and it still tests
+* the parked DAC's recovery near the top of the range.
 vinp dp 0 1.463671875
 vinn dn 0 0.936328125
 rinp dp inp 1k

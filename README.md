@@ -87,6 +87,7 @@ the same run.
 | sah_vds_max | largest sampler VDS (V) | at most 1.95 | 1.829 | 1.737 | 1.740 | 1.931 | schematic | met |
 | sah_vgs_max | largest sampler VGS or VGD (V) | at most 1.95 | 1.875 | 1.789 | 1.771 | 1.946 | schematic | met |
 | sah_vbs_max | largest sampler reverse VBS (V) | at most 1.95 | 1.829 | 1.737 | 1.740 | 1.931 | schematic | met |
+| sah_vbs_forward | largest sampler forward VBS (V) | at most 0.3 | 0.200 | 0.193 | 0.220 | 0.225 | schematic | met |
 | wake_bias | DAC error from the bias at the first conversion (LSB) | at most 0.25 | 0.010 | 0.057 | 0.009 | 0.040 | schematic | met |
 | vic_linearity | VIC linearity error (LSB) | at most 0.4 | 0.080 | 0.017 | 0.093 | 0.184 | schematic | met |
 | vic_tail_margin | tail margin at full scale (V) | at least 0 | 0.224 | 0.190 | 0.226 | 0.249 | schematic | met |

@@ -4,12 +4,26 @@ CONFIG := signoff/didsar.toml
 BENCH ?= ramp
 CORNER ?= tt
 
-.PHONY: all build dac test bench crossings sine signoff ci clean
+.PHONY: all build dac layout test bench crossings sine signoff ci clean
 all: build
 
 include rtl/cosim.mk
 
-build: cosim
+build: cosim layout
+
+# LAYOUT
+# One Magic script a drawn block. Device cells go into build/layout beside the block, named
+# after it, so the three scripts never share a cell.
+DRAWN := vic sumnode comparator
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	mkdir -p build/layout
+	rm -f build/layout/$*.mag build/layout/$*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	test -s $@ && test -s build/layout/$*.gds
 
 # analog/dac.spice is generated and committed
 dac:

@@ -14,4 +14,14 @@ cwhp hp vss 10f     $ wire estimate, sampler to VIC gate
 cwhn hn vss 10f
 cwvbn vbn vss 20f   $ wire estimate, bias to VIC tails
 cwvsum vsum vss 20f
+cwsump sump vss 20f   $ wire estimate, summing node between the drawn blocks
+cwsumn sumn vss 20f
+cwc7 c7 vss 10f       $ wire estimate, DAC array to switch row
+cwc6 c6 vss 10f
+cwc5 c5 vss 10f
+cwc4 c4 vss 10f
+cwc3 c3 vss 10f
+cwc2 c2 vss 10f
+cwc1 c1 vss 10f
+cwc0 c0 vss 10f
 .ends didsar_core

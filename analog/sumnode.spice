@@ -28,16 +28,4 @@ xs1p c1 steer1 sump vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15
 xs1n c1 steerb1 sumn vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xs0p c0 steer0 sump vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs0n c0 steerb0 sumn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRING
-cwp sump vss 20f   $ wire estimate, summing node across the switch row
-cwn sumn vss 20f   $ wire estimate
-cwc7 c7 vss 10f    $ wire estimate, DAC array to switch row
-cwc6 c6 vss 10f
-cwc5 c5 vss 10f
-cwc4 c4 vss 10f
-cwc3 c3 vss 10f
-cwc2 c2 vss 10f
-cwc1 c1 vss 10f
-cwc0 c0 vss 10f
 .ends sumnode

@@ -37,4 +37,14 @@ cwhp hp vss 10f
 cwhn hn vss 10f
 cwvbn vbn vss 20f
 cwvsum vsum vss 20f
+cwsump sump vss 20f
+cwsumn sumn vss 20f
+cwc7 c7 vss 10f
+cwc6 c6 vss 10f
+cwc5 c5 vss 10f
+cwc4 c4 vss 10f
+cwc3 c3 vss 10f
+cwc2 c2 vss 10f
+cwc1 c1 vss 10f
+cwc0 c0 vss 10f
 .ends front

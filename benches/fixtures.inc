@@ -48,3 +48,36 @@ cwc2 c2 vss 10f
 cwc1 c1 vss 10f
 cwc0 c0 vss 10f
 .ends front
+
+* FRONT WITHOUT THE SAMPLER
+* The front with the VIC gates as ports, for dc sweeps over the full scale. In dc the sampler's
+* bootstrap capacitor carries no charge, so its switch stops passing near 1.45 V.
+.subckt front_held hp hn clk pd iref boost trk_req cmp_en b7 b6 b5 b4 b3 b2 b1 b0 cmp sump sumn
++ vdd vss
+xbias iref pd boost vbp vbpc vbn vbnc vbcmp vsum vdd vss bias
+xclkgen clk pd trk_req cmp_en trk trkb bp bpb lat latb vdd vss clkgen
+xvic hp hn vicp vicn vbn vdd vss vic
+xdac b7 b6 b5 b4 b3 b2 b1 b0 c7 c6 c5 c4 c3 c2 c1 c0 st7 st6 st5 st4 st3 st2 st1 st0
++ sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vbp vbpc vdd vss dac
+xsumnode srcp srcn c7 c6 c5 c4 c3 c2 c1 c0 st7 st6 st5 st4 st3 st2 st1 st0
++ sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vbp vbpc vdd vss sumnode
+xcomparator sump sumn vsum lat latb cmp vbcmp vdd vss comparator
+vsrcp srcp sump 0
+vsrcn srcn sumn 0
+vvicp sump vicp 0
+vvicn sumn vicn 0
+cwhp hp vss 10f
+cwhn hn vss 10f
+cwvbn vbn vss 20f
+cwvsum vsum vss 20f
+cwsump sump vss 20f
+cwsumn sumn vss 20f
+cwc7 c7 vss 10f
+cwc6 c6 vss 10f
+cwc5 c5 vss 10f
+cwc4 c4 vss 10f
+cwc3 c3 vss 10f
+cwc2 c2 vss 10f
+cwc1 c1 vss 10f
+cwc0 c0 vss 10f
+.ends front_held

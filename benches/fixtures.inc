@@ -81,3 +81,21 @@ cwc2 c2 vss 10f
 cwc1 c1 vss 10f
 cwc0 c0 vss 10f
 .ends front_held
+
+* CONVERTER WITH CURRENT PROBES
+* didsar with the front in place of didsar_core, for benches that read the sink currents: device
+* probes do not survive extraction. Sequencer and bridges as in didsar; the deck defines seq_cosim.
+.subckt didsar_probed inp inn clk rst_n pd start iref code7 code6 code5 code4 code3 code2 code1
++ code0 valid ready vdd vss
+xfront inp inn clk pd iref boost trk_req cmp_en b7 b6 b5 b4 b3 b2 b1 b0 cmp sump sumn vdd vss front
+aseqin [clk rst_n pd start cmp] [d_clk d_rst_n d_pd d_start d_cmp] seq_in
+aseq [d_clk d_rst_n d_pd d_start d_cmp]
++ [d_trk_req d_cmp_en d_boost d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0
++ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_ready] seq_cosim
+aseqout [d_trk_req d_cmp_en d_boost d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0
++ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid d_ready]
++ [trk_req cmp_en boost b7 b6 b5 b4 b3 b2 b1 b0 code7 code6 code5 code4 code3 code2 code1 code0
++ valid ready] seq_out
+.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n
+.ends didsar_probed

@@ -6,8 +6,6 @@ didsar wake: first conversion 1 us after power-down is released, both clock phas
 .include analog/dac.spice
 .include analog/sumnode.spice
 .include analog/comparator.spice
-.include analog/didsar_core.spice
-.include analog/didsar.spice
 .include benches/fixtures.inc
 
 .model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay=0.3n
@@ -44,7 +42,7 @@ rinp dp inp 1k
 rinn dn inn 1k
 
 xdut inp inn clk rst_n pd start iref code7 code6 code5 code4 code3 code2 code1 code0 valid ready
-+ vdd 0 didsar
++ vdd 0 didsar_probed
 ccode7 code7 0 5f
 ccode6 code6 0 5f
 ccode5 code5 0 5f
@@ -60,16 +58,16 @@ cready ready 0 5f
 
 .control
 save v(vdd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-save v(xdut.xcore.lat) v(xdut.xcore.vbp)
-save @m.xdut.xcore.xcomparator.xsink_p.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xcomparator.xsink_n.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xdac.xu7_0.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.xfront.lat) v(xdut.xfront.vbp)
+save v.xdut.xfront.vsrcp#branch v.xdut.xfront.vsrcn#branch v.xdut.xfront.vvicp#branch v.xdut.xfront.vvicn#branch
+save @m.xdut.xfront.xdac.xu7_0.msky130_fd_pr__pfet_01v8[id]
 run
 
 let half = v(vdd)[0] / 2
-let sink_p = @m.xdut.xcore.xcomparator.xsink_p.msky130_fd_pr__nfet_01v8[id]
-let sink_n = @m.xdut.xcore.xcomparator.xsink_n.msky130_fd_pr__nfet_01v8[id]
-let unit = @m.xdut.xcore.xdac.xu7_0.msky130_fd_pr__pfet_01v8[id]
+* Each sink carries what its node's source branch brings less what the VIC pair takes.
+let sink_p = v.xdut.xfront.vsrcp#branch - v.xdut.xfront.vvicp#branch
+let sink_n = v.xdut.xfront.vsrcn#branch - v.xdut.xfront.vvicn#branch
+let unit = @m.xdut.xfront.xdac.xu7_0.msky130_fd_pr__pfet_01v8[id]
 let residue = sink_n - sink_p
 echo "# case, conversion after wake, code bits MSB first (V)" > wake_codes.txt
 echo "# case, conversion after wake, residue at the last decision (A), DAC unit current (A), vbp (V)" > wake_residue.txt
@@ -116,7 +114,7 @@ while rise <= 6
     let sampled = -1
     let unit_mean = -1
     let vbp_mean = -1
-    meas tran tlatch when v(xdut.xcore.lat)=half rise=1 td=$&search
+    meas tran tlatch when v(xdut.xfront.lat)=half rise=1 td=$&search
     if tlatch < search | tlatch > tvalid
       let failed = failed + 1
     end
@@ -124,7 +122,7 @@ while rise <= 6
     let start = tlatch - 175.2n
     meas tran sampled find residue at=$&before
     meas tran unit_mean avg unit from=$&start to=$&before
-    meas tran vbp_mean avg v(xdut.xcore.vbp) from=$&start to=$&before
+    meas tran vbp_mean avg v(xdut.xfront.vbp) from=$&start to=$&before
     if sampled = -1 | unit_mean <= 0 | vbp_mean <= 0
       let failed = failed + 1
     end

@@ -262,8 +262,8 @@ foreach x [list -$ring_x $ring_x] {
     rect via1 [expr {$x - 0.16}] -0.4 [expr {$x + 0.16}] 0.4
 }
 
-# vss has no device here, its wiring estimates moved to the level above
-pin metal1 vss -5.0 [expr {$ring_bottom - 1.5}] 5.0 [expr {$ring_bottom - 1.0}]
+# vss has no device here, only a metal2 pin over the lower ring side
+pin metal2 vss -5.0 [expr {$ring_bottom - 0.2}] 5.0 [expr {$ring_bottom + 0.2}]
 
 select top cell
 save sumnode

@@ -366,6 +366,26 @@ reading leaves out.
   which points at model bins. The delay spans 0.31 to 0.57 ns over the corners and the ff -40 C
   crossing, against a 0.3 to 0.6 ns window, so corner runs are repeated after any change there.
 
+## Layout
+
+The three drawn blocks are placed from the kit's Magic generators by layout/vic.tcl,
+layout/sumnode.tcl and layout/comparator.tcl, and checked with `signoff run` on their own
+configurations (KLayout and Magic DRC, netgen LVS, capacitance extraction).
+
+- **Tap contacts as large as the tap (vic).** Tap strips drawn exactly as long as their contact
+  strip failed licon.7 at the strip ends and ring corners (8 errors), because the tap must reach
+  0.12 um past a contact. The tap is now drawn 0.13 um longer than its contact strip.
+- **vdd stub over a gate track (vic).** The first vdd port stub sat over the upper row's hn gate
+  track, which put 0.12 fF on hn to vdd against 0.01 fF on hp. It was moved above the ring.
+- **Guard-ring contacts at the corners (sumnode).** With the generator's metal1 option on all four
+  sides of the n-tap ring, its contact rows met at the corners and failed ct.2 and mcon.2. The
+  ring now has contacts on its left and right sides only, with a metal1 band of our own over all
+  four sides.
+- **Cascode too far from a tap (sumnode).** The first cascode row was one 29.4 um finger tall,
+  which left its middle about 15 um from the nearest n-tap (LU.3). Each cascode column is now two
+  W=14.7 halves mirrored about a tap strip, and the lower half reaches its source through a
+  metal2 jumper across the gate bar.
+
 ## Benches and tools
 
 - **Comparator bench started from a floating sampler.** With trk_req low at the operating point,
@@ -393,3 +413,14 @@ reading leaves out.
   in 1.36 ns at ss_hot, the one with the preamplifier in 1.32 ns.
 - **ngspice vectors across analyses.** A loop counter made with let in one analysis's plot is
   lost when the next analysis opens a new plot. Loop variables now live in the const plot.
+- **vic bench through the sampler in dc.** With device probes gone (they do not survive
+  extraction), the vic bench first swept its input through the tracking sampler and read
+  6.3 LSB of linearity error at tt. In a dc sweep the bootstrap capacitor holds no charge, so the
+  input switch stopped passing near 1.45 V and clipped the top of the sweep. The bench now drives
+  the VIC gates through 1 kohm a side, between the real bias, DAC, sumnode and comparator, and
+  reads 0.045 LSB at tt. Its tail margin comes from bench copies of the tails held at the tails'
+  gate and drain voltages.
+- **Sink currents in the wake bench.** The wake bench read the residue from the two sink devices,
+  which extraction renumbers and splits. It now runs the converter with 0 V probes in the source
+  and VIC branches of each node (didsar_probed in the fixtures) and reads the same bias error at
+  tt (0.0106 against 0.0100 LSB).

@@ -1,0 +1,573 @@
+# Comparator drawn as rows of single-finger units, each row in its own tap ring. Inside a row
+# metal1 stubs drop from the stripes to metal2 tracks below and rise from the gate pads to
+# tracks above. Metal3 trunks, one column a net, join the rows and reach the ports at the top.
+
+# DRAWING HELPERS
+proc um {value} {
+    format %.3fum [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pin {layer name x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc via1 {x y {wx 0.32} {wy 0.32}} {
+    set hx [expr {$wx / 2}]
+    set hy [expr {$wy / 2}]
+    rect metal1 [expr {$x - $hx - 0.06}] [expr {$y - $hy - 0.06}] [expr {$x + $hx + 0.06}] [expr {$y + $hy + 0.06}]
+    rect metal2 [expr {$x - $hx - 0.06}] [expr {$y - $hy - 0.04}] [expr {$x + $hx + 0.06}] [expr {$y + $hy + 0.04}]
+    rect via1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+proc via2 {x y {wx 0.3} {wy 0.3}} {
+    set hx [expr {$wx / 2}]
+    set hy [expr {$wy / 2}]
+    rect metal2 [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.05}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.05}]
+    rect metal3 [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
+    rect via2 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Tap ring on locali with metal1 over its contacts; x1 y1 x2 y2 is the outer edge
+proc ring {kind x1 y1 x2 y2} {
+    set t 0.17
+    if {$kind eq "p"} {
+        set diff nsubdiff
+        set cont nsc
+        rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
+    } else {
+        set diff psubdiff
+        set cont psc
+    }
+    set xi1 [expr {$x1 + $t}]
+    set xi2 [expr {$x2 - $t}]
+    set yi1 [expr {$y1 + $t}]
+    set yi2 [expr {$y2 - $t}]
+    foreach layer [list $diff locali] {
+        rect $layer $x1 $y1 $x2 $yi1
+        rect $layer $x1 $yi2 $x2 $y2
+        rect $layer $x1 $y1 $xi1 $y2
+        rect $layer $xi2 $y1 $x2 $y2
+    }
+    foreach layer [list $cont viali] {
+        rect $layer [expr {$x1 + 0.5}] $y1 [expr {$x2 - 0.5}] $yi1
+        rect $layer [expr {$x1 + 0.5}] $yi2 [expr {$x2 - 0.5}] $y2
+        rect $layer $x1 [expr {$y1 + 0.5}] $xi1 [expr {$y2 - 0.5}]
+        rect $layer $xi2 [expr {$y1 + 0.5}] $x2 [expr {$y2 - 0.5}]
+    }
+    rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$yi1 + 0.03}]
+    rect metal1 [expr {$x1 - 0.03}] [expr {$yi2 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$xi1 + 0.03}] [expr {$y2 + 0.03}]
+    rect metal1 [expr {$xi2 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+}
+
+# DEVICE CELLS
+set short {
+    sky130_fd_pr__nfet_01v8 n sky130_fd_pr__nfet_01v8_lvt nlvt
+    sky130_fd_pr__pfet_01v8 p sky130_fd_pr__pfet_01v8_hvt phvt
+    sky130_fd_pr__res_high_po_0p35 res sky130_fd_pr__cap_mim_m3_1 mim
+}
+set cells {}
+
+proc device {type args} {
+    set name comparator_[dict get $::short $type]
+    foreach {key value} $args {
+        if {$key in {w l}} {append name _$key[string map {. p} $value]}
+    }
+    if {$name ni $::cells} {
+        load $name -silent
+        box 0 0 0 0
+        set params [dict merge [sky130::${type}_defaults] $args]
+        sky130::${type}_draw $params
+        property library sky130
+        property gencell $type
+        property parameters $params
+        save $name
+        lappend ::cells $name
+        load comparator -silent
+    }
+    return $name
+}
+
+proc unit {type w l} {
+    device $type w $w l $l nf 1 topc 1 botc 0 guard 0
+}
+
+# Contact rectangles (um) that the generator put in a saved cell
+proc contacts {cell} {
+    set file [open $cell.mag]
+    set layer ""
+    set rects {}
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer eq "viali" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    close $file
+    return $rects
+}
+
+# Stripes are the two lowest contacts, the gate pad is the rest
+proc unit_geometry {cell} {
+    set rects [lsort -real -index 1 [contacts $cell]]
+    set stripes [lsort -real -index 0 [lrange $rects 0 1]]
+    set gate [lrange $rects 2 end]
+    lassign [lindex $stripes 0] lx1 sb lx2 st
+    lassign [lindex $stripes 1] rx1 - rx2 -
+    set gx1 [tcl::mathfunc::min {*}[lmap r $gate {lindex $r 0}]]
+    set gx2 [tcl::mathfunc::max {*}[lmap r $gate {lindex $r 2}]]
+    set gb [tcl::mathfunc::min {*}[lmap r $gate {lindex $r 1}]]
+    set gt [tcl::mathfunc::max {*}[lmap r $gate {lindex $r 3}]]
+    dict create half [expr {$rx2 + 0.06}] lx [expr {($lx1 + $lx2) / 2}] rx [expr {($rx1 + $rx2) / 2}] \
+        sb [expr {$sb - 0.06}] st [expr {$st + 0.06}] gx [expr {($gx1 + $gx2) / 2}] \
+        gb [expr {$gb - 0.03}] gt [expr {$gt + 0.03}]
+}
+
+# ROWS
+set row_width 52.0
+set tracks {}
+set taps {}
+set instance 0
+
+proc track_width {net wide} {
+    if {[dict exists $wide $net]} {return [dict get $wide $net]}
+    return 0.4
+}
+
+# Track centres going away from the devices, one slot a list of nets
+proc slot_positions {start direction slots wide} {
+    set positions {}
+    set edge $start
+    foreach slot $slots {
+        set width [tcl::mathfunc::max {*}[lmap net $slot {track_width $net $wide}]]
+        set centre [expr {$edge + $direction * ($width / 2)}]
+        lappend positions [list $centre $width]
+        set edge [expr {$centre + $direction * ($width / 2 + 0.25)}]
+    }
+    return [list $positions $edge]
+}
+
+proc slot_of {net slots} {
+    set index 0
+    foreach slot $slots {
+        if {$net in $slot} {return $index}
+        incr index
+    }
+    error "net $net has no track"
+}
+
+# Units are {type w l left gate right}; a unit whose three nets are the rail is a dummy
+proc row {kind ytop gap units bottom top {wide {}}} {
+    global row_width tracks
+    set rail [expr {$kind eq "p" ? "vdd" : "vss"}]
+    set infos {}
+    set total [expr {$gap * ([llength $units] - 1)}]
+    set low 0.0
+    set high 0.0
+    foreach spec $units {
+        lassign $spec type w l left gate right
+        set cell [unit $type $w $l]
+        set geometry [unit_geometry $cell]
+        lappend infos [list $cell $geometry $left $gate $right]
+        set total [expr {$total + 2 * [dict get $geometry half]}]
+        set low [expr {min($low, [dict get $geometry sb])}]
+        set high [expr {max($high, [dict get $geometry gt])}]
+    }
+
+    # heights relative to the device origin
+    lassign [slot_positions [expr {$low - 0.35}] -1 $bottom $wide] below bottom_edge
+    lassign [slot_positions [expr {$high + 0.35}] 1 $top $wide] above top_edge
+    set outer_top [expr {$top_edge + 0.4 + 0.17}]
+    set outer_bottom [expr {$bottom_edge - 0.4 - 0.17}]
+    set y0 [expr {$ytop - $outer_top}]
+
+    # units
+    set x [expr {-$total / 2}]
+    set vias {}
+    foreach info $infos {
+        lassign $info cell geometry left gate right
+        set xc [expr {$x + [dict get $geometry half]}]
+        set x [expr {$x + 2 * [dict get $geometry half] + $gap}]
+        box [um $xc] [um $y0] [um $xc] [um $y0]
+        getcell $cell child 0 0
+        identify comparator_unit[incr ::instance]
+        set sb [expr {$y0 + [dict get $geometry sb]}]
+        set st [expr {$y0 + [dict get $geometry st]}]
+        set gt [expr {$y0 + [dict get $geometry gt]}]
+        set lx [expr {$xc + [dict get $geometry lx]}]
+        set rx [expr {$xc + [dict get $geometry rx]}]
+        if {$left eq $rail && $gate eq $rail && $right eq $rail} {
+            rect metal1 [expr {$lx - 0.115}] [expr {$st - 0.1}] [expr {$rx + 0.115}] $gt
+        } else {
+            set gx [expr {$xc + [dict get $geometry gx]}]
+            set slot [slot_of $gate $top]
+            lassign [lindex $above $slot] centre width
+            set ty [expr {$y0 + $centre}]
+            rect metal1 [expr {$gx - 0.115}] [expr {$gt - 0.05}] [expr {$gx + 0.115}] $ty
+            via1 $gx $ty
+            lappend vias [list top $slot $gate [expr {$gx - 0.22}] [expr {$gx + 0.22}]]
+        }
+        foreach net [list $left $right] sx [list $lx $rx] side {-1 1} {
+            set slot [slot_of $net $bottom]
+            lassign [lindex $below $slot] centre width
+            set ty [expr {$y0 + $centre}]
+            if {$width >= 1.0} {
+                set x1 [expr {$sx - $side * 0.115}]
+                set x2 [expr {$sx + $side * 0.885}]
+                if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+                rect metal1 $x1 [expr {$ty - $width / 2 + 0.05}] $x2 [expr {$sb + 0.1}]
+                via1 [expr {($x1 + $x2) / 2}] $ty 0.76 [expr {$width - 0.3}]
+                lappend vias [list bottom $slot $net [expr {$x1 - 0.06}] [expr {$x2 + 0.06}]]
+            } else {
+                # pads move outward, clear of the stub beside them
+                set vx [expr {$sx + $side * 0.1}]
+                rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$sb + 0.1}]
+                via1 $vx $ty
+                lappend vias [list bottom $slot $net [expr {$vx - 0.22}] [expr {$vx + 0.22}]]
+            }
+        }
+    }
+
+    # tracks: the rail spans the ring and lands on it, the others wait for their trunks
+    set xr1 [expr {-$row_width / 2 - 0.085}]
+    set xr2 [expr {$row_width / 2 + 0.085}]
+    foreach side {bottom top} positions [list $below $above] slots [list $bottom $top] {
+        set index 0
+        foreach slot $slots position $positions {
+            lassign $position centre width
+            set ty [expr {$y0 + $centre}]
+            foreach net $slot {
+                set spans [lmap v $vias {
+                    if {[lindex $v 0] ne $side || [lindex $v 1] != $index || [lindex $v 2] ne $net} continue
+                    lrange $v 3 4
+                }]
+                if {$net eq $rail} {
+                    rect metal2 $xr1 [expr {$ty - $width / 2}] $xr2 [expr {$ty + $width / 2}]
+                    via1 $xr1 $ty 0.32 [expr {max(0.32, $width - 0.3)}]
+                    via1 $xr2 $ty 0.32 [expr {max(0.32, $width - 0.3)}]
+                    set x1 $xr1
+                    set x2 $xr2
+                } elseif {[llength $spans] == 0} {
+                    error "net $net has a track and no terminal"
+                } else {
+                    set x1 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]]
+                    set x2 [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]]
+                }
+                lappend tracks [list $net $ty $width $x1 $x2 "$ytop $side $index"]
+            }
+            incr index
+        }
+    }
+
+    ring $kind [expr {-$row_width / 2 - 0.17}] [expr {$y0 + $outer_bottom}] \
+        [expr {$row_width / 2 + 0.17}] $ytop
+    return [expr {$y0 + $outer_bottom}]
+}
+
+# TRUNKS
+# Column and width of each net that leaves its row
+set trunks {
+    vss {0 1.6} sump {-2.5 1.2} sumn {2.5 1.2}
+    vsum {-4 0.5} amp_tail {4 0.5} common {-5 0.5} switch {5 0.5}
+    gate_p {-6 0.5} gate_n {6 0.5} mirror_p {-7 0.5} mirror_n {7 0.5}
+    tail_p {-8 0.5} tail_n {8 0.5} pre_p {-9 0.5} pre_n {9 0.5}
+    drain_p {-10 0.5} drain_n {10 0.5} out_p {-11 0.5} out_n {11 0.5}
+    vbcmp {-12 0.5} lat {12 0.5} sleep {-13 0.5} awake {13 0.5}
+    clear {-14 0.5} set {14 0.5} state {-15 0.5} state_b {15 0.5}
+    cmp {-16 0.5} vdd {-18 1.0}
+}
+set ports {sump sumn vsum lat cmp vbcmp vdd vss}
+
+proc tap {net y} {
+    lappend ::taps [list $net $y]
+}
+
+# m2 wire from a point to the trunk of its net, at height y
+proc to_trunk {net x y} {
+    set tx [lindex [dict get $::trunks $net] 0]
+    rect metal2 $x [expr {$y - 0.2}] $tx [expr {$y + 0.2}]
+    via2 $tx $y
+    tap $net $y
+}
+
+load comparator -silent
+box 0 0 0 0
+
+# SHUNT SINKS
+set sink_dummy {sky130_fd_pr__nfet_01v8 5 0.5 vss vss vss}
+set y [row n 0 2.0 [list \
+    $sink_dummy \
+    {sky130_fd_pr__nfet_01v8 5 0.5 vss gate_p sump} \
+    {sky130_fd_pr__nfet_01v8 5 0.5 vss gate_n sumn} \
+    {sky130_fd_pr__nfet_01v8 5 0.5 sumn gate_n vss} \
+    {sky130_fd_pr__nfet_01v8 5 0.5 sump gate_p vss} \
+    $sink_dummy] \
+    {vss sump sumn} {gate_p gate_n} {vss 1.2 sump 1.2 sumn 1.2}]
+set block_top 0.0
+
+# ERROR AMPLIFIERS
+# Each side is sense, ref, ref, sense on its tail; the sumn side mirrors the sump side
+set n2 {sky130_fd_pr__nfet_01v8 2 0.25}
+set dummy [concat $n2 vss vss vss]
+set y [row n [expr {$y - 2.0}] 0.6 [list \
+    $dummy \
+    [concat $n2 mirror_p sump tail_p] [concat $n2 gate_p vsum tail_p] \
+    [concat $n2 tail_p vsum gate_p] [concat $n2 tail_p sump mirror_p] \
+    $dummy \
+    [concat $n2 mirror_n sumn tail_n] [concat $n2 gate_n vsum tail_n] \
+    [concat $n2 tail_n vsum gate_n] [concat $n2 tail_n sumn mirror_n] \
+    $dummy] \
+    {vss {tail_p tail_n} {mirror_p mirror_n} {gate_p gate_n}} {{sump sumn} vsum}]
+
+# MIRROR LOADS
+set p2 {sky130_fd_pr__pfet_01v8 2 0.25}
+set dummy [concat $p2 vdd vdd vdd]
+set y [row p [expr {$y - 2.0}] 0.6 [list \
+    $dummy \
+    [concat $p2 vdd mirror_p mirror_p] [concat $p2 gate_p mirror_p vdd] \
+    [concat $p2 vdd mirror_n gate_n] [concat $p2 mirror_n mirror_n vdd] \
+    $dummy] \
+    {vdd {mirror_p mirror_n} {gate_p gate_n}} {{mirror_p mirror_n}}]
+
+# VBCMP UNITS
+# Tails of both sides interleave around the preamplifier tail and the detector
+set bias {sky130_fd_pr__nfet_01v8 4 1}
+proc bias_left {net} {concat $::bias $net vbcmp vss}
+proc bias_right {net} {concat $::bias vss vbcmp $net}
+set dummy [concat $bias vss vss vss]
+set park {sky130_fd_pr__nfet_01v8 0.42 0.5}
+set y [row n [expr {$y - 2.0}] 0.5 [list \
+    [concat $park gate_p sleep vss] $dummy \
+    [bias_left switch] [bias_left switch] [bias_left switch] [bias_left switch] \
+    [bias_left tail_p] [bias_left tail_n] [bias_left tail_p] [bias_left tail_n] \
+    [bias_left amp_tail] [bias_left sleep] [bias_right amp_tail] \
+    [bias_right tail_n] [bias_right tail_p] [bias_right tail_n] [bias_right tail_p] \
+    [bias_right switch] [bias_right switch] [bias_right switch] [bias_right switch] \
+    $dummy [concat $park vss sleep gate_n]] \
+    {vss {tail_p} {tail_n} {amp_tail} {switch} {sleep} {gate_p gate_n}} {vbcmp sleep}]
+
+# PREAMPLIFIER
+set amp {sky130_fd_pr__nfet_01v8 4 2}
+set dummy [concat $amp vss vss vss]
+set y [row n [expr {$y - 2.0}] 0.6 [list \
+    $dummy \
+    [concat $amp pre_n gate_p amp_tail] [concat $amp pre_p gate_n amp_tail] \
+    [concat $amp amp_tail gate_n pre_p] [concat $amp amp_tail gate_p pre_n] \
+    $dummy] \
+    {vss amp_tail pre_n pre_p} {gate_p gate_n}]
+
+# RESISTORS
+# Each load is two 29 um bars in series, stacked p, n, n, p, close enough that one implant
+# covers them; the zero resistors stand at the ends. Bars are turned so that the upper contact of the cell lies to the right.
+set load [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 29 guard 0]
+set zero [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 1.8 guard 0]
+set res_top [expr {$y - 2.0}]
+set bar_y {}
+foreach index {0 1 2 3} {
+    lappend bar_y [expr {$res_top - 1.6 - 1.2 * $index}]
+}
+foreach name {comparator_load_p1 comparator_load_n1 comparator_load_n2 comparator_load_p2} by $bar_y {
+    box 0um [um $by] 0um [um $by]
+    getcell $load 90 child 0 0
+    identify $name
+}
+set pad_end [expr {[lindex [lsort -real -index 3 [contacts $load]] end 3] + 0.06}]
+set pad_inner [expr {$pad_end - 2.1}]
+
+# series joints on the right, far contact for p and near contact for n
+set xp [expr {$pad_end - 0.3}]
+set xn [expr {$pad_inner + 0.3}]
+foreach by $bar_y x [list $xp $xn $xn $xp] {
+    via1 $x $by
+}
+rect metal2 [expr {$xp - 0.2}] [lindex $bar_y 3] [expr {$xp + 0.2}] [lindex $bar_y 0]
+rect metal2 [expr {$xn - 0.2}] [lindex $bar_y 2] [expr {$xn + 0.2}] [lindex $bar_y 1]
+
+# supply on the left of the upper two, outputs from the lower two
+set xv [expr {-$pad_end + 0.3}]
+set xo [expr {-$pad_inner - 0.3}]
+via1 $xv [lindex $bar_y 0]
+via1 $xv [lindex $bar_y 1]
+rect metal2 [expr {$xv - 0.2}] [lindex $bar_y 1] [expr {$xv + 0.2}] [lindex $bar_y 0]
+to_trunk vdd $xv [lindex $bar_y 0]
+via1 $xo [lindex $bar_y 2]
+to_trunk pre_n $xo [lindex $bar_y 2]
+via1 $xv [lindex $bar_y 3]
+to_trunk pre_p $xv [lindex $bar_y 3]
+
+# zero resistors, gate at the top and compensation node at the bottom
+set zero_pad [lindex [lsort -real -index 3 [contacts $zero]] end]
+set zero_top [expr {([lindex $zero_pad 1] + [lindex $zero_pad 3]) / 2}]
+set zero_y [expr {[lindex $bar_y 3] - 0.4 - [lindex $zero_pad 3]}]
+set zero_x [expr {$pad_end + 3.0}]
+set comp_x {}
+foreach side {p n} x [list [expr {-$zero_x}] $zero_x] {
+    box [um $x] [um $zero_y] [um $x] [um $zero_y]
+    getcell $zero child 0 0
+    identify comparator_zero_$side
+    set gy [expr {$zero_y + $zero_top - 0.3}]
+    via1 $x $gy
+    to_trunk gate_$side $x $gy
+    set cy [expr {$zero_y - $zero_top + 0.3}]
+    via1 $x $cy
+    rect metal2 [expr {$x - 0.2}] $cy [expr {$x + 0.2}] [expr {$cy - 1.0}]
+    via2 $x [expr {$cy - 1.0}]
+    rect metal3 [expr {$x - 0.25}] [expr {$cy - 1.0}] [expr {$x + 0.25}] [expr {$cy - 2.0}]
+    via3 $x [expr {$cy - 2.0}]
+    lappend comp_x $x [expr {$cy - 2.0}]
+}
+set res_bottom [expr {$zero_y - $zero_top - 4.0}]
+
+# vss rail inside the resistor ring
+set rail_y [expr {$res_bottom + 0.8}]
+rect metal2 [expr {-$row_width / 2 - 0.085}] [expr {$rail_y - 0.2}] [expr {$row_width / 2 + 0.085}] [expr {$rail_y + 0.2}]
+via1 [expr {-$row_width / 2 - 0.085}] $rail_y
+via1 [expr {$row_width / 2 + 0.085}] $rail_y
+via2 0 $rail_y 0.8 0.3
+tap vss $rail_y
+ring n [expr {-$row_width / 2 - 0.17}] $res_bottom [expr {$row_width / 2 + 0.17}] $res_top
+set y $res_bottom
+
+# LATCH INPUTS
+set input {sky130_fd_pr__nfet_01v8_lvt 2 0.5}
+set dummy [concat $input vss vss vss]
+set y [row n [expr {$y - 2.0}] 0.6 [list \
+    $dummy \
+    [concat $input drain_p pre_p common] [concat $input drain_n pre_n common] \
+    [concat $input common pre_n drain_n] [concat $input common pre_p drain_p] \
+    $dummy] \
+    {vss common drain_p drain_n} {pre_p pre_n}]
+
+# LATCH NFETS
+set cross {sky130_fd_pr__nfet_01v8 2 0.15}
+set dummy [concat $cross vss vss vss]
+set y [row n [expr {$y - 2.0}] 0.6 [list \
+    $dummy \
+    [concat $cross out_p out_n drain_p] \
+    {sky130_fd_pr__nfet_01v8 4 0.15 common lat switch} \
+    [concat $cross drain_n out_p out_n] \
+    $dummy] \
+    {vss {out_p out_n} {drain_p drain_n} common switch} {out_n out_p lat}]
+
+# LATCH AND LOGIC PFETS
+set hvt sky130_fd_pr__pfet_01v8_hvt
+set dummy [list $hvt 2 0.15 vdd vdd vdd]
+set y [row p [expr {$y - 2.0}] 0.6 [list \
+    $dummy \
+    [list $hvt 1 0.15 vdd out_p clear] \
+    [list $hvt 0.42 0.15 out_p awake vdd] \
+    [list $hvt 1 0.15 vdd lat drain_p] \
+    [list $hvt 1 0.15 out_p lat vdd] \
+    [list $hvt 2 0.15 vdd out_n out_p] \
+    [list $hvt 2 0.15 out_n out_p vdd] \
+    [list $hvt 1 0.15 vdd lat out_n] \
+    [list $hvt 1 0.15 drain_n lat vdd] \
+    [list $hvt 0.42 0.15 vdd awake out_n] \
+    [list $hvt 1 0.15 set out_n vdd] \
+    $dummy \
+    [list $hvt 2 0.15 vdd clear state_stack1] \
+    [list $hvt 2 0.15 state_stack1 state_b state_stack2] \
+    [list $hvt 2 0.15 state_stack2 sleep state] \
+    [list $hvt 2 0.15 vdd set state_b_stack] \
+    [list $hvt 2 0.15 state_b_stack state state_b] \
+    [list $hvt 2 0.15 vdd state_b cmp] \
+    [list $hvt 0.42 0.5 vdd sleep awake] \
+    [list $hvt 0.42 8 vdd vss sleep]] \
+    {vdd out_p out_n {drain_p drain_n} {clear set} {state_stack1 state_b_stack} state_stack2 \
+        state state_b cmp awake sleep} \
+    {out_p out_n lat awake clear state_b sleep set state vss}]
+
+# LOGIC NFETS
+set logic {sky130_fd_pr__nfet_01v8 0.5 0.25}
+set y [row n [expr {$y - 2.0}] 0.6 [list \
+    [concat $logic clear out_p vss] \
+    [concat $logic state clear vss] \
+    [concat $logic vss state_b state] \
+    [concat $logic state sleep vss] \
+    [concat $logic state_b set vss] \
+    [concat $logic vss state state_b] \
+    {sky130_fd_pr__nfet_01v8 1 0.25 cmp state_b vss} \
+    {sky130_fd_pr__nfet_01v8 0.42 0.5 vss sleep awake} \
+    [concat $logic vss out_n set]] \
+    {vss clear set state state_b cmp awake} {out_p out_n clear state_b sleep set state}]
+
+# COMPENSATION CAPACITORS
+# Top plates come down from the zero resistors on metal4. The sumn capacitor is flipped so
+# that both bottom plate straps face the middle, where a metal4 bridge takes them to vss.
+set cap [device sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
+set cap_top [expr {$y - 3.5}]
+set cap_y [expr {$cap_top - 10.2}]
+foreach side {p n} x {-12 12} orientation {0 h} {
+    box [um $x] [um $cap_y] [um $x] [um $cap_y]
+    getcell $cap $orientation child 0 0
+    identify comparator_comp_$side
+}
+foreach {x cy} $comp_x {
+    rect metal4 [expr {$x - 0.4}] [expr {$cap_y}] [expr {$x + 0.4}] [expr {$cy + 0.3}]
+}
+rect metal4 -1.57 [expr {$cap_y + 8.0}] 1.57 [expr {$cap_top + 1.9}]
+via3 0 [expr {$cap_top + 1.6}]
+tap vss [expr {$cap_top + 1.6}]
+set block_bottom [expr {$cap_y - 10.2}]
+
+# TRUNK WIRING
+# Every track reaches its trunk, and no two nets of a slot may meet
+set spans {}
+foreach track $tracks {
+    lassign $track net ty width x1 x2 slot
+    if {[dict exists $trunks $net]} {
+        lassign [dict get $trunks $net] tx tw
+        set x1 [expr {min($x1, $tx - $tw / 2 - 0.1)}]
+        set x2 [expr {max($x2, $tx + $tw / 2 + 0.1)}]
+        via2 $tx $ty [expr {$tw - 0.2}] [expr {min(0.3, $width - 0.1)}]
+        if {$width > 0.6} {via2 $tx $ty [expr {$tw - 0.2}] [expr {$width - 0.3}]}
+        tap $net $ty
+    } else {
+        set count [llength [lsearch -all -index 0 $tracks $net]]
+        if {$count > 1} {error "net $net spans tracks and has no trunk"}
+    }
+    rect metal2 $x1 [expr {$ty - $width / 2}] $x2 [expr {$ty + $width / 2}]
+    dict lappend spans $slot [list $x1 $x2 $net]
+}
+dict for {slot list} $spans {
+    set list [lsort -real -index 0 $list]
+    for {set i 1} {$i < [llength $list]} {incr i} {
+        if {[lindex $list $i 0] < [lindex $list [expr {$i - 1}] 1] + 0.3} {
+            error "slot $slot: [lindex $list $i 2] meets [lindex $list [expr {$i - 1}] 2]"
+        }
+    }
+}
+
+foreach {net column} $trunks {
+    lassign $column tx tw
+    set ys [lmap t $taps {if {[lindex $t 0] ne $net} continue; lindex $t 1}]
+    if {$net in $ports} {lappend ys [expr {$block_top + 1.0}]}
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    rect metal3 [expr {$tx - $tw / 2}] $y1 [expr {$tx + $tw / 2}] $y2
+    if {$net in $ports} {
+        pin metal3 $net [expr {$tx - $tw / 2}] [expr {$block_top + 0.5}] [expr {$tx + $tw / 2}] [expr {$block_top + 1.25}]
+    }
+}
+
+# latb has no device and is labelled on a stub of its own
+pin metal3 latb 15.75 [expr {$block_top + 0.5}] 16.25 [expr {$block_top + 1.25}]
+
+save comparator
+gds write comparator.gds
+quit -noprompt

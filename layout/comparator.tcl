@@ -1,6 +1,6 @@
 # Comparator drawn as rows of single-finger units, each row in its own tap ring. Inside a row
 # metal1 stubs drop from the stripes to metal2 tracks below and rise from the gate pads to
-# tracks above. Metal3 trunks, one column a net, join the rows and reach the ports at the top.
+# tracks above. Metal3 trunks join the rows and reach the ports at the top.
 
 # DRAWING HELPERS
 proc um {value} {
@@ -45,6 +45,9 @@ proc via3 {x y} {
 # Tap ring on locali with metal1 over its contacts; x1 y1 x2 y2 is the outer edge
 proc ring {kind x1 y1 x2 y2} {
     set t 0.17
+    foreach name {x1 y1 x2 y2} {
+        set $name [expr {round([set $name] / 0.005) * 0.005}]
+    }
     if {$kind eq "p"} {
         set diff nsubdiff
         set cont nsc
@@ -280,29 +283,48 @@ proc row {kind ytop gap units bottom top {wide {}}} {
 }
 
 # TRUNKS
-# Column and width of each net that leaves its row
+# The columns of an n net mirror those of its p partner about the centre, and a common net
+# takes a column on each side, so every trunk has mirrored neighbours. A pair used on both
+# sides alternates (p n on the right, n p on the left).
 set trunks {
-    vss {0 1.6} sump {-2.5 1.2} sumn {2.5 1.2}
-    vsum {-4 0.5} amp_tail {4 0.5} common {-5 0.5} switch {5 0.5}
-    gate_p {-6 0.5} gate_n {6 0.5} mirror_p {-7 0.5} mirror_n {7 0.5}
-    tail_p {-8 0.5} tail_n {8 0.5} pre_p {-9 0.5} pre_n {9 0.5}
-    drain_p {-10 0.5} drain_n {10 0.5} out_p {-11 0.5} out_n {11 0.5}
-    vbcmp {-12 0.5} lat {12 0.5} sleep {-13 0.5} awake {13 0.5}
-    clear {-14 0.5} set {14 0.5} state {-15 0.5} state_b {15 0.5}
-    cmp {-16 0.5} vdd {-18 1.0}
+    vss {{0} 1.6} sump {{-2.5} 1.2} sumn {{2.5} 1.2}
+    gate_p {{-4} 0.5} gate_n {{4} 0.5} mirror_p {{-5} 0.5} mirror_n {{5} 0.5}
+    tail_p {{-6} 0.5} tail_n {{6} 0.5} pre_p {{7 -8} 0.5} pre_n {{-7 8} 0.5}
+    out_p {{1.4 -2.2} 0.5} out_n {{-1.4 2.2} 0.5} drain_p {{3 -3.8} 0.5} drain_n {{-3 3.8} 0.5}
+    common {{-4.6 4.6} 0.5} clear {{-5.4} 0.5} set {{5.4} 0.5} lat {{-6.2 6.2} 0.5}
+    state {{-7} 0.5} state_b {{-8} 0.5} cmp {{-9} 0.5} awake {{7} 0.5}
+    switch {{-15 15} 0.5} sleep {{-16 16} 0.5} vsum {{-20 20} 0.5} amp_tail {{-21 21} 0.5}
+    vbcmp {{-22 22} 0.5} vdd {{-25} 0.8}
 }
-set ports {sump sumn vsum lat cmp vbcmp vdd vss}
-
-proc tap {net y} {
-    lappend ::taps [list $net $y]
+set ports {sump sumn vsum vbcmp vdd vss}
+set partners {
+    sump sumn gate_p gate_n mirror_p mirror_n tail_p tail_n pre_p pre_n
+    drain_p drain_n out_p out_n clear set
 }
 
-# m2 wire from a point to the trunk of its net, at height y
+proc tap {net x y} {
+    lappend ::taps [list $net $x $y]
+}
+
+# m2 wire from a point to the nearest trunk column of its net, at height y
 proc to_trunk {net x y} {
-    set tx [lindex [dict get $::trunks $net] 0]
+    set tx ""
+    foreach column [lindex [dict get $::trunks $net] 0] {
+        if {$tx eq "" || abs($column - $x) < abs($tx - $x)} {set tx $column}
+    }
     rect metal2 $x [expr {$y - 0.2}] $tx [expr {$y + 0.2}]
     via2 $tx $y
-    tap $net $y
+    tap $net $tx $y
+}
+
+# Port on metal2 at the left edge, drawn in the gap under a row
+proc to_edge {net y} {
+    set tx [tcl::mathfunc::min {*}[lindex [dict get $::trunks $net] 0]]
+    set edge [expr {-$::row_width / 2 - 0.5}]
+    rect metal2 $edge [expr {$y - 0.2}] $tx [expr {$y + 0.2}]
+    via2 $tx $y
+    tap $net $tx $y
+    pin metal2 $net $edge [expr {$y - 0.2}] [expr {$edge + 0.5}] [expr {$y + 0.2}]
 }
 
 load comparator -silent
@@ -362,6 +384,7 @@ set y [row n [expr {$y - 2.0}] 0.5 [list \
     {vss {tail_p} {tail_n} {amp_tail} {switch} {sleep} {gate_p gate_n}} {vbcmp sleep}]
 
 # PREAMPLIFIER
+# Metal2 rails on both sides of each differential pair of tracks keep their neighbours alike
 set amp {sky130_fd_pr__nfet_01v8 4 2}
 set dummy [concat $amp vss vss vss]
 set y [row n [expr {$y - 2.0}] 0.6 [list \
@@ -369,11 +392,11 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
     [concat $amp pre_n gate_p amp_tail] [concat $amp pre_p gate_n amp_tail] \
     [concat $amp amp_tail gate_n pre_p] [concat $amp amp_tail gate_p pre_n] \
     $dummy] \
-    {vss amp_tail pre_n pre_p} {gate_p gate_n}]
+    {vss amp_tail vss pre_n pre_p vss} {gate_p gate_n}]
 
 # RESISTORS
 # Each load is two 29 um bars in series, stacked p, n, n, p, close enough that one implant
-# covers them; the zero resistors stand at the ends. Bars are turned so that the upper contact of the cell lies to the right.
+# covers them. Bars are turned so that the upper contact of the cell lies to the right.
 set load [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 29 guard 0]
 set zero [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 1.8 guard 0]
 set res_top [expr {$y - 2.0}]
@@ -410,11 +433,11 @@ to_trunk pre_n $xo [lindex $bar_y 2]
 via1 $xv [lindex $bar_y 3]
 to_trunk pre_p $xv [lindex $bar_y 3]
 
-# zero resistors, gate at the top and compensation node at the bottom
+# zero resistors below the loads, gate at the top and compensation node at the bottom
 set zero_pad [lindex [lsort -real -index 3 [contacts $zero]] end]
 set zero_top [expr {([lindex $zero_pad 1] + [lindex $zero_pad 3]) / 2}]
-set zero_y [expr {[lindex $bar_y 3] - 0.4 - [lindex $zero_pad 3]}]
-set zero_x [expr {$pad_end + 3.0}]
+set zero_y [expr {[lindex $bar_y 3] - 2.5 - [lindex $zero_pad 3]}]
+set zero_x 18.0
 set comp_x {}
 foreach side {p n} x [list [expr {-$zero_x}] $zero_x] {
     box [um $x] [um $zero_y] [um $x] [um $zero_y]
@@ -439,7 +462,7 @@ rect metal2 [expr {-$row_width / 2 - 0.085}] [expr {$rail_y - 0.2}] [expr {$row_
 via1 [expr {-$row_width / 2 - 0.085}] $rail_y
 via1 [expr {$row_width / 2 + 0.085}] $rail_y
 via2 0 $rail_y 0.8 0.3
-tap vss $rail_y
+tap vss 0 $rail_y
 ring n [expr {-$row_width / 2 - 0.17}] $res_bottom [expr {$row_width / 2 + 0.17}] $res_top
 set y $res_bottom
 
@@ -451,20 +474,28 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
     [concat $input drain_p pre_p common] [concat $input drain_n pre_n common] \
     [concat $input common pre_n drain_n] [concat $input common pre_p drain_p] \
     $dummy] \
-    {vss common drain_p drain_n} {pre_p pre_n}]
+    {vss drain_p drain_n vss common} {vss pre_p pre_n vss}]
 
-# LATCH NFETS
+# LATCH NFETS AND OUTPUT BUFFERS
 set cross {sky130_fd_pr__nfet_01v8 2 0.15}
+set buffer {sky130_fd_pr__nfet_01v8 0.5 0.25}
 set dummy [concat $cross vss vss vss]
 set y [row n [expr {$y - 2.0}] 0.6 [list \
     $dummy \
+    [concat $buffer clear out_p vss] \
     [concat $cross out_p out_n drain_p] \
     {sky130_fd_pr__nfet_01v8 4 0.15 common lat switch} \
     [concat $cross drain_n out_p out_n] \
+    [concat $buffer vss out_n set] \
     $dummy] \
-    {vss {out_p out_n} {drain_p drain_n} common switch} {out_n out_p lat}]
+    {vss out_p out_n vss drain_p drain_n vss common switch vss {clear set}} \
+    {vss out_p out_n vss lat}]
 
-# LATCH AND LOGIC PFETS
+# clock port in the gap below
+to_edge lat [expr {$y - 1.0}]
+pin metal2 latb [expr {-$row_width / 2 - 0.5}] [expr {$y - 1.8}] [expr {-$row_width / 2}] [expr {$y - 1.4}]
+
+# LATCH PFETS
 set hvt sky130_fd_pr__pfet_01v8_hvt
 set dummy [list $hvt 2 0.15 vdd vdd vdd]
 set y [row p [expr {$y - 2.0}] 0.6 [list \
@@ -479,7 +510,12 @@ set y [row p [expr {$y - 2.0}] 0.6 [list \
     [list $hvt 1 0.15 drain_n lat vdd] \
     [list $hvt 0.42 0.15 vdd awake out_n] \
     [list $hvt 1 0.15 set out_n vdd] \
-    $dummy \
+    $dummy] \
+    {vdd out_p out_n vdd drain_p drain_n vdd {clear set}} \
+    {vdd out_p out_n vdd lat awake}]
+
+# LOGIC PFETS
+set y [row p [expr {$y - 2.0}] 0.6 [list \
     [list $hvt 2 0.15 vdd clear state_stack1] \
     [list $hvt 2 0.15 state_stack1 state_b state_stack2] \
     [list $hvt 2 0.15 state_stack2 sleep state] \
@@ -488,23 +524,21 @@ set y [row p [expr {$y - 2.0}] 0.6 [list \
     [list $hvt 2 0.15 vdd state_b cmp] \
     [list $hvt 0.42 0.5 vdd sleep awake] \
     [list $hvt 0.42 8 vdd vss sleep]] \
-    {vdd out_p out_n {drain_p drain_n} {clear set} {state_stack1 state_b_stack} state_stack2 \
-        state state_b cmp awake sleep} \
-    {out_p out_n lat awake clear state_b sleep set state vss}]
+    {vdd {state_stack1 state_b_stack} state_stack2 state state_b cmp awake sleep} \
+    {clear state_b sleep set state vss}]
+to_edge cmp [expr {$y - 1.0}]
 
 # LOGIC NFETS
 set logic {sky130_fd_pr__nfet_01v8 0.5 0.25}
 set y [row n [expr {$y - 2.0}] 0.6 [list \
-    [concat $logic clear out_p vss] \
     [concat $logic state clear vss] \
     [concat $logic vss state_b state] \
     [concat $logic state sleep vss] \
     [concat $logic state_b set vss] \
     [concat $logic vss state state_b] \
     {sky130_fd_pr__nfet_01v8 1 0.25 cmp state_b vss} \
-    {sky130_fd_pr__nfet_01v8 0.42 0.5 vss sleep awake} \
-    [concat $logic vss out_n set]] \
-    {vss clear set state state_b cmp awake} {out_p out_n clear state_b sleep set state}]
+    {sky130_fd_pr__nfet_01v8 0.42 0.5 vss sleep awake}] \
+    {vss state state_b cmp awake} {clear state_b sleep set state}]
 
 # COMPENSATION CAPACITORS
 # Top plates come down from the zero resistors on metal4. The sumn capacitor is flipped so
@@ -512,7 +546,7 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
 set cap [device sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
 set cap_top [expr {$y - 3.5}]
 set cap_y [expr {$cap_top - 10.2}]
-foreach side {p n} x {-12 12} orientation {0 h} {
+foreach side {p n} x {-13 13} orientation {0 h} {
     box [um $x] [um $cap_y] [um $x] [um $cap_y]
     getcell $cap $orientation child 0 0
     identify comparator_comp_$side
@@ -520,53 +554,96 @@ foreach side {p n} x {-12 12} orientation {0 h} {
 foreach {x cy} $comp_x {
     rect metal4 [expr {$x - 0.4}] [expr {$cap_y}] [expr {$x + 0.4}] [expr {$cy + 0.3}]
 }
-rect metal4 -1.57 [expr {$cap_y + 8.0}] 1.57 [expr {$cap_top + 1.9}]
+rect metal4 -2.57 [expr {$cap_y + 8.0}] 2.57 [expr {$cap_top + 1.9}]
 via3 0 [expr {$cap_top + 1.6}]
-tap vss [expr {$cap_top + 1.6}]
+tap vss 0 [expr {$cap_top + 1.6}]
 set block_bottom [expr {$cap_y - 10.2}]
 
 # TRUNK WIRING
-# Every track reaches its trunk, and no two nets of a slot may meet
-set spans {}
+# A differential pair in a row gets mirror-image tracks, each track reaches every column of
+# its net, and no two nets of a slot may meet.
+set extents {}
 foreach track $tracks {
     lassign $track net ty width x1 x2 slot
     if {[dict exists $trunks $net]} {
-        lassign [dict get $trunks $net] tx tw
-        set x1 [expr {min($x1, $tx - $tw / 2 - 0.1)}]
-        set x2 [expr {max($x2, $tx + $tw / 2 + 0.1)}]
-        via2 $tx $ty [expr {$tw - 0.2}] [expr {min(0.3, $width - 0.1)}]
-        if {$width > 0.6} {via2 $tx $ty [expr {$tw - 0.2}] [expr {$width - 0.3}]}
-        tap $net $ty
-    } else {
-        set count [llength [lsearch -all -index 0 $tracks $net]]
-        if {$count > 1} {error "net $net spans tracks and has no trunk"}
+        lassign [dict get $trunks $net] columns tw
+        foreach tx $columns {
+            set x1 [expr {min($x1, $tx - $tw / 2 - 0.1)}]
+            set x2 [expr {max($x2, $tx + $tw / 2 + 0.1)}]
+        }
+    } elseif {[llength [lsearch -all -index 0 $tracks $net]] > 1} {
+        error "net $net spans tracks and has no trunk"
+    }
+    set key "[lindex $slot 0] $net"
+    if {[dict exists $extents $key]} {
+        lassign [dict get $extents $key] e1 e2
+        set x1 [expr {min($x1, $e1)}]
+        set x2 [expr {max($x2, $e2)}]
+    }
+    dict set extents $key [list $x1 $x2]
+}
+set mirrored $partners
+foreach {a b} $partners {dict set mirrored $b $a}
+set wired {}
+foreach track $tracks {
+    lassign $track net ty width - - slot
+    set row [lindex $slot 0]
+    lassign [dict get $extents "$row $net"] x1 x2
+    if {$net ni {vss vdd} && [dict exists $mirrored $net]} {
+        set key "$row [dict get $mirrored $net]"
+        if {[dict exists $extents $key]} {
+            lassign [dict get $extents $key] p1 p2
+            set x1 [expr {min($x1, -$p2)}]
+            set x2 [expr {max($x2, -$p1)}]
+        }
+    }
+    if {[dict exists $trunks $net]} {
+        lassign [dict get $trunks $net] columns tw
+        foreach tx $columns {
+            via2 $tx $ty [expr {$tw - 0.2}] [expr {min(0.3, $width - 0.1)}]
+            if {$width > 0.6} {via2 $tx $ty [expr {$tw - 0.2}] [expr {$width - 0.3}]}
+            tap $net $tx $ty
+        }
     }
     rect metal2 $x1 [expr {$ty - $width / 2}] $x2 [expr {$ty + $width / 2}]
-    dict lappend spans $slot [list $x1 $x2 $net]
+    dict lappend wired $slot [list $x1 $x2 $net]
 }
-dict for {slot list} $spans {
+dict for {slot list} $wired {
     set list [lsort -real -index 0 $list]
     for {set i 1} {$i < [llength $list]} {incr i} {
-        if {[lindex $list $i 0] < [lindex $list [expr {$i - 1}] 1] + 0.3} {
+        if {[lindex $list $i 2] ne [lindex $list [expr {$i - 1}] 2] &&
+            [lindex $list $i 0] < [lindex $list [expr {$i - 1}] 1] + 0.3} {
             error "slot $slot: [lindex $list $i 2] meets [lindex $list [expr {$i - 1}] 2]"
         }
     }
 }
 
+set columns_drawn {}
 foreach {net column} $trunks {
-    lassign $column tx tw
-    set ys [lmap t $taps {if {[lindex $t 0] ne $net} continue; lindex $t 1}]
-    if {$net in $ports} {lappend ys [expr {$block_top + 1.0}]}
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
-    rect metal3 [expr {$tx - $tw / 2}] $y1 [expr {$tx + $tw / 2}] $y2
-    if {$net in $ports} {
-        pin metal3 $net [expr {$tx - $tw / 2}] [expr {$block_top + 0.5}] [expr {$tx + $tw / 2}] [expr {$block_top + 1.25}]
+    lassign $column columns tw
+    foreach tx $columns {
+        set ys [lmap t $taps {
+            if {[lindex $t 0] ne $net || abs([lindex $t 1] - $tx) > 0.01} continue
+            lindex $t 2
+        }]
+        set port [expr {$net in $ports}]
+        if {$port} {lappend ys [expr {$block_top + 1.0}]}
+        if {[llength $ys] == 0} continue
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+        foreach other $columns_drawn {
+            lassign $other name ox ow oy1 oy2
+            if {abs($ox - $tx) < ($ow + $tw) / 2 + 0.299 && $oy1 < $y2 + 0.3 && $y1 < $oy2 + 0.3} {
+                error "trunk $net at $tx meets $name"
+            }
+        }
+        lappend columns_drawn [list $net $tx $tw $y1 $y2]
+        rect metal3 [expr {$tx - $tw / 2}] $y1 [expr {$tx + $tw / 2}] $y2
+        if {$port && $tx == [lindex $columns 0]} {
+            pin metal3 $net [expr {$tx - $tw / 2}] [expr {$block_top + 0.5}] [expr {$tx + $tw / 2}] [expr {$block_top + 1.25}]
+        }
     }
 }
-
-# latb has no device and is labelled on a stub of its own
-pin metal3 latb 15.75 [expr {$block_top + 0.5}] 16.25 [expr {$block_top + 1.25}]
 
 save comparator
 gds write comparator.gds

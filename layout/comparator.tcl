@@ -174,6 +174,20 @@ proc slot_of {net slots} {
     error "net $net has no track"
 }
 
+# A stub of a differential net runs on across its partner's track as well, so the two nets
+# cross each other's stubs equally often
+proc partner_track {net slots positions y0} {
+    if {![dict exists $::mirrored $net]} {return [expr {$y0 + [lindex $positions [slot_of $net $slots] 0]}]}
+    set partner [dict get $::mirrored $net]
+    foreach candidate [list $partner $net] {
+        set index 0
+        foreach slot $slots {
+            if {$candidate in $slot} {return [expr {$y0 + [lindex $positions $index 0]}]}
+            incr index
+        }
+    }
+}
+
 # Units are {type w l left gate right}; a unit whose three nets are the rail is a dummy
 proc row {kind ytop gap units bottom top {wide {}}} {
     global row_width tracks
@@ -221,7 +235,8 @@ proc row {kind ytop gap units bottom top {wide {}}} {
             set slot [slot_of $gate $top]
             lassign [lindex $above $slot] centre width
             set ty [expr {$y0 + $centre}]
-            rect metal1 [expr {$gx - 0.115}] [expr {$gt - 0.05}] [expr {$gx + 0.115}] $ty
+            set end [expr {max($ty, [partner_track $gate $top $above $y0])}]
+            rect metal1 [expr {$gx - 0.115}] [expr {$gt - 0.05}] [expr {$gx + 0.115}] [expr {$end + 0.25}]
             via1 $gx $ty
             lappend vias [list top $slot $gate [expr {$gx - 0.22}] [expr {$gx + 0.22}]]
         }
@@ -239,7 +254,8 @@ proc row {kind ytop gap units bottom top {wide {}}} {
             } else {
                 # pads move outward, clear of the stub beside them
                 set vx [expr {$sx + $side * 0.1}]
-                rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$sb + 0.1}]
+                set end [expr {min($ty, [partner_track $net $bottom $below $y0])}]
+                rect metal1 [expr {$sx - 0.115}] [expr {$end - 0.25}] [expr {$sx + 0.115}] [expr {$sb + 0.1}]
                 via1 $vx $ty
                 lappend vias [list bottom $slot $net [expr {$vx - 0.22}] [expr {$vx + 0.22}]]
             }
@@ -301,6 +317,8 @@ set partners {
     sump sumn gate_p gate_n mirror_p mirror_n tail_p tail_n pre_p pre_n
     drain_p drain_n out_p out_n clear set
 }
+set mirrored $partners
+foreach {a b} $partners {dict set mirrored $b $a}
 
 proc tap {net x y} {
     lappend ::taps [list $net $x $y]
@@ -381,7 +399,7 @@ set y [row n [expr {$y - 2.0}] 0.5 [list \
     [bias_right tail_n] [bias_right tail_p] [bias_right tail_n] [bias_right tail_p] \
     [bias_right switch] [bias_right switch] [bias_right switch] [bias_right switch] \
     $dummy [concat $park vss sleep gate_n]] \
-    {vss {tail_p} {tail_n} {amp_tail} {switch} {sleep} {gate_p gate_n}} {vbcmp sleep}]
+    {vss tail_p tail_n vss amp_tail switch sleep {gate_p gate_n}} {vbcmp sleep}]
 
 # PREAMPLIFIER
 # Metal2 rails on both sides of each differential pair of tracks keep their neighbours alike
@@ -389,8 +407,8 @@ set amp {sky130_fd_pr__nfet_01v8 4 2}
 set dummy [concat $amp vss vss vss]
 set y [row n [expr {$y - 2.0}] 0.6 [list \
     $dummy \
-    [concat $amp pre_n gate_p amp_tail] [concat $amp pre_p gate_n amp_tail] \
-    [concat $amp amp_tail gate_n pre_p] [concat $amp amp_tail gate_p pre_n] \
+    [concat $amp amp_tail gate_p pre_n] [concat $amp pre_p gate_n amp_tail] \
+    [concat $amp amp_tail gate_n pre_p] [concat $amp pre_n gate_p amp_tail] \
     $dummy] \
     {vss amp_tail vss pre_n pre_p vss} {gate_p gate_n}]
 
@@ -471,12 +489,13 @@ set input {sky130_fd_pr__nfet_01v8_lvt 2 0.5}
 set dummy [concat $input vss vss vss]
 set y [row n [expr {$y - 2.0}] 0.6 [list \
     $dummy \
-    [concat $input drain_p pre_p common] [concat $input drain_n pre_n common] \
-    [concat $input common pre_n drain_n] [concat $input common pre_p drain_p] \
+    [concat $input common pre_p drain_p] [concat $input drain_n pre_n common] \
+    [concat $input common pre_n drain_n] [concat $input drain_p pre_p common] \
     $dummy] \
     {vss drain_p drain_n vss common} {vss pre_p pre_n vss}]
 
 # LATCH NFETS AND OUTPUT BUFFERS
+# The clock device is split in two mirrored halves
 set cross {sky130_fd_pr__nfet_01v8 2 0.15}
 set buffer {sky130_fd_pr__nfet_01v8 0.5 0.25}
 set dummy [concat $cross vss vss vss]
@@ -484,7 +503,8 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
     $dummy \
     [concat $buffer clear out_p vss] \
     [concat $cross out_p out_n drain_p] \
-    {sky130_fd_pr__nfet_01v8 4 0.15 common lat switch} \
+    {sky130_fd_pr__nfet_01v8 2 0.15 switch lat common} \
+    {sky130_fd_pr__nfet_01v8 2 0.15 common lat switch} \
     [concat $cross drain_n out_p out_n] \
     [concat $buffer vss out_n set] \
     $dummy] \
@@ -582,8 +602,6 @@ foreach track $tracks {
     }
     dict set extents $key [list $x1 $x2]
 }
-set mirrored $partners
-foreach {a b} $partners {dict set mirrored $b $a}
 set wired {}
 foreach track $tracks {
     lassign $track net ty width - - slot

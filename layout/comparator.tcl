@@ -357,7 +357,7 @@ set y [row n 0 2.0 [list \
     {sky130_fd_pr__nfet_01v8 5 0.5 sumn gate_n vss} \
     {sky130_fd_pr__nfet_01v8 5 0.5 sump gate_p vss} \
     $sink_dummy] \
-    {vss sump sumn} {gate_p gate_n} {vss 1.2 sump 1.2 sumn 1.2}]
+    {vss sump sumn vss} {vss gate_p gate_n vss} {vss 1.2 sump 1.2 sumn 1.2}]
 set block_top 0.0
 
 # ERROR AMPLIFIERS
@@ -410,7 +410,7 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
     [concat $amp amp_tail gate_p pre_n] [concat $amp pre_p gate_n amp_tail] \
     [concat $amp amp_tail gate_n pre_p] [concat $amp pre_n gate_p amp_tail] \
     $dummy] \
-    {vss amp_tail vss pre_n pre_p vss} {gate_p gate_n}]
+    {vss amp_tail vss pre_n pre_p vss} {vss gate_p gate_n vss}]
 
 # RESISTORS
 # Each load is two 29 um bars in series, stacked p, n, n, p, close enough that one implant
@@ -640,9 +640,13 @@ set columns_drawn {}
 foreach {net column} $trunks {
     lassign $column columns tw
     foreach tx $columns {
+        # a column spans the taps of its net and those of its mirror column
+        set partner $net
+        if {[dict exists $mirrored $net]} {set partner [dict get $mirrored $net]}
         set ys [lmap t $taps {
-            if {[lindex $t 0] ne $net || abs([lindex $t 1] - $tx) > 0.01} continue
-            lindex $t 2
+            lassign $t name x y
+            if {!($name eq $net && abs($x - $tx) < 0.01) && !($name eq $partner && abs($x + $tx) < 0.01)} continue
+            set y
         }]
         set port [expr {$net in $ports}]
         if {$port} {lappend ys [expr {$block_top + 1.0}]}

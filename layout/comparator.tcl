@@ -300,17 +300,18 @@ proc row {kind ytop gap units bottom top {wide {}}} {
 
 # TRUNKS
 # The columns of an n net mirror those of its p partner about the centre, and a common net
-# takes a column on each side, so every trunk has mirrored neighbours. A pair used on both
-# sides alternates (p n on the right, n p on the left).
+# takes a column on each side, so every trunk has mirrored neighbours. The latch nets reuse
+# the middle columns below the resistors, which keeps their wiring short, and the logic nets
+# take single columns beside them.
 set trunks {
     vss {{0} 1.6} sump {{-2.5} 1.2} sumn {{2.5} 1.2}
     gate_p {{-4} 0.5} gate_n {{4} 0.5} mirror_p {{-5} 0.5} mirror_n {{5} 0.5}
-    tail_p {{-6} 0.5} tail_n {{6} 0.5} pre_p {{7 -8} 0.5} pre_n {{-7 8} 0.5}
-    out_p {{1.4 -2.2} 0.5} out_n {{-1.4 2.2} 0.5} drain_p {{3 -3.8} 0.5} drain_n {{-3 3.8} 0.5}
-    common {{-4.6 4.6} 0.5} clear {{-5.4} 0.5} set {{5.4} 0.5} lat {{-6.2 6.2} 0.5}
-    state {{-7} 0.5} state_b {{-8} 0.5} cmp {{-9} 0.5} awake {{7} 0.5}
+    tail_p {{-6} 0.5} tail_n {{6} 0.5} pre_p {{-7} 0.5} pre_n {{7} 0.5}
+    out_p {{-1.4} 0.5} out_n {{1.4} 0.5} drain_p {{-2.2} 0.5} drain_n {{2.2} 0.5}
+    common {{-3 3} 0.5} clear {{-3.8} 0.5} set {{3.8} 0.5} lat {{-4.6 4.6} 0.5}
+    awake {{-5.4 5.4} 0.5} state {{-6.2} 0.5} state_b {{6.2} 0.5} cmp {{-7} 0.5}
     switch {{-15 15} 0.5} sleep {{-16 16} 0.5} vsum {{-20 20} 0.5} amp_tail {{-21 21} 0.5}
-    vbcmp {{-22 22} 0.5} vdd {{-25} 0.8}
+    vbcmp {{-22 22} 0.5} vdd {{-25 25} 0.8}
 }
 set ports {sump sumn vsum vbcmp vdd vss}
 set partners {
@@ -430,26 +431,28 @@ foreach name {comparator_load_p1 comparator_load_n1 comparator_load_n2 comparato
 set pad_end [expr {[lindex [lsort -real -index 3 [contacts $load]] end 3] + 0.06}]
 set pad_inner [expr {$pad_end - 2.1}]
 
-# series joints on the right, far contact for p and near contact for n
-set xp [expr {$pad_end - 0.3}]
-set xn [expr {$pad_inner + 0.3}]
-foreach by $bar_y x [list $xp $xn $xn $xp] {
-    via1 $x $by
-}
-rect metal2 [expr {$xp - 0.2}] [lindex $bar_y 3] [expr {$xp + 0.2}] [lindex $bar_y 0]
-rect metal2 [expr {$xn - 0.2}] [lindex $bar_y 2] [expr {$xn + 0.2}] [lindex $bar_y 1]
+# pre_p on the left of the top bar and pre_n on the right of the second, each with its
+# series joint on the far side and its supply on the bar below
+set xo [expr {$pad_end - 0.3}]
+set xi [expr {$pad_inner + 0.3}]
+lassign $bar_y y_p1 y_n1 y_n2 y_p2
+via1 $xo $y_p1
+via1 $xo $y_p2
+rect metal2 [expr {$xo - 0.2}] $y_p2 [expr {$xo + 0.2}] $y_p1
+via1 [expr {-$xi}] $y_n1
+via1 [expr {-$xi}] $y_n2
+rect metal2 [expr {-$xi - 0.2}] $y_n2 [expr {-$xi + 0.2}] $y_n1
+via1 [expr {-$xi}] $y_p1
+to_trunk pre_p [expr {-$xi}] $y_p1
+via1 $xi $y_n1
+to_trunk pre_n $xi $y_n1
+via1 [expr {-$xo}] $y_p2
+to_trunk vdd [expr {-$xo}] $y_p2
 
-# supply on the left of the upper two, outputs from the lower two
-set xv [expr {-$pad_end + 0.3}]
-set xo [expr {-$pad_inner - 0.3}]
-via1 $xv [lindex $bar_y 0]
-via1 $xv [lindex $bar_y 1]
-rect metal2 [expr {$xv - 0.2}] [lindex $bar_y 1] [expr {$xv + 0.2}] [lindex $bar_y 0]
-to_trunk vdd $xv [lindex $bar_y 0]
-via1 $xo [lindex $bar_y 2]
-to_trunk pre_n $xo [lindex $bar_y 2]
-via1 $xv [lindex $bar_y 3]
-to_trunk pre_p $xv [lindex $bar_y 3]
+# the n supply leaves on metal1 under the p joint
+rect metal1 $pad_inner [expr {$y_n2 - 0.125}] [expr {$pad_end + 1.2}] [expr {$y_n2 + 0.125}]
+via1 [expr {$pad_end + 1.0}] $y_n2
+to_trunk vdd [expr {$pad_end + 1.0}] $y_n2
 
 # zero resistors below the loads, gate at the top and compensation node at the bottom
 set zero_pad [lindex [lsort -real -index 3 [contacts $zero]] end]

@@ -305,8 +305,8 @@ proc row {kind ytop gap units bottom top {wide {}}} {
 # take single columns beside them.
 set trunks {
     vss {{0} 1.6} sump {{-2.5} 1.2} sumn {{2.5} 1.2}
-    gate_p {{-4} 0.5} gate_n {{4} 0.5} mirror_p {{-5} 0.5} mirror_n {{5} 0.5}
-    tail_p {{-6} 0.5} tail_n {{6} 0.5} pre_p {{-7} 0.5} pre_n {{7} 0.5}
+    tail_p {{-4} 0.5} tail_n {{4} 0.5} gate_p {{-5.5} 0.5} gate_n {{5.5} 0.5}
+    mirror_p {{-7.5} 0.5} mirror_n {{7.5} 0.5} pre_p {{-7} 0.5} pre_n {{7} 0.5}
     out_p {{-1.4} 0.5} out_n {{1.4} 0.5} drain_p {{-2.2} 0.5} drain_n {{2.2} 0.5}
     common {{-3 3} 0.5} clear {{-3.8} 0.5} set {{3.8} 0.5} lat {{-4.6 4.6} 0.5}
     awake {{-5.4 5.4} 0.5} state {{-6.2} 0.5} state_b {{6.2} 0.5} cmp {{-7} 0.5}
@@ -362,18 +362,20 @@ set y [row n 0 2.0 [list \
 set block_top 0.0
 
 # ERROR AMPLIFIERS
-# Each side is sense, ref, ref, sense on its tail; the sumn side mirrors the sump side
+# Each side is sense, ref, ref, sense on its tail; the sumn side mirrors the sump side. The
+# power-down pulls on the sink gates stand at the ends, close to the gate tracks.
 set n2 {sky130_fd_pr__nfet_01v8 2 0.25}
 set dummy [concat $n2 vss vss vss]
+set park {sky130_fd_pr__nfet_01v8 0.42 0.5}
 set y [row n [expr {$y - 2.0}] 0.6 [list \
-    $dummy \
+    [concat $park gate_p sleep vss] $dummy \
     [concat $n2 mirror_p sump tail_p] [concat $n2 gate_p vsum tail_p] \
     [concat $n2 tail_p vsum gate_p] [concat $n2 tail_p sump mirror_p] \
     $dummy \
     [concat $n2 mirror_n sumn tail_n] [concat $n2 gate_n vsum tail_n] \
     [concat $n2 tail_n vsum gate_n] [concat $n2 tail_n sumn mirror_n] \
-    $dummy] \
-    {vss {tail_p tail_n} {mirror_p mirror_n} {gate_p gate_n}} {{sump sumn} vsum}]
+    $dummy [concat $park vss sleep gate_n]] \
+    {vss {tail_p tail_n} vss {mirror_p mirror_n} vss {gate_p gate_n}} {{sump sumn} vsum sleep}]
 
 # MIRROR LOADS
 set p2 {sky130_fd_pr__pfet_01v8 2 0.25}
@@ -383,7 +385,7 @@ set y [row p [expr {$y - 2.0}] 0.6 [list \
     [concat $p2 vdd mirror_p mirror_p] [concat $p2 gate_p mirror_p vdd] \
     [concat $p2 vdd mirror_n gate_n] [concat $p2 mirror_n mirror_n vdd] \
     $dummy] \
-    {vdd {mirror_p mirror_n} {gate_p gate_n}} {{mirror_p mirror_n}}]
+    {vdd {mirror_p mirror_n} vdd {gate_p gate_n}} {{mirror_p mirror_n}}]
 
 # VBCMP UNITS
 # Tails of both sides interleave around the preamplifier tail and the detector
@@ -391,16 +393,15 @@ set bias {sky130_fd_pr__nfet_01v8 4 1}
 proc bias_left {net} {concat $::bias $net vbcmp vss}
 proc bias_right {net} {concat $::bias vss vbcmp $net}
 set dummy [concat $bias vss vss vss]
-set park {sky130_fd_pr__nfet_01v8 0.42 0.5}
 set y [row n [expr {$y - 2.0}] 0.5 [list \
-    [concat $park gate_p sleep vss] $dummy \
+    $dummy \
     [bias_left switch] [bias_left switch] [bias_left switch] [bias_left switch] \
     [bias_left tail_p] [bias_left tail_n] [bias_left tail_p] [bias_left tail_n] \
     [bias_left amp_tail] [bias_left sleep] [bias_right amp_tail] \
     [bias_right tail_n] [bias_right tail_p] [bias_right tail_n] [bias_right tail_p] \
     [bias_right switch] [bias_right switch] [bias_right switch] [bias_right switch] \
-    $dummy [concat $park vss sleep gate_n]] \
-    {vss tail_p tail_n vss amp_tail switch sleep {gate_p gate_n}} {vbcmp sleep}]
+    $dummy] \
+    {vss tail_p tail_n vss amp_tail switch sleep} {vbcmp}]
 
 # PREAMPLIFIER
 # Metal2 rails on both sides of each differential pair of tracks keep their neighbours alike
@@ -458,7 +459,7 @@ to_trunk vdd [expr {$pad_end + 1.0}] $y_n2
 set zero_pad [lindex [lsort -real -index 3 [contacts $zero]] end]
 set zero_top [expr {([lindex $zero_pad 1] + [lindex $zero_pad 3]) / 2}]
 set zero_y [expr {[lindex $bar_y 3] - 2.5 - [lindex $zero_pad 3]}]
-set zero_x 18.0
+set zero_x 9.5
 set comp_x {}
 foreach side {p n} x [list [expr {-$zero_x}] $zero_x] {
     box [um $x] [um $zero_y] [um $x] [um $zero_y]

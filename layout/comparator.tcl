@@ -1,7 +1,3 @@
-# Comparator drawn as rows of single-finger units, each row in its own tap ring. Inside a row
-# metal1 stubs drop from the stripes to metal2 tracks below and rise from the gate pads to
-# tracks above. Metal3 trunks join the rows and reach the ports at the top.
-
 # DRAWING HELPERS
 proc um {value} {
     format %.3fum [expr {round($value / 0.005) * 0.005}]
@@ -42,7 +38,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# Tap ring on locali with metal1 over its contacts; x1 y1 x2 y2 is the outer edge
+# Tap ring, outer edge x1 y1 x2 y2
 proc ring {kind x1 y1 x2 y2} {
     set t 0.17
     foreach name {x1 y1 x2 y2} {
@@ -142,6 +138,9 @@ proc unit_geometry {cell} {
 }
 
 # ROWS
+# Each row of single-finger units sits in its own tap ring. Metal1 stubs drop from the stripes
+# to metal2 tracks below and rise from the gate pads to tracks above. Rail tracks on both
+# sides of a differential pair of tracks give its two nets alike neighbours.
 set row_width 52.0
 set tracks {}
 set taps {}
@@ -188,7 +187,7 @@ proc partner_track {net slots positions y0} {
     }
 }
 
-# Units are {type w l left gate right}; a unit whose three nets are the rail is a dummy
+# Units are {type w l left gate right}, and one whose three nets are the rail is a dummy
 proc row {kind ytop gap units bottom top {wide {}}} {
     global row_width tracks
     set rail [expr {$kind eq "p" ? "vdd" : "vss"}]
@@ -262,7 +261,7 @@ proc row {kind ytop gap units bottom top {wide {}}} {
         }
     }
 
-    # tracks: the rail spans the ring and lands on it, the others wait for their trunks
+    # rail tracks land on the ring, the others wait for their trunks
     set xr1 [expr {-$row_width / 2 - 0.085}]
     set xr2 [expr {$row_width / 2 + 0.085}]
     foreach side {bottom top} positions [list $below $above] slots [list $bottom $top] {
@@ -302,14 +301,14 @@ proc row {kind ytop gap units bottom top {wide {}}} {
 # The columns of an n net mirror those of its p partner about the centre, and a common net
 # takes a column on each side, so every trunk has mirrored neighbours. The latch nets reuse
 # the middle columns below the resistors, which keeps their wiring short, and the logic nets
-# take single columns beside them.
+# take the same columns again below the latch.
 set trunks {
     vss {{0} 1.6} sump {{-2.5} 1.2} sumn {{2.5} 1.2}
     tail_p {{-4} 0.5} tail_n {{4} 0.5} gate_p {{-5.5} 0.5} gate_n {{5.5} 0.5}
     mirror_p {{-7.5} 0.5} mirror_n {{7.5} 0.5} pre_p {{-7} 0.5} pre_n {{7} 0.5}
     out_p {{-1.4} 0.5} out_n {{1.4} 0.5} drain_p {{-2.2} 0.5} drain_n {{2.2} 0.5}
     common {{-3 3} 0.5} clear {{-3.8} 0.5} set {{3.8} 0.5} lat {{-4.6 4.6} 0.5}
-    awake {{-5.4 5.4} 0.5} state {{-6.2} 0.5} state_b {{6.2} 0.5} cmp {{-7} 0.5}
+    awake {{-5.4 5.4} 0.5} state {{-2.2} 0.5} state_b {{1.4} 0.5} cmp {{3} 0.5}
     switch {{-15 15} 0.5} sleep {{-16 16} 0.5} vsum {{-20 20} 0.5} amp_tail {{-21 21} 0.5}
     vbcmp {{-22 22} 0.5} vdd {{-25 25} 0.8}
 }
@@ -349,6 +348,8 @@ proc to_edge {net y} {
 load comparator -silent
 box 0 0 0 0
 
+# Rows stand 1 um apart, and 2 um where a port wire runs between them or two n-wells meet.
+
 # SHUNT SINKS
 set sink_dummy {sky130_fd_pr__nfet_01v8 5 0.5 vss vss vss}
 set y [row n 0 2.0 [list \
@@ -367,7 +368,7 @@ set block_top 0.0
 set n2 {sky130_fd_pr__nfet_01v8 2 0.25}
 set dummy [concat $n2 vss vss vss]
 set park {sky130_fd_pr__nfet_01v8 0.42 0.5}
-set y [row n [expr {$y - 2.0}] 0.6 [list \
+set y [row n [expr {$y - 1.0}] 0.6 [list \
     [concat $park gate_p sleep vss] $dummy \
     [concat $n2 mirror_p sump tail_p] [concat $n2 gate_p vsum tail_p] \
     [concat $n2 tail_p vsum gate_p] [concat $n2 tail_p sump mirror_p] \
@@ -380,7 +381,7 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
 # MIRROR LOADS
 set p2 {sky130_fd_pr__pfet_01v8 2 0.25}
 set dummy [concat $p2 vdd vdd vdd]
-set y [row p [expr {$y - 2.0}] 0.6 [list \
+set y [row p [expr {$y - 1.0}] 0.6 [list \
     $dummy \
     [concat $p2 vdd mirror_p mirror_p] [concat $p2 gate_p mirror_p vdd] \
     [concat $p2 vdd mirror_n gate_n] [concat $p2 mirror_n mirror_n vdd] \
@@ -393,7 +394,7 @@ set bias {sky130_fd_pr__nfet_01v8 4 1}
 proc bias_left {net} {concat $::bias $net vbcmp vss}
 proc bias_right {net} {concat $::bias vss vbcmp $net}
 set dummy [concat $bias vss vss vss]
-set y [row n [expr {$y - 2.0}] 0.5 [list \
+set y [row n [expr {$y - 1.0}] 0.5 [list \
     $dummy \
     [bias_left switch] [bias_left switch] [bias_left switch] [bias_left switch] \
     [bias_left tail_p] [bias_left tail_n] [bias_left tail_p] [bias_left tail_n] \
@@ -404,10 +405,9 @@ set y [row n [expr {$y - 2.0}] 0.5 [list \
     {vss tail_p tail_n vss amp_tail switch sleep} {vbcmp}]
 
 # PREAMPLIFIER
-# Metal2 rails on both sides of each differential pair of tracks keep their neighbours alike
 set amp {sky130_fd_pr__nfet_01v8 4 2}
 set dummy [concat $amp vss vss vss]
-set y [row n [expr {$y - 2.0}] 0.6 [list \
+set y [row n [expr {$y - 1.0}] 0.6 [list \
     $dummy \
     [concat $amp amp_tail gate_p pre_n] [concat $amp pre_p gate_n amp_tail] \
     [concat $amp amp_tail gate_n pre_p] [concat $amp pre_n gate_p amp_tail] \
@@ -419,7 +419,7 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
 # covers them. Bars are turned so that the upper contact of the cell lies to the right.
 set load [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 29 guard 0]
 set zero [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 1.8 guard 0]
-set res_top [expr {$y - 2.0}]
+set res_top [expr {$y - 1.0}]
 set bar_y {}
 foreach index {0 1 2 3} {
     lappend bar_y [expr {$res_top - 1.6 - 1.2 * $index}]
@@ -450,12 +450,12 @@ to_trunk pre_n $xi $y_n1
 via1 [expr {-$xo}] $y_p2
 to_trunk vdd [expr {-$xo}] $y_p2
 
-# the n supply leaves on metal1 under the p joint
+# n supply on metal1 under the p joint
 rect metal1 $pad_inner [expr {$y_n2 - 0.125}] [expr {$pad_end + 1.2}] [expr {$y_n2 + 0.125}]
 via1 [expr {$pad_end + 1.0}] $y_n2
 to_trunk vdd [expr {$pad_end + 1.0}] $y_n2
 
-# zero resistors below the loads, gate at the top and compensation node at the bottom
+# zero resistors, gate at the top
 set zero_pad [lindex [lsort -real -index 3 [contacts $zero]] end]
 set zero_top [expr {([lindex $zero_pad 1] + [lindex $zero_pad 3]) / 2}]
 set zero_y [expr {[lindex $bar_y 3] - 2.5 - [lindex $zero_pad 3]}]
@@ -491,7 +491,7 @@ set y $res_bottom
 # LATCH INPUTS
 set input {sky130_fd_pr__nfet_01v8_lvt 2 0.5}
 set dummy [concat $input vss vss vss]
-set y [row n [expr {$y - 2.0}] 0.6 [list \
+set y [row n [expr {$y - 1.0}] 0.6 [list \
     $dummy \
     [concat $input common pre_p drain_p] [concat $input drain_n pre_n common] \
     [concat $input common pre_n drain_n] [concat $input drain_p pre_p common] \
@@ -503,7 +503,7 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
 set cross {sky130_fd_pr__nfet_01v8 2 0.15}
 set buffer {sky130_fd_pr__nfet_01v8 0.5 0.25}
 set dummy [concat $cross vss vss vss]
-set y [row n [expr {$y - 2.0}] 0.6 [list \
+set y [row n [expr {$y - 1.0}] 0.6 [list \
     $dummy \
     [concat $buffer clear out_p vss] \
     [concat $cross out_p out_n drain_p] \
@@ -548,8 +548,8 @@ set y [row p [expr {$y - 2.0}] 0.6 [list \
     [list $hvt 2 0.15 vdd state_b cmp] \
     [list $hvt 0.42 0.5 vdd sleep awake] \
     [list $hvt 0.42 8 vdd vss sleep]] \
-    {vdd {state_stack1 state_b_stack} state_stack2 state state_b cmp awake sleep} \
-    {clear state_b sleep set state vss}]
+    {vdd {state_stack1 state_b_stack} state_stack2 state_b state cmp awake sleep} \
+    {state_b state clear set sleep vss}]
 to_edge cmp [expr {$y - 1.0}]
 
 # LOGIC NFETS
@@ -562,7 +562,7 @@ set y [row n [expr {$y - 2.0}] 0.6 [list \
     [concat $logic vss state state_b] \
     {sky130_fd_pr__nfet_01v8 1 0.25 cmp state_b vss} \
     {sky130_fd_pr__nfet_01v8 0.42 0.5 vss sleep awake}] \
-    {vss state state_b cmp awake} {clear state_b sleep set state}]
+    {vss state_b state cmp awake} {state_b state clear set sleep}]
 
 # COMPENSATION CAPACITORS
 # Top plates come down from the zero resistors on metal4. The sumn capacitor is flipped so

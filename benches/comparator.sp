@@ -56,9 +56,19 @@ tran 50p 125n
 * The step between codes 127 and 128 is not 2 uA at every corner: at ss_hot the two inputs
 * left only -0.05 and +0.05 uA at the sinks. A first run measures the sink difference before
 * each latch edge, and the second moves each input to -0.5 or +0.5 uA at 2 uA per LSB.
+* The probe difference alternates by about 1.5 uA from one time point to the next while the
+* node rings, and the residue still moves by about 2 uA/ns 1 ns ahead of the edge at ss_hot,
+* so it is averaged over the 0.5 ns that end 0.1 ns ahead of the edge, before the latch kicks.
+let half = v(vdd)[0] / 2
 let first = ((v.xfront.vsrcn#branch - v.xfront.vvicn#branch) - (v.xfront.vsrcp#branch - v.xfront.vvicp#branch))
-meas tran first_neg find first at=62n
-meas tran first_pos find first at=112n
+meas tran edge_neg when v(xfront.lat)=half rise=3
+meas tran edge_pos when v(xfront.lat)=half rise=5
+let from_neg = edge_neg - 0.6n
+let to_neg = edge_neg - 0.1n
+let from_pos = edge_pos - 0.6n
+let to_pos = edge_pos - 0.1n
+meas tran first_neg avg first from=$&from_neg to=$&to_neg
+meas tran first_pos avg first from=$&from_pos to=$&to_pos
 let shift_neg = (-0.5e-6 - first_neg) / (2e-6 * 213)
 let shift_pos = (0.5e-6 - first_pos) / (2e-6 * 213)
 let first_neg_ua = first_neg * 1e6
@@ -87,13 +97,17 @@ meas tran cmp_before_neg find v(cmp) at=62n
 meas tran cmp_before_pos find v(cmp) at=112n
 
 * SINK CURRENTS
-* sink = common-mode and DAC probe less VIC probe, just before each latch edge
+* sink = common-mode and DAC probe less VIC probe, averaged as in the first run
 let sink_p = v.xfront.vsrcp#branch - v.xfront.vvicp#branch
 let sink_n = v.xfront.vsrcn#branch - v.xfront.vvicn#branch
-meas tran sink_p_neg find sink_p at=62n
-meas tran sink_n_neg find sink_n at=62n
-meas tran sink_p_pos find sink_p at=112n
-meas tran sink_n_pos find sink_n at=112n
+let from_neg = lat_neg - 0.6n
+let to_neg = lat_neg - 0.1n
+let from_pos = lat_pos - 0.6n
+let to_pos = lat_pos - 0.1n
+meas tran sink_p_neg avg sink_p from=$&from_neg to=$&to_neg
+meas tran sink_n_neg avg sink_n from=$&from_neg to=$&to_neg
+meas tran sink_p_pos avg sink_p from=$&from_pos to=$&to_pos
+meas tran sink_n_pos avg sink_n from=$&from_pos to=$&to_pos
 let sink_p_ua = sink_p_pos * 1e6
 let sink_n_ua = sink_n_pos * 1e6
 let sink_diff_neg_ua = (sink_n_neg - sink_p_neg) * 1e6

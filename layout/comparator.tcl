@@ -398,7 +398,8 @@ set y [row n [expr {$y - 1.0}] 0.5 [list \
     $dummy \
     [bias_left switch] [bias_left switch] [bias_left switch] [bias_left switch] \
     [bias_left tail_p] [bias_left tail_n] [bias_left tail_p] [bias_left tail_n] \
-    [bias_left amp_tail] [bias_left sleep] [bias_right amp_tail] \
+    [bias_left amp_tail] [bias_left amp_tail] [bias_left sleep] \
+    [bias_right amp_tail] [bias_right amp_tail] \
     [bias_right tail_n] [bias_right tail_p] [bias_right tail_n] [bias_right tail_p] \
     [bias_right switch] [bias_right switch] [bias_right switch] [bias_right switch] \
     $dummy] \
@@ -415,9 +416,9 @@ set y [row n [expr {$y - 1.0}] 0.6 [list \
     {vss amp_tail vss pre_n pre_p vss} {vss gate_p gate_n vss}]
 
 # RESISTORS
-# Each load is two 29 um bars in series, stacked p, n, n, p, close enough that one implant
+# Each load is two 14.5 um bars in series, stacked p, n, n, p, close enough that one implant
 # covers them. Bars are turned so that the upper contact of the cell lies to the right.
-set load [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 29 guard 0]
+set load [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 14.5 guard 0]
 set zero [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 1.8 guard 0]
 set res_top [expr {$y - 1.0}]
 set bar_y {}

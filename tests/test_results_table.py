@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+# Known answers for the README's results table.
+
+import os
+import sys
+import tempfile
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.dont_write_bytecode = True   # keeps tools/ free of __pycache__
+sys.path.insert(0, os.path.join(root, "tools"))
+import results_table
+
+passed = 0
+failed = 0
+
+
+def check(name, ok):
+    global passed, failed
+    if ok:
+        passed += 1
+    else:
+        failed += 1
+        print(f"FAIL {name}")
+
+
+def fails(action):
+    try:
+        action()
+    except (ValueError, OSError):
+        return True
+    return False
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+# WORST OF THE SAMPLES
+upper = {"name": "dnl", "max": 0.7}
+lower = {"name": "margin", "min": 45}
+window = {"name": "node", "min": 0.95, "max": 1.2}
+check("largest under a max", results_table.worst(upper, [0.2, 0.4]) == 0.4)
+check("largest under a max, other order", results_table.worst(upper, [0.4, 0.2]) == 0.4)
+check("smallest over a min", results_table.worst(lower, [50, 55]) == 50)
+check("smallest over a min, other order", results_table.worst(lower, [55, 50]) == 50)
+check("nearest edge of a window, low", results_table.worst(window, [1.1, 0.97]) == 0.97)
+check("nearest edge of a window, high", results_table.worst(window, [1.19, 1.0]) == 1.19)
+check("row without a limit fails", fails(lambda: results_table.worst({"name": "x"}, [1.0])))
+
+with tempfile.TemporaryDirectory() as folder:
+    # VALUES FILES
+    good = write(folder, "good.csv", "row,where,value,unit,netlist\n"
+                 "dnl,tt sample 1,0.2,LSB,schematic\ndnl,tt sample 2,0.4,LSB,schematic\n"
+                 "dnl,ff_hot sample 1,0.3,LSB,schematic\nmargin,ss_cold,,degrees,schematic\n")
+    values = results_table.read_values(good)
+    check("samples gathered by corner", sorted(values[("dnl", "tt")]) == [0.2, 0.4])
+    check("corner kept apart", values[("dnl", "ff_hot")] == [0.3])
+    check("empty value left out", ("margin", "ss_cold") not in values)
+    check("missing file fails", fails(lambda: results_table.read_values(os.path.join(folder, "none.csv"))))
+    check("garbled value fails", fails(lambda: results_table.read_values(
+        write(folder, "garbled.csv", "row,where,value,unit,netlist\ndnl,tt,0.2x,LSB,schematic\n"))))
+    check("unknown corner fails", fails(lambda: results_table.read_values(
+        write(folder, "corner.csv", "row,where,value,unit,netlist\ndnl,fast,0.2,LSB,schematic\n"))))
+    check("missing column fails", fails(lambda: results_table.read_values(
+        write(folder, "columns.csv", "row,value\ndnl,0.2\n"))))
+
+    # TABLE
+    text = results_table.table([upper], {("dnl", "tt"): [0.2, 0.4]}, {("dnl", "tt"): [0.5]})
+    check("schematic before extracted", "| 0.4 / 0.5 |" in text)
+    text = results_table.table([upper], {}, {("dnl", "ff_hot"): [0.5]})
+    check("missing schematic shown as a dash", "| - / 0.5 |" in text)
+    text = results_table.table([lower], {}, {})
+    check("row with no figure left out", "margin" not in text)
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)

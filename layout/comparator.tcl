@@ -138,10 +138,9 @@ proc unit_geometry {cell} {
 }
 
 # ROWS
-# Each row of single-finger units sits in its own tap ring. Metal1 stubs drop from the stripes
-# to metal2 tracks below and rise from the gate pads to tracks above. Rail tracks on both
-# sides of a differential pair of tracks give its two nets alike neighbours.
-set row_width 52.0
+# Each row of single-finger units sits in its own tap ring, centred on the axis of its
+# column. Metal1 stubs drop from the stripes to metal2 tracks below and rise from the gate
+# pads to tracks above.
 set tracks {}
 set taps {}
 set instance 0
@@ -187,20 +186,38 @@ proc partner_track {net slots positions y0} {
     }
 }
 
-# Units are {type w l left gate right}, and one whose three nets are the rail is a dummy
-proc row {kind ytop gap units bottom top {wide {}}} {
-    global row_width tracks
+# Width of a row of units {type w l left gate right}
+proc span {units gap} {
+    set total [expr {$gap * ([llength $units] - 1)}]
+    foreach spec $units {
+        lassign $spec type w l
+        if {$type eq "space"} {
+            set total [expr {$total + $w - $gap}]
+            continue
+        }
+        set total [expr {$total + 2 * [dict get [unit_geometry [unit $type $w $l]] half]}]
+    }
+    return $total
+}
+
+# A unit whose three nets are the rail is a dummy
+proc row {kind axis row_width ytop gap units bottom top {wide {}}} {
+    global tracks
     set rail [expr {$kind eq "p" ? "vdd" : "vss"}]
     set infos {}
-    set total [expr {$gap * ([llength $units] - 1)}]
+    set total [span $units $gap]
+    if {$total + 1.0 > $row_width} {error "row at $ytop needs [expr {$total + 1.0}] um"}
     set low 0.0
     set high 0.0
     foreach spec $units {
         lassign $spec type w l left gate right
+        if {$type eq "space"} {
+            lappend infos [list space $w]
+            continue
+        }
         set cell [unit $type $w $l]
         set geometry [unit_geometry $cell]
         lappend infos [list $cell $geometry $left $gate $right]
-        set total [expr {$total + 2 * [dict get $geometry half]}]
         set low [expr {min($low, [dict get $geometry sb])}]
         set high [expr {max($high, [dict get $geometry gt])}]
     }
@@ -213,10 +230,14 @@ proc row {kind ytop gap units bottom top {wide {}}} {
     set y0 [expr {$ytop - $outer_top}]
 
     # units
-    set x [expr {-$total / 2}]
+    set x [expr {$axis - $total / 2}]
     set vias {}
     foreach info $infos {
         lassign $info cell geometry left gate right
+        if {$cell eq "space"} {
+            set x [expr {$x + $geometry - $gap}]
+            continue
+        }
         set xc [expr {$x + [dict get $geometry half]}]
         set x [expr {$x + 2 * [dict get $geometry half] + $gap}]
         box [um $xc] [um $y0] [um $xc] [um $y0]
@@ -262,8 +283,8 @@ proc row {kind ytop gap units bottom top {wide {}}} {
     }
 
     # rail tracks land on the ring, the others wait for their trunks
-    set xr1 [expr {-$row_width / 2 - 0.085}]
-    set xr2 [expr {$row_width / 2 + 0.085}]
+    set xr1 [expr {$axis - $row_width / 2 - 0.085}]
+    set xr2 [expr {$axis + $row_width / 2 + 0.085}]
     foreach side {bottom top} positions [list $below $above] slots [list $bottom $top] {
         set index 0
         foreach slot $slots position $positions {
@@ -286,31 +307,145 @@ proc row {kind ytop gap units bottom top {wide {}}} {
                     set x1 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]]
                     set x2 [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]]
                 }
-                lappend tracks [list $net $ty $width $x1 $x2 "$ytop $side $index"]
+                lappend tracks [list $net $ty $width $x1 $x2 "$ytop $side $index" $axis]
             }
             incr index
         }
     }
 
-    ring $kind [expr {-$row_width / 2 - 0.17}] [expr {$y0 + $outer_bottom}] \
-        [expr {$row_width / 2 + 0.17}] $ytop
+    ring $kind [expr {$axis - $row_width / 2 - 0.17}] [expr {$y0 + $outer_bottom}] \
+        [expr {$axis + $row_width / 2 + 0.17}] $ytop
     return [expr {$y0 + $outer_bottom}]
 }
 
+# UNITS
+set n2 {sky130_fd_pr__nfet_01v8 2 0.25}
+set p2 {sky130_fd_pr__pfet_01v8 2 0.25}
+set bias {sky130_fd_pr__nfet_01v8 4 1}
+set park {sky130_fd_pr__nfet_01v8 0.42 0.5}
+set sink {sky130_fd_pr__nfet_01v8 5 0.5}
+set amp {sky130_fd_pr__nfet_01v8 4 2}
+set input {sky130_fd_pr__nfet_01v8_lvt 2 0.5}
+set cross {sky130_fd_pr__nfet_01v8 2 0.15}
+set buffer {sky130_fd_pr__nfet_01v8 0.5 0.25}
+set logic {sky130_fd_pr__nfet_01v8 0.5 0.25}
+set hvt sky130_fd_pr__pfet_01v8_hvt
+proc dummy {spec rail} {concat [lrange $spec 0 2] $rail $rail $rail}
+
+# Mirror loads, diode outside, each side over its amplifier
+set mirror_units [list [dummy $p2 vdd] \
+    [concat $p2 vdd mirror_p mirror_p] [concat $p2 gate_p mirror_p vdd] {space 10.2} \
+    [concat $p2 vdd mirror_n gate_n] [concat $p2 mirror_n mirror_n vdd] \
+    [dummy $p2 vdd]]
+
+# Each error amplifier is sense, ref, ref, sense between two pairs of its tail units, and
+# the sumn side mirrors the sump side. The power-down pulls on the sink gates stand at the
+# row ends.
+set amplifier_units {}
+foreach side {p n} {
+    set half [list \
+        [concat $bias vss vbcmp tail_$side] [concat $bias tail_$side vbcmp vss] \
+        [concat $n2 mirror_$side sum$side tail_$side] [concat $n2 gate_$side vsum tail_$side] \
+        [concat $n2 tail_$side vsum gate_$side] [concat $n2 tail_$side sum$side mirror_$side] \
+        [concat $bias vss vbcmp tail_$side] [concat $bias tail_$side vbcmp vss]]
+    if {$side eq "n"} {
+        set half [lreverse [lmap unit $half {lreplace $unit 3 5 [lindex $unit 5] [lindex $unit 4] [lindex $unit 3]}]]
+        lappend amplifier_units [dummy $n2 vss] {*}$half [dummy $n2 vss] [concat $park vss sleep gate_n]
+    } else {
+        lappend amplifier_units [concat $park gate_p sleep vss] [dummy $n2 vss] {*}$half
+    }
+}
+
+set sink_units [list [dummy $sink vss] \
+    [concat $sink vss gate_p sump] [concat $sink vss gate_n sumn] \
+    [concat $sink sumn gate_n vss] [concat $sink sump gate_p vss] \
+    [dummy $sink vss]]
+
+# Preamplifier pair with two of its tail units at each end
+set preamp_units [list \
+    [concat $bias vss vbcmp amp_tail] [concat $bias vss vbcmp amp_tail] [dummy $amp vss] \
+    [concat $amp amp_tail gate_p pre_n] [concat $amp pre_p gate_n amp_tail] \
+    [concat $amp amp_tail gate_n pre_p] [concat $amp pre_n gate_p amp_tail] \
+    [dummy $amp vss] [concat $bias amp_tail vbcmp vss] [concat $bias amp_tail vbcmp vss]]
+
+# Latch tail units on both sides of the split clock device
+set tail_units [list [dummy $bias vss] \
+    {*}[lrepeat 4 [concat $bias vss vbcmp switch]] \
+    [concat $cross switch lat common] [concat $cross common lat switch] \
+    {*}[lrepeat 4 [concat $bias switch vbcmp vss]] [dummy $bias vss]]
+
+set input_units [list [dummy $input vss] \
+    [concat $input common pre_p drain_p] [concat $input drain_n pre_n common] \
+    [concat $input common pre_n drain_n] [concat $input drain_p pre_p common] \
+    [dummy $input vss]]
+
+set latch_n_units [list [dummy $cross vss] \
+    [concat $buffer clear out_p vss] [concat $cross out_p out_n drain_p] \
+    [concat $cross drain_n out_p out_n] [concat $buffer vss out_n set] \
+    [dummy $cross vss]]
+
+set latch_p_units [list \
+    [list $hvt 2 0.15 vdd vdd vdd] \
+    [list $hvt 1 0.15 vdd out_p clear] \
+    [list $hvt 0.42 0.15 out_p awake vdd] \
+    [list $hvt 1 0.15 vdd lat drain_p] \
+    [list $hvt 1 0.15 out_p lat vdd] \
+    [list $hvt 2 0.15 vdd out_n out_p] \
+    [list $hvt 2 0.15 out_n out_p vdd] \
+    [list $hvt 1 0.15 vdd lat out_n] \
+    [list $hvt 1 0.15 drain_n lat vdd] \
+    [list $hvt 0.42 0.15 vdd awake out_n] \
+    [list $hvt 1 0.15 set out_n vdd] \
+    [list $hvt 2 0.15 vdd vdd vdd]]
+
+set logic_p_units [list \
+    [list $hvt 2 0.15 vdd clear state_stack1] \
+    [list $hvt 2 0.15 state_stack1 state_b state_stack2] \
+    [list $hvt 2 0.15 state_stack2 sleep state] \
+    [list $hvt 2 0.15 vdd set state_b_stack] \
+    [list $hvt 2 0.15 state_b_stack state state_b] \
+    [list $hvt 2 0.15 vdd state_b cmp] \
+    [list $hvt 0.42 0.5 vdd sleep awake] \
+    [list $hvt 0.42 8 vdd vss sleep]]
+
+set logic_n_units [list \
+    [concat $logic state clear vss] \
+    [concat $logic vss state_b state] \
+    [concat $logic state sleep vss] \
+    [concat $logic state_b set vss] \
+    [concat $logic vss state state_b] \
+    {sky130_fd_pr__nfet_01v8 1 0.25 cmp state_b vss} \
+    {sky130_fd_pr__nfet_01v8 0.42 0.5 vss sleep awake} \
+    [concat $bias sleep vbcmp vss]]
+
+# COLUMNS
+# The loop column carries the shunt loops and the preamplifier on the block axis, and the
+# latch column stands to its right on an axis of its own.
+load comparator -silent
+box 0 0 0 0
+set a_width [expr {ceil(2 * max([span $amplifier_units 0.5], [span $preamp_units 0.6])) / 2 + 1.5}]
+set b_width [expr {ceil(2 * max([span $tail_units 0.5], [span $logic_p_units 0.6])) / 2 + 1.5}]
+set xb [expr {$a_width / 2 + 2.34 + $b_width / 2}]
+
 # TRUNKS
-# The columns of an n net mirror those of its p partner about the centre, and a common net
-# takes a column on each side, so every trunk has mirrored neighbours. The latch nets reuse
-# the middle columns below the resistors, which keeps their wiring short, and the logic nets
-# take the same columns again below the latch.
-set trunks {
-    vss {{0} 1.6} sump {{-2.5} 1.2} sumn {{2.5} 1.2}
-    tail_p {{-4} 0.5} tail_n {{4} 0.5} gate_p {{-5.5} 0.5} gate_n {{5.5} 0.5}
-    mirror_p {{-7.5} 0.5} mirror_n {{7.5} 0.5} pre_p {{-7} 0.5} pre_n {{7} 0.5}
-    out_p {{-1.4} 0.5} out_n {{1.4} 0.5} drain_p {{-2.2} 0.5} drain_n {{2.2} 0.5}
-    common {{-3 3} 0.5} clear {{-3.8} 0.5} set {{3.8} 0.5} lat {{-4.6 4.6} 0.5}
-    awake {{-5.4 5.4} 0.5} state {{-2.2} 0.5} state_b {{1.4} 0.5} cmp {{3} 0.5}
-    switch {{-15 15} 0.5} sleep {{-16 16} 0.5} vsum {{-20 20} 0.5} amp_tail {{-21 21} 0.5}
-    vbcmp {{-22 22} 0.5} vdd {{-25 25} 0.8}
+# The columns of an n net mirror those of its p partner about the axis of its column, and a
+# common net takes a column on each side.
+set a_edge [expr {$a_width / 2 - 0.6}]
+set b_edge [expr {$b_width / 2 - 0.6}]
+set trunks [dict create \
+    vss [list [list 0 $xb] 1.6] sump {{-2.5} 1.2} sumn {{2.5} 1.2} \
+    vsum {{-4 4} 0.5} gate_p {{-5.5} 0.5} gate_n {{5.5} 0.5} \
+    mirror_p {{-7.5} 0.5} mirror_n {{7.5} 0.5} \
+    pre_p [list [list -7 [expr {$xb - 7}]] 0.5] pre_n [list [list 7 [expr {$xb + 7}]] 0.5] \
+    vbcmp [list [list -10 10 [expr {$xb - 9.2}] [expr {$xb + 9.2}]] 0.5] \
+    sleep [list [list -12 12 [expr {$xb - 8.2}] [expr {$xb + 8.2}]] 0.5] \
+    vdd [list [list -$a_edge $a_edge [expr {$xb - $b_edge}] [expr {$xb + $b_edge}]] 0.8]]
+foreach {net offsets} {
+    out_p {-1.4} out_n {1.4} drain_p {-2.2} drain_n {2.2} common {-3 3}
+    clear {-3.8} set {3.8} lat {-4.6 4.6} awake {-5.4 5.4}
+    state {-2.2} state_b {1.4} cmp {3}
+} {
+    dict set trunks $net [list [lmap offset $offsets {expr {$xb + $offset}}] 0.5]
 }
 set ports {sump sumn vsum vbcmp vdd vss}
 set partners {
@@ -319,6 +454,10 @@ set partners {
 }
 set mirrored $partners
 foreach {a b} $partners {dict set mirrored $b $a}
+
+proc axis_of {x} {
+    expr {$x > $::a_width / 2 + 1.0 ? $::xb : 0.0}
+}
 
 proc tap {net x y} {
     lappend ::taps [list $net $x $y]
@@ -335,92 +474,77 @@ proc to_trunk {net x y} {
     tap $net $tx $y
 }
 
-# Port on metal2 at the left edge, drawn in the gap under a row
+# Port on metal2 at the right edge, drawn in the gap under a row
+set right_edge [expr {$xb + $b_width / 2 + 0.67}]
 proc to_edge {net y} {
-    set tx [tcl::mathfunc::min {*}[lindex [dict get $::trunks $net] 0]]
-    set edge [expr {-$::row_width / 2 - 0.5}]
-    rect metal2 $edge [expr {$y - 0.2}] $tx [expr {$y + 0.2}]
+    set tx [tcl::mathfunc::max {*}[lindex [dict get $::trunks $net] 0]]
+    rect metal2 $tx [expr {$y - 0.2}] $::right_edge [expr {$y + 0.2}]
     via2 $tx $y
     tap $net $tx $y
-    pin metal2 $net $edge [expr {$y - 0.2}] [expr {$edge + 0.5}] [expr {$y + 0.2}]
+    pin metal2 $net [expr {$::right_edge - 0.5}] [expr {$y - 0.2}] $::right_edge [expr {$y + 0.2}]
 }
 
-load comparator -silent
-box 0 0 0 0
+# Metal4 link between trunk columns of the two columns
+proc link {net x1 x2 y {from ""} {to ""}} {
+    via3 $x1 $y
+    via3 $x2 $y
+    if {$from eq ""} {lassign [list $x1 $x2] from to}
+    rect metal4 [expr {$from - 0.3}] [expr {$y - 0.3}] [expr {$to + 0.3}] [expr {$y + 0.3}]
+    tap $net $x1 $y
+    tap $net $x2 $y
+}
 
-# Rows stand 1 um apart, and 2 um where a port wire runs between them or two n-wells meet.
-
-# SHUNT SINKS
-set sink_dummy {sky130_fd_pr__nfet_01v8 5 0.5 vss vss vss}
-set y [row n 0 2.0 [list \
-    $sink_dummy \
-    {sky130_fd_pr__nfet_01v8 5 0.5 vss gate_p sump} \
-    {sky130_fd_pr__nfet_01v8 5 0.5 vss gate_n sumn} \
-    {sky130_fd_pr__nfet_01v8 5 0.5 sumn gate_n vss} \
-    {sky130_fd_pr__nfet_01v8 5 0.5 sump gate_p vss} \
-    $sink_dummy] \
-    {vss sump sumn vss} {vss gate_p gate_n vss} {vss 1.2 sump 1.2 sumn 1.2}]
 set block_top 0.0
 
-# ERROR AMPLIFIERS
-# Each side is sense, ref, ref, sense on its tail; the sumn side mirrors the sump side. The
-# power-down pulls on the sink gates stand at the ends, close to the gate tracks.
-set n2 {sky130_fd_pr__nfet_01v8 2 0.25}
-set dummy [concat $n2 vss vss vss]
-set park {sky130_fd_pr__nfet_01v8 0.42 0.5}
-set y [row n [expr {$y - 1.0}] 0.6 [list \
-    [concat $park gate_p sleep vss] $dummy \
-    [concat $n2 mirror_p sump tail_p] [concat $n2 gate_p vsum tail_p] \
-    [concat $n2 tail_p vsum gate_p] [concat $n2 tail_p sump mirror_p] \
-    $dummy \
-    [concat $n2 mirror_n sumn tail_n] [concat $n2 gate_n vsum tail_n] \
-    [concat $n2 tail_n vsum gate_n] [concat $n2 tail_n sumn mirror_n] \
-    $dummy [concat $park vss sleep gate_n]] \
-    {vss {tail_p tail_n} vss {mirror_p mirror_n} vss {gate_p gate_n}} {{sump sumn} vsum sleep}]
+# LATCH COLUMN
+# Logic at the top, the latch below it. The preamplifier outputs come over in the gap
+# above the latch inputs.
+set y [row n $xb $b_width 0 0.6 $logic_n_units \
+    {vss state_b state cmp awake sleep} {state_b state clear set sleep vbcmp}]
+to_edge cmp [expr {$y - 0.5}]
+set y [row p $xb $b_width [expr {$y - 1.0}] 0.6 $logic_p_units \
+    {vdd {state_stack1 state_b_stack} state_stack2 state_b state cmp awake sleep} \
+    {state_b state clear set sleep vss}]
+# one n-well over both p rows
+rect nwell [expr {$xb - $b_width / 2 - 0.47}] [expr {$y - 1.3}] [expr {$xb + $b_width / 2 + 0.47}] [expr {$y + 0.3}]
+set y [row p $xb $b_width [expr {$y - 1.0}] 0.6 $latch_p_units \
+    {vdd out_p out_n vdd drain_p drain_n vdd {clear set}} {vdd out_p out_n vdd lat awake}]
+set y [row n $xb $b_width [expr {$y - 1.0}] 0.6 $latch_n_units \
+    {vss out_p out_n vss drain_p drain_n vss {clear set}} {vss out_p out_n vss}]
+set gap_top $y
+set y [row n $xb $b_width [expr {$y - 3.0}] 0.6 $input_units \
+    {vss drain_p drain_n vss common} {vss pre_p pre_n vss}]
+to_edge lat [expr {$y - 0.5}]
+set y [row n $xb $b_width [expr {$y - 1.0}] 0.5 $tail_units \
+    {common switch vss} {vbcmp lat}]
+pin metal2 latb [expr {$right_edge - 0.5}] [expr {$y - 0.7}] $right_edge [expr {$y - 0.3}]
 
-# MIRROR LOADS
-set p2 {sky130_fd_pr__pfet_01v8 2 0.25}
-set dummy [concat $p2 vdd vdd vdd]
-set y [row p [expr {$y - 1.0}] 0.6 [list \
-    $dummy \
-    [concat $p2 vdd mirror_p mirror_p] [concat $p2 gate_p mirror_p vdd] \
-    [concat $p2 vdd mirror_n gate_n] [concat $p2 mirror_n mirror_n vdd] \
-    $dummy] \
-    {vdd {mirror_p mirror_n} vdd {gate_p gate_n}} {{mirror_p mirror_n}}]
+# LOOP COLUMN
+# Rows stand 1 um apart, and 2 um where links between the columns run in the gap.
+set y [row p 0 $a_width 0 0.6 $mirror_units \
+    {{mirror_p mirror_n} {gate_p gate_n} vdd} {{mirror_p mirror_n}}]
+set link_sleep [expr {$y - 0.55}]
+set link_vbcmp [expr {$y - 1.45}]
+set y [row n 0 $a_width [expr {$y - 2.0}] 0.5 $amplifier_units \
+    {{tail_p tail_n} {mirror_p mirror_n} {gate_p gate_n} vss} {{sump sumn} vsum vbcmp sleep}]
+set y [row n 0 $a_width [expr {$y - 1.0}] 2.0 $sink_units \
+    {vss sump sumn vss} {vss gate_p gate_n vss} {sump 1.2 sumn 1.2 vss 1.2}]
+set link_vss [expr {$y - 0.55}]
+set link_vdd [expr {$y - 1.45}]
+set y [row n 0 $a_width [expr {$y - 2.0}] 0.6 $preamp_units \
+    {vss amp_tail vss pre_n pre_p vss} {vss gate_p gate_n vss vbcmp}]
 
-# VBCMP UNITS
-# Tails of both sides interleave around the preamplifier tail and the detector
-set bias {sky130_fd_pr__nfet_01v8 4 1}
-proc bias_left {net} {concat $::bias $net vbcmp vss}
-proc bias_right {net} {concat $::bias vss vbcmp $net}
-set dummy [concat $bias vss vss vss]
-set y [row n [expr {$y - 1.0}] 0.5 [list \
-    $dummy \
-    [bias_left switch] [bias_left switch] [bias_left switch] [bias_left switch] \
-    [bias_left tail_p] [bias_left tail_n] [bias_left tail_p] [bias_left tail_n] \
-    [bias_left amp_tail] [bias_left amp_tail] [bias_left sleep] \
-    [bias_right amp_tail] [bias_right amp_tail] \
-    [bias_right tail_n] [bias_right tail_p] [bias_right tail_n] [bias_right tail_p] \
-    [bias_right switch] [bias_right switch] [bias_right switch] [bias_right switch] \
-    $dummy] \
-    {vss tail_p tail_n vss amp_tail switch sleep} {vbcmp}]
-
-# PREAMPLIFIER
-set amp {sky130_fd_pr__nfet_01v8 4 2}
-set dummy [concat $amp vss vss vss]
-set y [row n [expr {$y - 1.0}] 0.6 [list \
-    $dummy \
-    [concat $amp amp_tail gate_p pre_n] [concat $amp pre_p gate_n amp_tail] \
-    [concat $amp amp_tail gate_n pre_p] [concat $amp pre_n gate_p amp_tail] \
-    $dummy] \
-    {vss amp_tail vss pre_n pre_p vss} {vss gate_p gate_n vss}]
+# the gap under the preamplifier opens down to the latch column's gap
+set link_pre_p [expr {$gap_top - 0.6}]
+set link_pre_n [expr {$gap_top - 2.4}]
+if {$link_pre_p > $y - 0.6} {error "latch input gap at $gap_top is above the preamplifier bottom $y"}
 
 # RESISTORS
 # Each load is two 14.5 um bars in series, stacked p, n, n, p, close enough that one implant
 # covers them. Bars are turned so that the upper contact of the cell lies to the right.
 set load [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 14.5 guard 0]
 set zero [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 1.8 guard 0]
-set res_top [expr {$y - 1.0}]
+set res_top [expr {$gap_top - 3.0}]
 set bar_y {}
 foreach index {0 1 2 3} {
     lappend bar_y [expr {$res_top - 1.6 - 1.2 * $index}]
@@ -481,95 +605,18 @@ set res_bottom [expr {$zero_y - $zero_top - 4.0}]
 
 # vss rail inside the resistor ring
 set rail_y [expr {$res_bottom + 0.8}]
-rect metal2 [expr {-$row_width / 2 - 0.085}] [expr {$rail_y - 0.2}] [expr {$row_width / 2 + 0.085}] [expr {$rail_y + 0.2}]
-via1 [expr {-$row_width / 2 - 0.085}] $rail_y
-via1 [expr {$row_width / 2 + 0.085}] $rail_y
+rect metal2 [expr {-$a_width / 2 - 0.085}] [expr {$rail_y - 0.2}] [expr {$a_width / 2 + 0.085}] [expr {$rail_y + 0.2}]
+via1 [expr {-$a_width / 2 - 0.085}] $rail_y
+via1 [expr {$a_width / 2 + 0.085}] $rail_y
 via2 0 $rail_y 0.8 0.3
 tap vss 0 $rail_y
-ring n [expr {-$row_width / 2 - 0.17}] $res_bottom [expr {$row_width / 2 + 0.17}] $res_top
-set y $res_bottom
-
-# LATCH INPUTS
-set input {sky130_fd_pr__nfet_01v8_lvt 2 0.5}
-set dummy [concat $input vss vss vss]
-set y [row n [expr {$y - 1.0}] 0.6 [list \
-    $dummy \
-    [concat $input common pre_p drain_p] [concat $input drain_n pre_n common] \
-    [concat $input common pre_n drain_n] [concat $input drain_p pre_p common] \
-    $dummy] \
-    {vss drain_p drain_n vss common} {vss pre_p pre_n vss}]
-
-# LATCH NFETS AND OUTPUT BUFFERS
-# The clock device is split in two mirrored halves
-set cross {sky130_fd_pr__nfet_01v8 2 0.15}
-set buffer {sky130_fd_pr__nfet_01v8 0.5 0.25}
-set dummy [concat $cross vss vss vss]
-set y [row n [expr {$y - 1.0}] 0.6 [list \
-    $dummy \
-    [concat $buffer clear out_p vss] \
-    [concat $cross out_p out_n drain_p] \
-    {sky130_fd_pr__nfet_01v8 2 0.15 switch lat common} \
-    {sky130_fd_pr__nfet_01v8 2 0.15 common lat switch} \
-    [concat $cross drain_n out_p out_n] \
-    [concat $buffer vss out_n set] \
-    $dummy] \
-    {vss out_p out_n vss drain_p drain_n vss common switch vss {clear set}} \
-    {vss out_p out_n vss lat}]
-
-# clock port in the gap below
-to_edge lat [expr {$y - 1.0}]
-pin metal2 latb [expr {-$row_width / 2 - 0.5}] [expr {$y - 1.8}] [expr {-$row_width / 2}] [expr {$y - 1.4}]
-
-# LATCH PFETS
-set hvt sky130_fd_pr__pfet_01v8_hvt
-set dummy [list $hvt 2 0.15 vdd vdd vdd]
-set y [row p [expr {$y - 2.0}] 0.6 [list \
-    $dummy \
-    [list $hvt 1 0.15 vdd out_p clear] \
-    [list $hvt 0.42 0.15 out_p awake vdd] \
-    [list $hvt 1 0.15 vdd lat drain_p] \
-    [list $hvt 1 0.15 out_p lat vdd] \
-    [list $hvt 2 0.15 vdd out_n out_p] \
-    [list $hvt 2 0.15 out_n out_p vdd] \
-    [list $hvt 1 0.15 vdd lat out_n] \
-    [list $hvt 1 0.15 drain_n lat vdd] \
-    [list $hvt 0.42 0.15 vdd awake out_n] \
-    [list $hvt 1 0.15 set out_n vdd] \
-    $dummy] \
-    {vdd out_p out_n vdd drain_p drain_n vdd {clear set}} \
-    {vdd out_p out_n vdd lat awake}]
-
-# LOGIC PFETS
-set y [row p [expr {$y - 2.0}] 0.6 [list \
-    [list $hvt 2 0.15 vdd clear state_stack1] \
-    [list $hvt 2 0.15 state_stack1 state_b state_stack2] \
-    [list $hvt 2 0.15 state_stack2 sleep state] \
-    [list $hvt 2 0.15 vdd set state_b_stack] \
-    [list $hvt 2 0.15 state_b_stack state state_b] \
-    [list $hvt 2 0.15 vdd state_b cmp] \
-    [list $hvt 0.42 0.5 vdd sleep awake] \
-    [list $hvt 0.42 8 vdd vss sleep]] \
-    {vdd {state_stack1 state_b_stack} state_stack2 state_b state cmp awake sleep} \
-    {state_b state clear set sleep vss}]
-to_edge cmp [expr {$y - 1.0}]
-
-# LOGIC NFETS
-set logic {sky130_fd_pr__nfet_01v8 0.5 0.25}
-set y [row n [expr {$y - 2.0}] 0.6 [list \
-    [concat $logic state clear vss] \
-    [concat $logic vss state_b state] \
-    [concat $logic state sleep vss] \
-    [concat $logic state_b set vss] \
-    [concat $logic vss state state_b] \
-    {sky130_fd_pr__nfet_01v8 1 0.25 cmp state_b vss} \
-    {sky130_fd_pr__nfet_01v8 0.42 0.5 vss sleep awake}] \
-    {vss state_b state cmp awake} {state_b state clear set sleep}]
+ring n [expr {-$a_width / 2 - 0.17}] $res_bottom [expr {$a_width / 2 + 0.17}] $res_top
 
 # COMPENSATION CAPACITORS
 # Top plates come down from the zero resistors on metal4. The sumn capacitor is flipped so
 # that both bottom plate straps face the middle, where a metal4 bridge takes them to vss.
 set cap [device sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
-set cap_top [expr {$y - 3.5}]
+set cap_top [expr {$res_bottom - 3.5}]
 set cap_y [expr {$cap_top - 10.2}]
 foreach side {p n} x {-13 13} orientation {0 h} {
     box [um $x] [um $cap_y] [um $x] [um $cap_y]
@@ -582,24 +629,33 @@ foreach {x cy} $comp_x {
 rect metal4 -2.57 [expr {$cap_y + 8.0}] 2.57 [expr {$cap_top + 1.9}]
 via3 0 [expr {$cap_top + 1.6}]
 tap vss 0 [expr {$cap_top + 1.6}]
-set block_bottom [expr {$cap_y - 10.2}]
+
+# LINKS
+link sleep 12 [expr {$xb - 8.2}] $link_sleep
+link vbcmp 10 [expr {$xb - 9.2}] $link_vbcmp
+link vss 0 $xb $link_vss
+link vdd $a_edge [expr {$xb - $b_edge}] $link_vdd
+# Both cross the same columns, which keeps their couplings alike
+link pre_p -7 [expr {$xb - 7}] $link_pre_p -7 [expr {$xb + 7}]
+link pre_n 7 [expr {$xb + 7}] $link_pre_n -7 [expr {$xb + 7}]
 
 # TRUNK WIRING
 # A differential pair in a row gets mirror-image tracks, each track reaches every column of
-# its net, and no two nets of a slot may meet.
+# its net on its own side of the block, and no two nets of a slot may meet.
 set extents {}
 foreach track $tracks {
-    lassign $track net ty width x1 x2 slot
+    lassign $track net ty width x1 x2 slot axis
     if {[dict exists $trunks $net]} {
         lassign [dict get $trunks $net] columns tw
         foreach tx $columns {
+            if {[axis_of $tx] != $axis} continue
             set x1 [expr {min($x1, $tx - $tw / 2 - 0.1)}]
             set x2 [expr {max($x2, $tx + $tw / 2 + 0.1)}]
         }
     } elseif {[llength [lsearch -all -index 0 $tracks $net]] > 1} {
         error "net $net spans tracks and has no trunk"
     }
-    set key "[lindex $slot 0] $net"
+    set key "[lrange $slot 0 1] $axis $net"
     if {[dict exists $extents $key]} {
         lassign [dict get $extents $key] e1 e2
         set x1 [expr {min($x1, $e1)}]
@@ -609,51 +665,53 @@ foreach track $tracks {
 }
 set wired {}
 foreach track $tracks {
-    lassign $track net ty width - - slot
-    set row [lindex $slot 0]
-    lassign [dict get $extents "$row $net"] x1 x2
+    lassign $track net ty width - - slot axis
+    set row [lrange $slot 0 1]
+    lassign [dict get $extents "$row $axis $net"] x1 x2
     if {$net ni {vss vdd} && [dict exists $mirrored $net]} {
-        set key "$row [dict get $mirrored $net]"
+        set key "$row $axis [dict get $mirrored $net]"
         if {[dict exists $extents $key]} {
             lassign [dict get $extents $key] p1 p2
-            set x1 [expr {min($x1, -$p2)}]
-            set x2 [expr {max($x2, -$p1)}]
+            set x1 [expr {min($x1, 2 * $axis - $p2)}]
+            set x2 [expr {max($x2, 2 * $axis - $p1)}]
         }
     }
     if {[dict exists $trunks $net]} {
         lassign [dict get $trunks $net] columns tw
         foreach tx $columns {
+            if {[axis_of $tx] != $axis} continue
             via2 $tx $ty [expr {$tw - 0.2}] [expr {min(0.3, $width - 0.1)}]
             if {$width > 0.6} {via2 $tx $ty [expr {$tw - 0.2}] [expr {$width - 0.3}]}
             tap $net $tx $ty
         }
     }
     rect metal2 $x1 [expr {$ty - $width / 2}] $x2 [expr {$ty + $width / 2}]
-    dict lappend wired $slot [list $x1 $x2 $net]
+    dict lappend wired "$slot $axis" [list $x1 $x2 $net]
 }
 dict for {slot list} $wired {
     set list [lsort -real -index 0 $list]
     for {set i 1} {$i < [llength $list]} {incr i} {
         if {[lindex $list $i 2] ne [lindex $list [expr {$i - 1}] 2] &&
             [lindex $list $i 0] < [lindex $list [expr {$i - 1}] 1] + 0.3} {
-            error "slot $slot: [lindex $list $i 2] meets [lindex $list [expr {$i - 1}] 2]"
+            error "slot $slot: [lindex $list $i 2] meets [lindex $list [expr {$i - 1}] 2] ($list)"
         }
     }
 }
 
 set columns_drawn {}
-foreach {net column} $trunks {
+dict for {net column} $trunks {
     lassign $column columns tw
     foreach tx $columns {
         # a column spans the taps of its net and those of its mirror column
         set partner $net
         if {[dict exists $mirrored $net]} {set partner [dict get $mirrored $net]}
+        set mirror_x [expr {2 * [axis_of $tx] - $tx}]
         set ys [lmap t $taps {
             lassign $t name x y
-            if {!($name eq $net && abs($x - $tx) < 0.01) && !($name eq $partner && abs($x + $tx) < 0.01)} continue
+            if {!($name eq $net && abs($x - $tx) < 0.01) && !($name eq $partner && abs($x - $mirror_x) < 0.01)} continue
             set y
         }]
-        set port [expr {$net in $ports}]
+        set port [expr {$net in $ports && [axis_of $tx] == 0}]
         if {$port} {lappend ys [expr {$block_top + 1.0}]}
         if {[llength $ys] == 0} continue
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}]

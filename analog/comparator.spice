@@ -33,9 +33,9 @@ xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xcomp_p
 * Each output is the drain on the opposite gate, so pre_p rises with gate_p.
 xamp_p pre_n gate_p amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 standard-Vt for offset, gates 0.70 V or more over the corners and crossings
 xamp_n pre_p gate_n amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xamp_p
-xamp_tail amp_tail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four vbcmp units, 20 uA a side
-xamp_load_p pre_p vdd vss sky130_fd_pr__res_high_po w=0.35 l=29 $ about 30 kohm for an output pole near 1 ns on the latch gates, 0.6 V at 20 uA over res corners because vbcmp follows IREF
-xamp_load_n pre_n vdd vss sky130_fd_pr__res_high_po w=0.35 l=29 $ matches xamp_load_p
+xamp_tail amp_tail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 40 uA a side
+xamp_load_p pre_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=29 $ about 15 kohm: the drawn outputs lagged a still-moving residue by 1 ns at 30 kohm; 0.6 V at 40 uA over res corners because vbcmp follows IREF
+xamp_load_n pre_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=29 $ matches xamp_load_p
 
 * REGENERATIVE LATCH
 xinput_p drain_p pre_p common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, its offset divided by the preamplifier gain

@@ -78,7 +78,8 @@ proc ring {kind x1 y1 x2 y2} {
 set short {
     sky130_fd_pr__nfet_01v8 n sky130_fd_pr__nfet_01v8_lvt nlvt
     sky130_fd_pr__pfet_01v8 p sky130_fd_pr__pfet_01v8_hvt phvt
-    sky130_fd_pr__res_high_po_0p35 res sky130_fd_pr__cap_mim_m3_1 mim
+    sky130_fd_pr__res_high_po_0p35 res sky130_fd_pr__res_high_po_0p69 res_wide
+    sky130_fd_pr__cap_mim_m3_1 mim
 }
 set cells {}
 
@@ -361,12 +362,12 @@ set sink_units [list [dummy $sink vss] \
     [concat $sink sumn gate_n vss] [concat $sink sump gate_p vss] \
     [dummy $sink vss]]
 
-# Preamplifier pair with two of its tail units at each end
+# Preamplifier pair with four of its tail units at each end
 set preamp_units [list \
-    [concat $bias vss vbcmp amp_tail] [concat $bias vss vbcmp amp_tail] [dummy $amp vss] \
+    {*}[lrepeat 4 [concat $bias vss vbcmp amp_tail]] [dummy $amp vss] \
     [concat $amp amp_tail gate_p pre_n] [concat $amp pre_p gate_n amp_tail] \
     [concat $amp amp_tail gate_n pre_p] [concat $amp pre_n gate_p amp_tail] \
-    [dummy $amp vss] [concat $bias amp_tail vbcmp vss] [concat $bias amp_tail vbcmp vss]]
+    [dummy $amp vss] {*}[lrepeat 4 [concat $bias amp_tail vbcmp vss]]]
 
 # Latch tail units on both sides of the split clock device
 set tail_units [list [dummy $bias vss] \
@@ -542,7 +543,7 @@ if {$link_pre_p > $y - 0.6} {error "latch input gap at $gap_top is above the pre
 # RESISTORS
 # Each load is two 14.5 um bars in series, stacked p, n, n, p, close enough that one implant
 # covers them. Bars are turned so that the upper contact of the cell lies to the right.
-set load [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 14.5 guard 0]
+set load [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 14.5 guard 0]
 set zero [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 1.8 guard 0]
 set res_top [expr {$gap_top - 3.0}]
 set bar_y {}

@@ -385,6 +385,50 @@ configurations (KLayout and Magic DRC, netgen LVS, capacitance extraction).
   which left its middle about 15 um from the nearest n-tap (LU.3). Each cascode column is now two
   W=14.7 halves mirrored about a tap strip, and the lower half reaches its source through a
   metal2 jumper across the gate bar.
+- **Paint in a device cell (comparator).** Loading a new device cell in the middle of the top
+  cell switches Magic's edit cell, so later paint went into the device cell and Magic refused a
+  rename. The device procedure now reloads the top cell after saving each device.
+- **Via pads too close at short lengths (comparator).** Via pads 0.44 um wide, centred on the two
+  stripes of one unit, were 0.1 um apart at L=0.25 and came within 0.105 um of the other stripe's
+  stub at L=0.15 (m1.2). The pads now sit 0.1 um outward from their stripes.
+- **Implant gap between load resistors (comparator).** res_high_po bars at a 2 um pitch left
+  0.73 um between their rpm implants (rpm.2 asks 0.84). A 1.2 um pitch merges the implants.
+- **Metal3 bridge near the MIM capacitors (comparator).** A metal3 bridge from the vss trunk to
+  both bottom plates came within 1.34 um of the capacitor (capm.11, m3.3d). The sumn capacitor is
+  flipped so both bottom-plate straps face the middle and join on metal4.
+- **Ring strip under width (comparator).** Rounding each ring edge to the grid on its own left a
+  0.165 um li strip (li.1). Ring corners are snapped to the 5 nm grid before the width is added.
+- **Asymmetric latch wiring (comparator).** The first extracted comparator decided one sign wrongly
+  at tt (12.5 ns): lat coupled 4.2 fF into out_n against 0.7 fF into out_p, and out_p and out_n
+  carried 17.8 and 23.9 fF. Mirrored columns, shield tracks, mirror-image track extents and a clock
+  device split into two mirrored halves bring every p/n pair within 1 %.
+- **Comparator bench on a ringing node.** The comparator bench set its inputs from the sink
+  difference at one time point 1 ns ahead of each latch edge. While the node rings, that
+  difference alternates by about 1.5 uA from one time point to the next, so at ss_hot the
+  corrected input ended at the wrong sign and the schematic read 12.5 ns. The bench now averages
+  the difference over the 0.5 ns that end 0.1 ns ahead of the edge. The schematic with the
+  20 uA preamplifier below reads 0.64 to 1.08 ns with -0.39 to -0.52 and +0.41 to +0.52 uA at
+  the sinks.
+- **Drawn comparator at ff_hot.** With the averaged inputs the first drawn comparator decided
+  +0.54 uA wrongly at ff_hot and +0.8 uA correctly. The residue still moves by about 1 uA/ns at
+  the edge, and the preamplifier outputs lagged the sink gates by about 1 ns (60 kohm on about
+  35 fF), so the latch saw almost nothing. Removing the wiring of the sink gates, the
+  preamplifier outputs or the summing nodes one at a time did not mend it, and neither did
+  30 kohm at 20 uA a side nor a compact redraw (9260 to 6950 um2, below). Scaling all of the
+  block's wiring by one half did. The preamplifier now runs 40 uA a side into 15 kohm
+  (res_high_po 0.69 x 29 um, the same squares as 0.35 x 14.5 with four times the area), which
+  quarters the output pole for 108 uW. The drawn block then decides +-0.5 uA in 1.47 to 2.50 ns
+  and +-0.3 uA (+-0.18 uA at ss_hot) correctly at all four corners. Its loops keep 48.5 to 50.4
+  degrees against 54 to 58 on the schematic.
+- **Compact redraw (comparator).** The first layout set rows across the full 53 um width. The
+  redraw stacks the loop devices in one column and the latch in another, 69 x 100 um. Its faults
+  met on the way: the row procedure's width parameter was overwritten by a track width, so rings
+  came out 0.4 um wide and shorted sumn, lat and vss; merged track extents joined out_p and out_n
+  in one slot; two latch p rows 1 um apart left 0.4 um between n-wells (nwell.2a), so one well
+  now covers both; dropping the rail shields gave p/n pairs unequal neighbours (pre_p to amp_tail
+  1.66 against 0.76 fF) and a wrong decision at tt, so the shields stay; parallel pre links
+  0.3 um apart coupled 8.2 fF, so they run 1.8 um apart (5.7 fF).
+
 
 ## Benches and tools
 

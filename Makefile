@@ -4,7 +4,7 @@ CONFIG := signoff/didsar.toml
 BENCH ?= ramp
 CORNER ?= tt
 
-.PHONY: all build dac layout test bench crossings sine signoff ci clean
+.PHONY: all build dac layout pictures test bench crossings sine signoff ci clean
 all: build
 
 include rtl/cosim.mk
@@ -24,6 +24,13 @@ build/layout/%.mag: layout/%.tcl
 	rm -f build/layout/$*.mag build/layout/$*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	test -s $@ && test -s build/layout/$*.gds
+
+# Layout pictures for the README, committed; KLayout's Python module runs outside CI
+PYTHON_EXE ?= python3
+pictures: layout
+	for block in $(DRAWN); do \
+	  $(PYTHON_EXE) tools/layout_png.py build/layout/$$block.gds doc/img/$${block}_layout.png || exit 1; \
+	done
 
 # analog/dac.spice is generated and committed
 dac:

@@ -8,7 +8,7 @@ import klayout.lay as lay
 SHOWN = {(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 
-def render(gds, png, width=800):
+def render(gds, png, width=480):
     layout = db.Layout()
     layout.read(gds)
     tops = layout.top_cells()

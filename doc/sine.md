@@ -44,8 +44,9 @@ CPU time in ngspice 45 as installed on this machine, the build that CI uses.
 
 ## Results
 
-Every figure is from the schematic with junction areas and estimated wire loads, in
-ngspice 45 as installed on this machine, with the command above (the crossing ff_cold is ff at 1.9 V and
+Every figure is from the schematic with junction areas and estimated wire loads, except the
+drawn-core row, which simulates the extracted vic, sumnode and comparator (capacitance only) with
+the other blocks as schematics. All ran in ngspice 45 as installed on this machine, with the command above (the crossing ff_cold is ff at 1.9 V and
 -40 C). The first-cut rows ran the same benches with the first cut's comparator.
 
 | date | corner | design | SNDR (dB) | ENOB | rms error (LSB) | from held value, rms and worst (LSB) | codes | at the ends | goal |
@@ -61,6 +62,7 @@ ngspice 45 as installed on this machine, with the command above (the crossing ff
 | 2026-12-22 | tt | final sizing | 50.12 | 8.03 | 0.268 | 0.273, 0.46 | 6 to 248 | 0 | met |
 | 2026-12-22 | ss_cold | final sizing | 49.44 | 7.92 | 0.298 | 0.298, 0.48 | 2 to 252 | 0 | met |
 | 2026-12-22 | ff_hot | final sizing | 48.72 | 7.80 | 0.307 | 0.321, 0.59 | 9 to 245 | 0 | met |
+| 2026-12-22 | ff_hot | drawn core (extracted vic, sumnode and comparator with the 40 uA preamplifier) | 48.98 | 7.84 | 0.299 | 0.328, 0.76 | 8 to 246 | 0 | met |
 
 The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked
 the comparator's sink gates at every latch edge and the two shunt loops recovered unequally, by
@@ -77,3 +79,9 @@ tt, 215 at ss_cold) keeps the sine off the rails at every corner. A park of the 
 steps, tried for the summing-node dip, left the DAC away from 1000_0000 while the sampler tracked,
 so a near-Nyquist input pushed more residue into a sink than its bias and the held values fell up
 to 16.7 mV short at ss_cold. The sequencer parks in one step again (design notes, Summing nodes).
+
+The drawn-core row ran on the extracted netlists of vic, sumnode and comparator, with the other
+blocks still schematics, and took 31 minutes of CPU time against about 10 for the schematic. Its
+SNDR is 0.3 dB above the schematic's and its held-value error 0.03 LSB rms larger, with a worst
+code 0.76 LSB from the line (0.59 on the schematic). Both sit inside the spread that 64 samples
+give an ideal quantiser.

@@ -50,7 +50,7 @@ crossings: build
 	signoff sim benches/records.toml vic sah sah_idle dac sumnode comparator stability pd \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
-# Transistor sine, outside CI: about 10 CPU minutes a corner
+# Transistor sine, outside CI: about 30 CPU minutes a corner on the drawn core
 sine: build
 	signoff sim benches/records.toml sine --corner $(CORNER) --out build/sine/$(CORNER)
 

@@ -36,98 +36,153 @@ reach the transistor drivers through bridges with a 0.3 ns model delay and 0.1 n
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads. No block
-is drawn yet, and no figure comes from the model, which is not built yet. The figures are from
-`signoff run signoff/didsar.toml` on 2026-12-22 in ngspice 45 as installed on this machine, the
-build CI uses (14 minutes on 8 cores for the run). The ramp inputs are the bin centres of codes 1,
-22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184, 204, 215, 226 and 253, so the ends lie 1.8 LSB
-inside the full scale and the low four bits take every value.
+Each cell reads schematic / extracted. The extracted figures are from `signoff run
+signoff/didsar.toml` on 2026-12-22 (21 minutes on 8 cores), which simulates vic, sumnode and
+comparator from their extracted netlists (Magic, capacitance only) and the other blocks as
+schematics with junction areas and estimated wire loads. The schematic figures are from
+`signoff sim signoff/didsar.toml ramp wake pd ramp5 offset comparator dac sumnode stability sah vic
+sah_idle --schematic` on the same day and the same tree, with every block a schematic. Both ran in
+ngspice 45 as installed on this machine, the build CI uses. No figure comes from the model, which
+is not built yet. An empty cell is a corner that the row does not name, and a dash a figure that
+run did not make (the sequencer rows come from the RTL in Icarus and run once). The ramp inputs
+are the bin centres of codes 1, 22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184, 204, 215, 226
+and 253, so the ends lie 1.8 LSB inside the full scale and the low four bits take every value.
+The dac and offset rows run ten mismatch seeds a corner and show the worst.
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
-|---|---|---|---|---|---|---|---|---|
-| converter_ramp_typical | ramp fit error (LSB) | at most 1.5 | 0.483 | | | | schematic | met |
-| converter_ramp | ramp fit error (LSB) | at most 1.5 | 0.483 | 0.513 | 0.338 | 0.434 | schematic | met |
-| converter_monotonic | ramp steps down | at most 0 | 0 | 0 | 0 | 0 | schematic | met |
-| wake | first code after wake (LSB) | at most 1 | 0 | 0 | 0 | 0 | schematic | met |
-| power | power at 4 MS/s (mW) | at most 4.6 | 2.212 | | | | schematic | met |
-| powerdown_current | power-down current (uA) | at most 2 | | | | 0.178 | schematic | met |
-| comparator_resolve | decision time, 0.5 uA (ns) | at most 8 | 0.834 | 1.126 | 1.156 | 0.661 | schematic | met |
-| dac_dnl | DNL, worst of ten seeds (LSB) | at most 0.7 | 0.378 | 0.442 | 0.365 | 0.330 | schematic with mismatch | met |
-| summing_node_low | lowest settled node voltage (V) | 0.95 to 1.2 | | 1.073 | 1.071 | | schematic | met |
-| summing_node_high | highest settled node voltage (V) | 0.95 to 1.2 | | 1.079 | 1.078 | | schematic | met |
-| loop_stability | phase margin (degrees) | at least 45 | 57.6 | 55.1 | 54.1 | 55.8 | schematic | met |
-| sndr_model | SNDR near Nyquist (dB) | at least 45 | | | | | model | open, model not built |
-| model_agreement | model against transistors (LSB) | at most 1 | | | | | model | open, model not built |
-| sequencer_bench | failed checks | at most 0 | | | | | RTL around the model | open, model not built |
-| sequencer_reset | unknown outputs after reset | at most 0 | 0 | | | | RTL in Icarus | met |
-| sequencer_setup, _hold, _routed | slack (ns), violations | at least 0, at most 0 | | | | | OpenROAD flow | open, flow not built |
-| offset_untrimmed (stretch) | offset, worst of ten seeds (LSB) | at most 4 | 3.25 | | | | schematic with mismatch | met, gates nothing |
-| rate_5msps (stretch) | ramp at 5 MS/s (LSB) | at most 1.5 | 0.483 | | | | schematic | met, gates nothing |
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| converter_ramp_typical | at most 1.5 | LSB | 0.483 / 0.483 |  |  |  |
+| converter_ramp | at most 1.5 | LSB | 0.483 / 0.483 | 0.513 / 0.513 | 0.624 / 0.543 | 0.434 / 0.434 |
+| converter_monotonic | at most 0 | steps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| wake | at most 1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| power | at most 4.6 | mW | 2.278 / 2.286 |  |  |  |
+| powerdown_current | at most 2 | uA |  |  |  | 0.1779 / 0.1779 |
+| comparator_resolve | at most 8 | ns | 0.815 / 2.008 | 1.047 / 2.534 | 1.1 / 2.311 | 0.63 / 1.65 |
+| dac_dnl | at most 0.7 | LSB | 0.378 / 0.3741 | 0.4418 / 0.4407 | 0.3646 / 0.3615 | 0.3303 / 0.3323 |
+| summing_node_low | 0.95 to 1.2 | V |  | 1.073 / 1.073 | 1.071 / 1.071 |  |
+| summing_node_high | 0.95 to 1.2 | V |  | 1.079 / 1.079 | 1.078 / 1.078 |  |
+| loop_stability | at least 45 | degrees | 54.43 / 50.86 | 52.69 / 52.22 | 51.75 / 51.49 | 52.68 / 47.47 |
+| sequencer_reset | at most 0 | outputs | - / 0 |  |  |  |
+| offset_untrimmed (stretch) | at most 4 | LSB | 3.25 / 6 |  |  |  |
+| rate_5msps (stretch) | at most 1.5 | LSB | 0.483 / 0.777 |  |  |  |
 
-An empty cell is a corner that the row does not name. A row marked open is listed in
-signoff/pending with its reason. The dac row runs ten mismatch seeds at every corner. Its DNL
-comes from the measured bit weights, which reproduced full 256-code sweeps within 0.003 LSB on
-40 runs (design notes). The offset bench converts four inputs from -0.375 to +0.375 LSB, so its
-figure resolves a quarter LSB.
+Every figure in this table meets its limit but one: the stretch row offset_untrimmed reads 6 LSB
+on the drawn core against 4 (3.25 on the schematic). A stretch row gates nothing; the cause of the
+larger offset is not found, and the row is listed in signoff/pending. sndr_model, model_agreement, sequencer_bench and the
+three flow rows have no figure yet and are listed in signoff/pending. The dac row's DNL comes from
+the measured bit weights, which reproduced full 256-code sweeps within 0.003 LSB on 40 runs
+(design notes). The offset bench converts four inputs from -0.375 to +0.375 LSB, so its figure
+resolves a quarter LSB.
 
 The project adds rows of its own for the plan's budgets of blocks that the specification does
 not bound, and for cases of the design review that need a bench of their own. They come from
-the same run.
+the same two runs.
 
-| row | figure | limit | tt | ss_cold | ss_hot | ff_hot | from | status |
-|---|---|---|---|---|---|---|---|---|
-| conversion_gain | ramp slope (LSB/V) | 204 to 216 | 209.35 | 215.42 | 208.19 | 204.95 | schematic | met |
-| summing_node_transient_low | lowest node voltage in the ramp (V) | 0.95 to 1.2 | | 0.937 | 0.917 | | schematic | missed, pending |
-| summing_node_transient_high | highest node voltage in the ramp (V) | 0.95 to 1.2 | | 1.181 | 1.193 | | schematic | met |
-| sah_tracking_low | tracking error, 0.9 V side (mV) | at most 0.235 | 0.021 | 0.018 | 0.049 | 0.014 | schematic | met |
-| sah_tracking_high | tracking error, 1.5 V side (mV) | at most 0.235 | 0.012 | 0.011 | 0.029 | 0.026 | schematic | met |
-| sah_hold_bend | bend of the held error (LSB) | at most 0.1 | 0.008 | 0.007 | 0.004 | 0.006 | schematic | met |
-| sah_droop | droop over 225 ns (LSB) | at most 0.25 | 0.002 | 0.001 | 0.001 | 0.002 | schematic | met |
-| sah_after_idle | first sample after a drained idle (LSB) | at most 0.1 | 0.000 | 0.000 | 0.000 | 0.000 | schematic | met |
-| sah_vds_max | largest sampler VDS (V) | at most 1.95 | 1.829 | 1.737 | 1.740 | 1.931 | schematic | met |
-| sah_vgs_max | largest sampler VGS or VGD (V) | at most 1.95 | 1.875 | 1.789 | 1.771 | 1.946 | schematic | met |
-| sah_vbs_max | largest sampler reverse VBS (V) | at most 1.95 | 1.829 | 1.737 | 1.740 | 1.931 | schematic | met |
-| sah_vbs_forward | largest sampler forward VBS (V) | at most 0.3 | 0.200 | 0.193 | 0.220 | 0.225 | schematic | met |
-| wake_bias | DAC error from the bias at the first conversion (LSB) | at most 0.25 | 0.010 | 0.057 | 0.009 | 0.040 | schematic | met |
-| vic_linearity | VIC linearity error (LSB) | at most 0.4 | 0.080 | 0.017 | 0.093 | 0.184 | schematic | met |
-| vic_tail_margin | tail margin at full scale (V) | at least 0 | 0.224 | 0.190 | 0.226 | 0.249 | schematic | met |
-| sequencer_rtl | failed RTL checks | at most 0 | 0 | | | | RTL in Icarus | met |
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| sah_tracking_low | at most 0.235 | mV | 0.02052 / 0.02535 | 0.01803 / 0.02258 | 0.04943 / 0.05952 | 0.01426 / 0.0196 |
+| sah_tracking_high | at most 0.235 | mV | 0.01205 / 0.01493 | 0.01059 / 0.01329 | 0.0289 / 0.03514 | 0.02566 / 0.02565 |
+| sah_hold_bend | at most 0.1 | LSB | 0.00786 / 0.007181 | 0.006738 / 0.006584 | 0.004311 / 0.00521 | 0.006088 / 0.004984 |
+| sah_droop | at most 0.25 | LSB | 0.001792 / 0.001984 | 0.001259 / 0.001792 | 0.001131 / 0.001344 | 0.002091 / 0.002347 |
+| sah_after_idle | at most 0.1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| sah_vds_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 |
+| sah_vgs_max | at most 1.95 | V | 1.875 / 1.875 | 1.789 / 1.789 | 1.771 / 1.771 | 1.946 / 1.946 |
+| sah_vbs_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 |
+| sah_vbs_forward | at most 0.3 | V | 0.2003 / 0.2003 | 0.193 / 0.193 | 0.2195 / 0.2195 | 0.2248 / 0.2248 |
+| wake_bias | at most 0.25 | LSB | 0.01081 / 0.01059 | 0.07125 / 0.1014 | 0.007229 / 0.0222 | 0.04026 / 0.04026 |
+| vic_linearity | at most 0.4 | LSB | 0.04509 / 0.05021 | 0.0842 / 0.07542 | 0.05636 / 0.06286 | 0.1751 / 0.1772 |
+| vic_tail_margin | at least 0 | V | 0.218 / 0.2179 | 0.1817 / 0.1811 | 0.2184 / 0.2178 | 0.2451 / 0.2455 |
+| conversion_gain | 204 to 216 | LSB/V | 209.6 / 209.3 | 215.4 / 215.4 | 208.2 / 207.9 | 204.9 / 204.9 |
+| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9365 / 0.9259 | 0.9168 / 0.9087 |  |
+| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.183 / 1.187 | 1.194 / 1.199 |  |
+| sequencer_rtl | at most 0 | checks | - / 0 |  |  |  |
+
+summing_node_transient_low misses on both netlists and stays in signoff/pending with its three
+recorded attempts. Every other project row is met.
+
+The tables in this section are printed by `python3 tools/results_table.py SCHEMATIC.csv
+EXTRACTED.csv CONFIG.toml` from the values.csv files that the two runs leave in their spec
+folders.
 
 The run also planted three faults, each in a copy of the project, and each failed its row: the
-SR latch's set and clear crossed in the comparator (comparator_resolve, 12.5 ns at every corner),
-b[0] and b[2] crossed between sequencer and DAC (converter_ramp_typical, 1.894 LSB), and a
-power-down synchroniser set only at clock edges (sequencer_rtl, 6 failed checks).
+SR latch's set and clear crossed in the comparator's schematic and drawing alike
+(comparator_resolve), b[0] and b[2] crossed between sequencer and DAC (converter_ramp_typical),
+and a power-down synchroniser set only at clock edges (sequencer_rtl).
 
 Outside CI, the transistor sine near Nyquist reads 50.1 dB at tt, 49.4 dB at ss_cold and 48.7 dB
-at ff_hot (Transistor sine notes), and the block benches and the ramp at the crossing corners
-are in the Crossing corners notes.
+at ff_hot on the schematic, and 49.0 dB at ff_hot on the drawn core (Transistor sine notes). The
+block benches and the ramp at the crossing corners ran on the schematic and are in the Crossing
+corners notes.
+
+## Layout
+
+vic, sumnode and comparator are drawn by layout/vic.tcl, layout/sumnode.tcl and
+layout/comparator.tcl, which place the kit's Magic device generators and draw every wire
+(`make layout`, into build/layout). The matched groups are common-centroid rows with dummies at
+their ends, inside guard rings: the VIC pair and its tails in ABBA over BAAB, the common-mode
+sources and their cascodes in ABBA, and the comparator's sinks, error-amplifier pairs,
+preamplifier pair and latch input pair each in ABBA, with the two sides of the comparator drawn as
+mirror images. Each block has a configuration of its own with one locked row, run on its
+extracted netlist with its real neighbours as schematics:
+
+| row | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| vic_linearity_drawn (LSB, at most 1.5) | 0.05026 | 0.07546 | 0.06292 | 0.1778 |
+| summing_node_low_drawn (V, 0.95 to 1.2) |  | 1.073 | 1.07 |  |
+| summing_node_high_drawn (V, 0.95 to 1.2) |  | 1.079 | 1.078 |  |
+| comparator_resolve_drawn (ns, at most 8) | 1.985 | 2.504 | 2.399 | 1.669 |
+
+| block | size (um) | area (um2) | extracted wiring (fF) |
+|---|---|---|---|
+| vic | 33.15 x 62.51 | 2072 | 369 |
+| sumnode | 58.53 x 59.98 | 3511 | 939 |
+| comparator | 70.19 x 100.45 | 7051 | 613 |
+
+All three pass DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) with zero
+errors, and `signoff run` ends SIGNOFF PASS on each of signoff/vic.toml, signoff/sumnode.toml and
+signoff/comparator.toml. The pictures (`make pictures`) show wells, diffusion, poly and metals
+one to four.
+
+| vic | sumnode | comparator |
+|---|---|---|
+| ![vic layout](doc/img/vic_layout.png) | ![sumnode layout](doc/img/sumnode_layout.png) | ![comparator layout](doc/img/comparator_layout.png) |
+
+The drawn comparator decides about twice as slowly as its schematic, mostly from its wiring, and
+its loops keep 47.5 to 52.2 degrees of phase margin against 51.7 to 54.4 on the schematic. The
+first drawn comparator decided +0.54 uA wrongly at ff_hot, which led to the 40 uA preamplifier
+(design notes, Layout). A ramp corner took 277 to 314 s on the schematic (the schematic run, five
+runs at a time) and 362 to 467 s with the drawn core (the sign-off run, eight at a time), read from
+the file times of each run folder.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, which runs every
 bench at the corners of the locked specification limits (signoff/didsar.limits.toml) and judges
-each figure. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends open,
-with every failing row and unbuilt part in signoff/pending.
+each figure. Only a run whose last line is SIGNOFF PASS is signed off. Today the converter's run
+ends open, with every failing row and unbuilt part in signoff/pending. The drawn blocks have
+configurations of their own (signoff/vic.toml, signoff/sumnode.toml and signoff/comparator.toml),
+which run DRC, LVS and extraction and their locked row on the extracted block.
 
 The two commands, from the project root:
 
 ```
-make signoff    # the main job: builds the sequencer library, then signoff run signoff/didsar.toml
+make signoff    # the main job: builds the sequencer library and the layouts, then signoff run signoff/didsar.toml
 make test       # measurement, sequencer and reset tests
 ```
 
 One bench at one corner, while designing: `make bench BENCH=ramp CORNER=tt`. The transistor sine
-runs outside CI with `make sine CORNER=ff_hot` (about ten CPU minutes a corner), and its records
-are in the Transistor sine notes. The crossing corners run outside CI with `make crossings`, and
-their figures are in the Crossing corners notes. CI (`bash .ci/run`)
-installs the Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on
-every configuration in signoff/ and prints signoff/pending.
+runs outside CI with `make sine CORNER=ff_hot` (about 30 CPU minutes a corner on the drawn core),
+and its records are in the Transistor sine notes. The crossing corners run outside CI with `make
+crossings`, and their figures are in the Crossing corners notes. CI (`bash .ci/run`) installs the
+Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every
+configuration in signoff/ and prints signoff/pending.
 
 ## Requirements
 
 ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog 12 or later,
-Tcl 8.6, Python 3 with numpy, GNU make and a C++ compiler, and the SKY130 kit under $PDK_ROOT
-(sky130A, combined ngspice models).
+Tcl 8.6, Python 3.11 or later with numpy, Magic 8.3, GNU make and a C++ compiler, and the SKY130
+kit under $PDK_ROOT (sky130A, combined ngspice models and Magic set-up). The layout pictures need
+KLayout's Python module ($PYTHON_EXE) and are made outside CI.
 
 ## Layout of the repository
 
@@ -135,8 +190,9 @@ Tcl 8.6, Python 3 with numpy, GNU make and a C++ compiler, and the SKY130 kit un
 |---|---|
 | analog/ | one SPICE subcircuit a block, the core and the macro |
 | rtl/ | the sequencer, its d_cosim wrapper and build rules |
+| layout/ | one Magic script a drawn block |
 | benches/ | ngspice testbench decks and their fixtures |
-| tools/ | measurements computed from bench output (Tcl, and Python with numpy for the sine), the DAC netlist generator |
+| tools/ | measurements computed from bench output (Tcl, and Python with numpy for the sine), the DAC netlist generator, the results table and the layout pictures |
 | tests/ | measurement tests and their cases, sequencer testbenches, planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table, design notes, the transistor sine records and the crossing corners |
+| doc/ | design review table, design notes, the transistor sine records, the crossing corners and the layout pictures |

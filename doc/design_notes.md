@@ -428,6 +428,18 @@ configurations (KLayout and Magic DRC, netgen LVS, capacitance extraction).
   now covers both; dropping the rail shields gave p/n pairs unequal neighbours (pre_p to amp_tail
   1.66 against 0.76 fF) and a wrong decision at tt, so the shields stay; parallel pre links
   0.3 um apart coupled 8.2 fF, so they run 1.8 um apart (5.7 fF).
+- **Untrimmed offset wider on the drawn core (open).** The stretch row offset_untrimmed reads
+  6 LSB on the drawn core at tt (sample 7) against 3.25 LSB on the schematic over the same ten
+  seeds. With no mismatch both netlists read 0 LSB, so the drawing adds no systematic offset.
+  Over 30 seeds at tt (`signoff sim signoff/didsar.toml offset --corner tt --samples 30`, with
+  and without --schematic) the signed offset has a standard deviation of 3.15 LSB on the drawn
+  core (worst 7.25 LSB, 5 seeds over 4) and 2.14 LSB on the schematic (worst 4.75 LSB, 3 seeds
+  over 4). The extracted netlist splits each matched device into its drawn fingers, and the
+  kit's mismatch scales with each finger's area, so the same seed draws other values and the
+  spread should stay the same; a ratio of 1.47 over 30 seeds is unlikely to be chance alone. The
+  cause is not found: no group-by-group reading was run on the extracted netlist. The row gates
+  nothing and stays in signoff/pending. The schematic misses the stretch limit beyond the first
+  ten seeds too, so offset trim is what closes it.
 
 
 ## Benches and tools

@@ -4,7 +4,7 @@ CONFIG := signoff/didsar.toml
 BENCH ?= ramp
 CORNER ?= tt
 
-.PHONY: all build dac layout pictures test bench crossings sine signoff ci clean
+.PHONY: all build dac layout pictures test bench crossings sine flow signoff ci clean
 all: build
 
 include rtl/cosim.mk
@@ -53,6 +53,12 @@ crossings: build
 # Transistor sine, outside CI: about 30 CPU minutes a corner on the drawn core
 sine: build
 	signoff sim benches/records.toml sine --corner $(CORNER) --out build/sine/$(CORNER)
+
+# SEQUENCER FLOW
+# rtl/seq.sv through OpenROAD-flow-scripts into build/flow/orfs on NUM_CORES cores (3 unless
+# set), then its figures
+flow:
+	bash flow/bench.sh build/flow
 
 signoff: build
 	signoff run $(CONFIG)

@@ -1,5 +1,4 @@
-# Sequencer through OpenROAD-flow-scripts on sky130hd. Paths count from this file's folder, so
-# the flow runs from $FLOW_HOME with DESIGN_CONFIG pointing here.
+# Paths count from this file's folder, because the flow runs from $FLOW_HOME.
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -9,7 +9,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-# Each driven input is a couple of transistor gates, the rest of the load is wire across the macro.
+# Each output drives a few transistor gates, and the rest of its 20 fF is wire across the macro.
 set inputs [get_ports {cmp pd start rst_n}]
 set analog_outputs [get_ports {b[*] trk_req cmp_en boost}]
 set soc_outputs [get_ports {code[*] valid ready}]

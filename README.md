@@ -68,8 +68,9 @@ The dac and offset rows run ten mismatch seeds a corner and show the worst.
 
 Every figure in this table meets its limit but one: the stretch row offset_untrimmed reads 6 LSB
 on the drawn core against 4 (3.25 on the schematic). A stretch row gates nothing; the cause of the
-larger offset is not found, and the row is listed in signoff/pending. sndr_model, model_agreement, sequencer_bench and the
-three flow rows have no figure yet and are listed in signoff/pending. The dac row's DNL comes from
+larger offset is not found, and the row is listed in signoff/pending. sndr_model, model_agreement and
+sequencer_bench have no figure yet and are listed in signoff/pending. The three flow rows are met
+and come from a run of their own (Sequencer flow notes). The dac row's DNL comes from
 the measured bit weights, which reproduced full 256-code sweeps within 0.003 LSB on 40 runs
 (design notes). The offset bench converts four inputs from -0.375 to +0.375 LSB, so its figure
 resolves a quarter LSB.
@@ -168,6 +169,7 @@ The two commands, from the project root:
 ```
 make signoff    # the main job: builds the sequencer library and the layouts, then signoff run signoff/didsar.toml
 make test       # measurement, sequencer and reset tests
+make flow       # the sequencer through the OpenROAD flow, about a minute on three cores
 ```
 
 One bench at one corner, while designing: `make bench BENCH=ramp CORNER=tt`. The transistor sine
@@ -180,8 +182,9 @@ configuration in signoff/ and prints signoff/pending.
 ## Requirements
 
 ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog 12 or later,
-Tcl 8.6, Python 3.11 or later with numpy, Magic 8.3, GNU make and a C++ compiler, and the SKY130
-kit under $PDK_ROOT (sky130A, combined ngspice models and Magic set-up). The layout pictures need
+Tcl 8.6, Python 3.11 or later with numpy, Magic 8.3, GNU make and a C++ compiler, OpenROAD,
+Yosys and OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow unless set), and the SKY130 kit
+under $PDK_ROOT (sky130A, combined ngspice models and Magic set-up, sky130_fd_sc_hd Liberty). The layout pictures need
 KLayout's Python module ($PYTHON_EXE) and are made outside CI.
 
 ## Layout of the repository
@@ -190,9 +193,10 @@ KLayout's Python module ($PYTHON_EXE) and are made outside CI.
 |---|---|
 | analog/ | one SPICE subcircuit a block, the core and the macro |
 | rtl/ | the sequencer, its d_cosim wrapper and build rules |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints and bench |
 | layout/ | one Magic script a drawn block |
 | benches/ | ngspice testbench decks and their fixtures |
 | tools/ | measurements computed from bench output (Tcl, and Python with numpy for the sine), the DAC netlist generator, the results table and the layout pictures |
 | tests/ | measurement tests and their cases, sequencer testbenches, planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table, design notes, the transistor sine records, the crossing corners and the layout pictures |
+| doc/ | design review table, design notes, the transistor sine records, the crossing corners, the sequencer flow and the layout pictures |

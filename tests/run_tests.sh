@@ -6,7 +6,7 @@ root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 passed=0
 failed=0
 status=0
-for suite in "tclsh $root/tests/test_measure.tcl" "python3 $root/tests/test_sndr.py" "python3 $root/tests/test_results_table.py" \
+for suite in "tclsh $root/tests/test_measure.tcl" "python3 $root/tests/test_sndr.py" "python3 $root/tests/test_spectrum.py" "python3 $root/tests/test_results_table.py" \
     "bash $root/tests/run_seq_tests.sh"; do
     output="$($suite 2>&1)" || status=1
     echo "$output"

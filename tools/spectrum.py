@@ -2,8 +2,11 @@
 # Usage: python3 tools/spectrum.py sine FILE SIGNAL_BIN CONVERSIONS | histogram FILE CONVERSIONS
 
 import math
+import os
 import sys
 
+# One thread a run: the BLAS under numpy otherwise spins a thread on every core.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy
 
 sys.dont_write_bytecode = True

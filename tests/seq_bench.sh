@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sequencer RTL in Icarus as a sign-off command bench: prints unknown_outputs and rtl_failures.
+# Sequencer RTL in Icarus as a sign-off command bench: prints unknown_outputs, rtl_failures and failures.
 set -euo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 work="${SIGNOFF_DIR:-$root/build/tests}"
@@ -18,3 +18,13 @@ summary="$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/seq_tb.log" | tail -n
 [ -n "$summary" ] || { echo "seq_tb: no closing line"; exit 1; }
 grep '^FAIL' "$work/seq_tb.log" || true
 echo "rtl_failures = $(echo "$summary" | sed -E 's/^[0-9]+ passed, ([0-9]+) failed$/\1/')"
+
+# TESTBENCH AROUND THE MODEL
+# Ideal blocks without noise; its closing line counts the failed checks, and a missing line
+# fails the bench.
+iverilog -g2012 -o "$work/seq_model_tb.vvp" "$root/tests/seq_model_tb.sv" "$root"/model/*.sv "$root/rtl/seq.sv"
+vvp -n "$work/seq_model_tb.vvp" +no_noise > "$work/seq_model_tb.log" 2>&1
+summary="$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/seq_model_tb.log" | tail -n 1)"
+[ -n "$summary" ] || { echo "seq_model_tb: no closing line"; exit 1; }
+grep '^FAIL' "$work/seq_model_tb.log" || true
+echo "failures = $(echo "$summary" | sed -E 's/^[0-9]+ passed, ([0-9]+) failed$/\1/')"

@@ -4,7 +4,7 @@ CONFIG := signoff/didsar.toml
 BENCH ?= ramp
 CORNER ?= tt
 
-.PHONY: all build dac layout pictures test bench crossings sine signoff ci clean
+.PHONY: all build dac layout pictures test bench crossings sine linearity sweep signoff ci clean
 all: build
 
 include rtl/cosim.mk
@@ -53,6 +53,13 @@ crossings: build
 # Transistor sine, outside CI: about 30 CPU minutes a corner on the drawn core
 sine: build
 	signoff sim benches/records.toml sine --corner $(CORNER) --out build/sine/$(CORNER)
+
+# Model records, outside CI: DNL, INL and the spectrum at each CI corner, and SNDR against input
+# frequency and amplitude at tt. The parameters come from the model bench at each corner, or
+# from PARAMS (a parameter file or the word ideal) at all of them.
+PARAMS ?=
+linearity sweep: build
+	tclsh tools/model_records.tcl $@ $(PARAMS)
 
 signoff: build
 	signoff run $(CONFIG)

@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // Clock phases: track while requested, latch in the clock's low phase of a bit cycle.
 module didsar_clkgen (
   input  logic clk,

@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // Current comparator: regenerative decision on the latch edge, held by the SR latch.
 module didsar_comparator #(
   parameter int SEED = 202
@@ -22,7 +23,8 @@ module didsar_comparator #(
   initial cmp = 1'b0;
 
   // DECISION
-  // A latch edge with no input at all never resolves, so cmp keeps its value.
+  // A large input would give a delay below zero, so the delay stops at the latch edge. A latch
+  // edge with no input at all never resolves, so cmp keeps its value.
   always @(posedge lat) begin : regenerate
     input_ua = residue_ua + offset_ua;
     if (noise_on) input_ua += noise_ua * $dist_normal(seed, 0, 1000000) / 1.0e6;

@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // Current-steering DAC: differential trial current from the sequencer's bits.
 module didsar_dac (
   input  logic [7:0] b,

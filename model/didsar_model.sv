@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // Real-number model of the didsar macro around the sequencer RTL.
 module didsar_model (
   input  logic       clk,

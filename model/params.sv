@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // Model parameters, read from a characterisation file at time 0 or set to the ideal values.
 module didsar_params (
   output real  corner_temp_c,

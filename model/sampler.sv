@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // Sampler: tracks the source through its time constant and holds on the sampling edge.
 module didsar_sampler #(
   parameter int SEED = 101

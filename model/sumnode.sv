@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // Summing nodes: the residue left for the comparator.
 module didsar_sumnode (
   input  real vic_ua,

@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // V-I converter: differential current from the held voltage.
 module didsar_vic (
   input  real vheld,            // V

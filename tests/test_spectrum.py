@@ -227,5 +227,29 @@ with tempfile.TemporaryDirectory() as folder:
     check("missing parameter file fails", model("codes", os.path.join(folder, "none.txt"),
                                                 os.path.join(folder, "none.run"), inputs).returncode != 0)
 
+# MODEL RUNNER
+# Ideal blocks quantise a 123.5 LSB sine to about 49.6 dB, less a little kT/C and comparator
+# noise. The record repeats exactly from run to run, because every noise source is seeded.
+with tempfile.TemporaryDirectory() as folder:
+    first = model("sine", "ideal", os.path.join(folder, "first"))
+    figures = {}
+    for line in first.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = value
+    check("ideal sine runs", first.returncode == 0)
+    check("ideal sine sndr", 49.0 < float(figures.get("sndr_db", 0)) < 49.8)
+    check("ideal sine amplitude", figures.get("amplitude_v") == "0.58" and figures.get("codes_at_ends") == "0")
+    second = model("sine", "ideal", os.path.join(folder, "second"))
+    records = []
+    for run in ("first", "second"):
+        with open(os.path.join(folder, run, "model_sine.txt")) as record:
+            records.append(record.read())
+    check("sine repeats", second.returncode == 0 and records[0] == records[1] and len(records[0]) > 10000)
+    check("clipped sine fails", model("sine", "ideal", os.path.join(folder, "clipped"), "--amplitude", "0.65").returncode != 0)
+    check("repeating phases fail", model("sine", "ideal", os.path.join(folder, "even"), "--cycles", "510").returncode != 0)
+    check("short sine fails", model("sine", "ideal", os.path.join(folder, "short"), "--samples", "512", "--cycles", "255").returncode != 0)
+    check("unknown mode fails", model("square", "ideal", os.path.join(folder, "square")).returncode != 0)
+    check("unknown option fails", model("sine", "ideal", os.path.join(folder, "option"), "--gain", "2").returncode != 0)
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

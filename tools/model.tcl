@@ -1,5 +1,6 @@
 # Usage: tclsh tools/model.tcl sine|histogram|codes PARAMS OUTDIR [INPUTS] [--samples N]
-#        [--cycles M] [--amplitude V] [--span V]; PARAMS is a parameter file or the word ideal.
+#        [--cycles M] [--amplitude V] [--clipping fails|allowed] [--span V];
+#        PARAMS is a parameter file or the word ideal.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -22,7 +23,7 @@ if {[llength $argv] < 3} {
 lassign $argv mode params out
 set rest [lrange $argv 3 end]
 
-array set option {samples {} cycles 511 amplitude 0.58 span 0.64}
+array set option {samples {} cycles 511 amplitude 0.58 clipping fails span 0.64}
 set inputs {}
 if {$mode eq "codes"} {
     if {[llength $rest] < 1} { fail "codes needs an INPUTS file" }
@@ -51,6 +52,8 @@ foreach key {amplitude span} {
         fail "--$key must be a positive number, not $option($key)"
     }
 }
+
+if {$option(clipping) ni {fails allowed}} { fail "--clipping is fails or allowed, not $option(clipping)" }
 
 # A coherent record needs the signal's cycles prime to the conversions, so every sample
 # falls on its own phase.
@@ -124,3 +127,9 @@ if {[catch {exec {*}$command 2>@1} figures]} {
     fail "the measurement failed"
 }
 puts $figures
+
+# A sine that reaches an end code is clipped, so its SNDR is not the converter's.
+if {$mode eq "sine" && $option(clipping) eq "fails"} {
+    if {![regexp -line {^codes_at_ends = (\d+)$} $figures -> ends]} { fail "no codes_at_ends line" }
+    if {$ends > 0} { fail "$ends conversions at code 0 or 255: the input is outside full scale" }
+}

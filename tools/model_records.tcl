@@ -79,7 +79,7 @@ switch -- $record {
         foreach amplitude $sweep_amplitudes { lappend points [list 511 $amplitude] }
         foreach point $points {
             lassign $point bin amplitude
-            if {[catch {model sine $params $out/sine_${bin}_$amplitude --cycles $bin --amplitude $amplitude} sine]} {
+            if {[catch {model sine $params $out/sine_${bin}_$amplitude --cycles $bin --amplitude $amplitude --clipping allowed} sine]} {
                 incr failures
                 lappend lines [row [list [format %.4f [expr {$bin * 4.0 / 1024}]] $amplitude failed {} {} {} $sine]]
                 continue

@@ -13,7 +13,7 @@ module model_tb;
   string inputs;
   int    samples = 1024;
   int    cycles = 511;
-  real   amplitude = 0.58;   // peak differential (V)
+  real   amplitude = 0.55;   // peak differential (V)
   real   phase = 0.3;        // rad
   real   span = 0.64;        // ramp from -span to +span (V)
   real   step = 0.5;         // source update (ns)

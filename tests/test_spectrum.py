@@ -228,8 +228,8 @@ with tempfile.TemporaryDirectory() as folder:
                                                 os.path.join(folder, "none.run"), inputs).returncode != 0)
 
 # MODEL RUNNER
-# Ideal blocks quantise a 123.5 LSB sine to about 49.6 dB, less a little kT/C and comparator
-# noise. The record repeats exactly from run to run, because every noise source is seeded.
+# Ideal blocks quantise the 117.2 LSB sine (0.55 V) to about 49.2 dB, less a little kT/C and
+# comparator noise. The record repeats exactly from run to run, because every noise source is seeded.
 with tempfile.TemporaryDirectory() as folder:
     first = model("sine", "ideal", os.path.join(folder, "first"))
     figures = {}
@@ -237,8 +237,8 @@ with tempfile.TemporaryDirectory() as folder:
         name, _, value = line.partition(" = ")
         figures[name] = value
     check("ideal sine runs", first.returncode == 0)
-    check("ideal sine sndr", 49.0 < float(figures.get("sndr_db", 0)) < 49.8)
-    check("ideal sine amplitude", figures.get("amplitude_v") == "0.58" and figures.get("codes_at_ends") == "0")
+    check("ideal sine sndr", 48.7 < float(figures.get("sndr_db", 0)) < 49.5)
+    check("ideal sine amplitude", figures.get("amplitude_v") == "0.55" and figures.get("codes_at_ends") == "0")
     second = model("sine", "ideal", os.path.join(folder, "second"))
     records = []
     for run in ("first", "second"):

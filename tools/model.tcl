@@ -23,7 +23,7 @@ if {[llength $argv] < 3} {
 lassign $argv mode params out
 set rest [lrange $argv 3 end]
 
-array set option {samples {} cycles 511 amplitude 0.58 clipping fails span 0.64}
+array set option {samples {} cycles 511 amplitude 0.55 clipping fails span 0.64}
 set inputs {}
 if {$mode eq "codes"} {
     if {[llength $rest] < 1} { fail "codes needs an INPUTS file" }

@@ -75,7 +75,7 @@ switch -- $record {
             exit 1
         }
         set points {}
-        foreach bin $sweep_bins { lappend points [list $bin 0.58] }
+        foreach bin $sweep_bins { lappend points [list $bin 0.55] }
         foreach amplitude $sweep_amplitudes { lappend points [list 511 $amplitude] }
         foreach point $points {
             lassign $point bin amplitude

@@ -31,11 +31,12 @@ module model_tb;
   didsar_model dut (.clk, .rst_n, .pd, .start, .vin, .code, .valid, .ready);
 
   // CLOCK AND RESET
-  // Reset is a pulse, so the sequencer sees an edge, and it ends in the clock's high phase.
+  // Reset is a pulse, so the sequencer sees an edge, and it ends in the high phase after the
+  // first rising edge.
   always #(PERIOD / 2) clk = ~clk;
   initial begin
     #1 rst_n = 1'b0;
-    #(PERIOD - 1) rst_n = 1'b1;
+    #(PERIOD / 2) rst_n = 1'b1;
   end
 
   // SOURCE

@@ -2,6 +2,8 @@
 # Runs the measurement and sequencer tests and sums their closing lines.
 set -uo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+# One thread a suite: the BLAS under numpy otherwise spins a thread on every core.
+export OPENBLAS_NUM_THREADS=1
 
 passed=0
 failed=0

@@ -23,8 +23,9 @@ echo "rtl_failures = $(echo "$summary" | sed -E 's/^[0-9]+ passed, ([0-9]+) fail
 # Ideal blocks without noise; its closing line counts the failed checks, and a missing line
 # fails the bench.
 iverilog -g2012 -o "$work/seq_model_tb.vvp" "$root/tests/seq_model_tb.sv" "$root"/model/*.sv "$root/rtl/seq.sv"
-vvp -n "$work/seq_model_tb.vvp" +no_noise > "$work/seq_model_tb.log" 2>&1
-summary="$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/seq_model_tb.log" | tail -n 1)"
+vvp -n "$work/seq_model_tb.vvp" +no_noise > "$work/seq_model_tb.log" 2>&1 \
+    || { echo "seq_model_tb: vvp exited with an error"; exit 1; }
+summary="$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$work/seq_model_tb.log" | tail -n 1 || true)"
 [ -n "$summary" ] || { echo "seq_model_tb: no closing line"; exit 1; }
 grep '^FAIL' "$work/seq_model_tb.log" || true
 echo "failures = $(echo "$summary" | sed -E 's/^[0-9]+ passed, ([0-9]+) failed$/\1/')"

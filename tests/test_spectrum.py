@@ -224,6 +224,16 @@ with tempfile.TemporaryDirectory() as folder:
     for name, (text, reason) in broken.items():
         result = run_with(name.replace(" ", "_") + ".txt", text)
         check(f"{name} key fails", result.returncode != 0 and reason in result.stdout + result.stderr)
+    garbled = os.path.join(folder, "garbled_inputs.txt")
+    with open(garbled, "w") as levels:
+        levels.write("-0.45\n0.0x\n0.45\n")
+    check("garbled input level fails", model("codes", "ideal", os.path.join(folder, "garbled.run"), garbled).returncode != 0)
+    empty = os.path.join(folder, "empty_inputs.txt")
+    with open(empty, "w") as levels:
+        levels.write("# nothing\n")
+    check("empty inputs fail", model("codes", "ideal", os.path.join(folder, "empty.run"), empty).returncode != 0)
+    check("missing inputs fail", model("codes", "ideal", os.path.join(folder, "none.run"),
+                                       os.path.join(folder, "none.txt")).returncode != 0)
     check("missing parameter file fails", model("codes", os.path.join(folder, "none.txt"),
                                                 os.path.join(folder, "none.run"), inputs).returncode != 0)
 

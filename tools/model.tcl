@@ -29,7 +29,18 @@ if {$mode eq "codes"} {
     if {[llength $rest] < 1} { fail "codes needs an INPUTS file" }
     set inputs [file normalize [lindex $rest 0]]
     set rest [lrange $rest 1 end]
-    if {![file readable $inputs]} { fail "cannot read $inputs" }
+    if {[catch {open $inputs} handle]} { fail "cannot read $inputs" }
+    set levels 0
+    set number 0
+    foreach line [split [read $handle] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![string is double -strict $line]} { fail "$inputs:$number: not one number: $line" }
+        incr levels
+    }
+    close $handle
+    if {$levels == 0} { fail "$inputs holds no input" }
 } elseif {$mode ni {sine histogram}} {
     fail "unknown mode $mode"
 }

@@ -105,8 +105,9 @@ is negative.
 
 PARAMS is a parameter file or the word ideal. The runner compiles benches/model_tb.sv, model/*.sv
 and rtl/seq.sv with iverilog -g2012 into OUTDIR, runs vvp, and exits non-zero on any failure. The
-testbench releases reset in the second cycle, holds start high from the start, and records each
-conversion's input at its sampling instant and its code.
+testbench releases reset just after the first rising clock edge, holds start high throughout, and
+records each conversion's input at its sampling instant and its code. The runner also checks that
+every line of INPUTS is one number.
 
 | mode | input | prints |
 |---|---|---|
@@ -175,4 +176,6 @@ bench made either set.
 | hand-written typical | 46.73 | 52.73 | 0.252 | 0.632 |
 
 A sine took 1.2 to 1.3 s and a histogram about 12 s of wall time on one core, compile and FFT
-included.
+included. `make linearity PARAMS=ideal` took 50 s for the four corners and `make sweep
+PARAMS=ideal` 21 s for its 17 sines. Without PARAMS both stop at the first step today, because
+the configuration has no bench named model yet.

@@ -177,5 +177,5 @@ bench made either set.
 
 A sine took 1.2 to 1.3 s and a histogram about 12 s of wall time on one core, compile and FFT
 included. `make linearity PARAMS=ideal` took 50 s for the four corners and `make sweep
-PARAMS=ideal` 21 s for its 17 sines. Without PARAMS both stop at the first step today, because
+PARAMS=ideal` 21 s for its 17 sines. Without PARAMS both fail at their first step today, because
 the configuration has no bench named model yet.

@@ -4,7 +4,7 @@ CONFIG := signoff/didsar.toml
 BENCH ?= ramp
 CORNER ?= tt
 
-.PHONY: all build dac layout pictures test bench crossings sine flow signoff ci clean
+.PHONY: all build dac layout pictures test bench crossings sine linearity sweep flow signoff ci clean
 all: build
 
 include rtl/cosim.mk
@@ -59,6 +59,13 @@ sine: build
 # set), then its figures
 flow:
 	bash flow/bench.sh build/flow
+
+# Model records, outside CI: DNL, INL and the spectrum at each CI corner, and SNDR against input
+# frequency and amplitude at tt. The parameters come from the model bench at each corner, or
+# from PARAMS (a parameter file or the word ideal) at all of them.
+PARAMS ?=
+linearity sweep: build
+	tclsh tools/model_records.tcl $@ $(PARAMS)
 
 signoff: build
 	signoff run $(CONFIG)

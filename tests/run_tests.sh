@@ -2,11 +2,13 @@
 # Runs the measurement and sequencer tests and sums their closing lines.
 set -uo pipefail
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+# One thread a suite: the BLAS under numpy otherwise spins a thread on every core.
+export OPENBLAS_NUM_THREADS=1
 
 passed=0
 failed=0
 status=0
-for suite in "tclsh $root/tests/test_measure.tcl" "python3 $root/tests/test_sndr.py" "python3 $root/tests/test_results_table.py" \
+for suite in "tclsh $root/tests/test_measure.tcl" "python3 $root/tests/test_sndr.py" "python3 $root/tests/test_spectrum.py" "python3 $root/tests/test_results_table.py" \
     "python3 $root/tests/test_flow_report.py" "bash $root/tests/run_seq_tests.sh"; do
     output="$($suite 2>&1)" || status=1
     echo "$output"

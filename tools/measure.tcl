@@ -166,3 +166,113 @@ proc measure::code_margin {codes} {
     }
     return $margin
 }
+
+# MODEL PARAMETERS
+# Least-squares fit of y = a + b x + c x^3, the odd curve of a differential stage with an
+# offset; returns {a b c}.
+proc measure::odd_fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 4 || $count != [llength $ys]} { error "odd fit needs four or more (x, y) pairs" }
+    set matrix {{0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0}}
+    foreach x $xs y $ys {
+        foreach value [list $x $y] {
+            if {![string is double -strict $value]} { error "odd fit: not a number: '$value'" }
+        }
+        set basis [list 1.0 $x [expr {$x * $x * $x}]]
+        for {set row 0} {$row < 3} {incr row} {
+            for {set column 0} {$column < 3} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] + [lindex $basis $row] * [lindex $basis $column]}]
+            }
+            lset matrix $row 3 [expr {[lindex $matrix $row 3] + [lindex $basis $row] * $y}]
+        }
+    }
+    return [solve $matrix]
+}
+
+# Gaussian elimination with partial pivoting on an augmented matrix of n rows.
+proc measure::solve {matrix} {
+    set size [llength $matrix]
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} { set best $row }
+        }
+        if {abs([lindex $matrix $best $pivot]) < 1e-300} { error "singular system" }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $matrix $row $size]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $result $column]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Residue drop of each bit, from the residue at code 0 and at each bit alone, given as a dict
+# code -> residue; returns the weights from bit 0 up.
+proc measure::bit_weights {residues bits} {
+    if {![dict exists $residues 0]} { error "no residue at code 0" }
+    set weights {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set code [expr {1 << $bit}]
+        if {![dict exists $residues $code]} { error "no residue for bit $bit" }
+        lappend weights [expr {[dict get $residues 0] - [dict get $residues $code]}]
+    }
+    return $weights
+}
+
+# Decision threshold, midway between the largest input decided 0 and the smallest decided 1;
+# returns {threshold gap}. A negative gap means that the two sets overlap by that much.
+proc measure::threshold {inputs decisions} {
+    if {[llength $inputs] != [llength $decisions]} { error "threshold needs one decision an input" }
+    set low ""
+    set high ""
+    foreach input $inputs decision $decisions {
+        if {![string is double -strict $input]} { error "threshold: not a number: '$input'" }
+        if {$decision eq "0"} {
+            if {$low eq "" || $input > $low} { set low $input }
+        } elseif {$decision eq "1"} {
+            if {$high eq "" || $input < $high} { set high $input }
+        } else {
+            error "threshold: decision is neither 0 nor 1: '$decision'"
+        }
+    }
+    if {$low eq "" || $high eq ""} { error "threshold: the decisions do not change over the inputs" }
+    return [list [expr {($low + $high) / 2.0}] [expr {$high - $low}]]
+}
+
+# Regeneration time constant and delay at a reference input from the delays at two input
+# levels, with delay = delay(reference) + tau ln(reference / |input|); returns {tau delay}.
+proc measure::regeneration {small small_delay large large_delay reference} {
+    foreach value [list $small $small_delay $large $large_delay $reference] {
+        if {![string is double -strict $value]} { error "regeneration: not a number: '$value'" }
+    }
+    set small [expr {abs($small)}]
+    set large [expr {abs($large)}]
+    if {$small <= 0 || $large <= $small} { error "regeneration needs 0 < |small| < |large| inputs" }
+    if {$small_delay <= 0 || $large_delay <= 0} { error "regeneration: delays must be positive" }
+    set tau [expr {($small_delay - $large_delay) / log($large / $small)}]
+    if {$tau <= 0} { error "regeneration: the smaller input did not decide later" }
+    return [list $tau [expr {$small_delay + $tau * log($small / $reference)}]]
+}
+
+# The slower of several {tau delay} pairs, by delay.
+proc measure::slower {pairs} {
+    if {[llength $pairs] == 0} { error "slower needs pairs" }
+    set worst [lindex $pairs 0]
+    foreach pair $pairs {
+        if {[lindex $pair 1] > [lindex $worst 1]} { set worst $pair }
+    }
+    return $worst
+}

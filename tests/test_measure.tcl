@@ -118,5 +118,59 @@ foreach {name expected} {offset_four_codes.txt 3.75 offset_four_codes_reversed.t
 }
 check "one offset row fails" [expr {[post offset_post.tcl [file join $cases offset_one_code.txt]] eq ""}]
 
+# MODEL PARAMETERS
+set xs {-0.6 -0.3 0 0.3 0.6}
+set ys {}
+foreach x $xs { lappend ys [expr {0.5 + 400.0 * $x - 2.0 * $x ** 3}] }
+lassign [measure::odd_fit $xs $ys] a b c
+check "odd fit known curve" [expr {[near $a 0.5 1e-9] && [near $b 400.0 1e-9] && [near $c -2.0 1e-6]}]
+lassign [measure::odd_fit [lreverse $xs] [lreverse $ys]] a b c
+check "odd fit reversed rows" [expr {[near $a 0.5 1e-9] && [near $b 400.0 1e-9] && [near $c -2.0 1e-6]}]
+check "odd fit of three points fails" [fails {measure::odd_fit {0 1 2} {0 1 2}}]
+check "odd fit of a word fails" [fails {measure::odd_fit {0 1 2 x} {0 1 2 3}}]
+
+set residues [dict create 0 255.0 1 253.0 2 251.0 4 247.0 8 239.0 16 223.0 32 191.0 64 127.0 128 1.0]
+check "bit weights, MSB one unit short" [expr {[measure::bit_weights $residues 8] eq {2.0 4.0 8.0 16.0 32.0 64.0 128.0 254.0}}]
+check "bit weights without bit 3 fail" [fails {measure::bit_weights [dict remove $residues 8] 8}]
+check "bit weights without code 0 fail" [fails {measure::bit_weights [dict remove $residues 0] 8}]
+
+set inputs {-0.6 -0.45 -0.3 -0.15 0 0.15 0.3 0.45 0.6}
+set decisions {0 0 0 0 1 1 1 1 1}
+lassign [measure::threshold $inputs $decisions] threshold gap
+check "threshold known" [expr {[near $threshold -0.075] && [near $gap 0.15]}]
+lassign [measure::threshold [lreverse $inputs] [lreverse $decisions]] threshold gap
+check "threshold reversed rows" [expr {[near $threshold -0.075] && [near $gap 0.15]}]
+lassign [measure::threshold $inputs {1 1 1 1 0 0 0 0 0}] threshold gap
+check "threshold of a swapped sign overlaps" [expr {[near $gap -1.2]}]
+check "threshold without a change fails" [fails {measure::threshold $inputs {0 0 0 0 0 0 0 0 0}}]
+check "threshold with a bad decision fails" [fails {measure::threshold {0 1} {0 2}}]
+
+set small_delay [expr {1.9 + 0.1 * log(0.5 / 0.4)}]
+set large_delay [expr {1.9 + 0.1 * log(0.5 / 1.6)}]
+lassign [measure::regeneration 0.4 $small_delay 1.6 $large_delay 0.5] tau delay
+check "regeneration known" [expr {[near $tau 0.1] && [near $delay 1.9]}]
+lassign [measure::regeneration -0.4 $small_delay -1.6 $large_delay 0.5] tau delay
+check "regeneration of the negative sign" [expr {[near $tau 0.1] && [near $delay 1.9]}]
+check "regeneration with the levels swapped fails" [fails {measure::regeneration 1.6 $large_delay 0.4 $small_delay 0.5}]
+check "regeneration faster at the small input fails" [fails {measure::regeneration 0.4 $large_delay 1.6 $small_delay 0.5}]
+check "slower pair" [expr {[measure::slower {{0.1 1.9} {0.12 2.1}}] eq {0.12 2.1}}]
+check "slower pair reversed" [expr {[measure::slower {{0.12 2.1} {0.1 1.9}}] eq {0.12 2.1}}]
+
+# MODEL AGAINST TRANSISTORS
+set ramp [file join $cases ramp_ideal.txt]
+set output [post model_diff.tcl $ramp [file join $cases model_codes_ideal.txt]]
+check "model diff equal" [expr {[figure $output model_diff_lsb] eq "0"}]
+foreach name {model_codes_two_first.txt model_codes_two_last.txt} {
+    set output [post model_diff.tcl $ramp [file join $cases $name]]
+    check "model diff $name" [expr {[figure $output model_diff_lsb] eq "2"}]
+}
+set output [post model_diff.tcl [file join $cases ramp_swapped_bits.txt] [file join $cases model_codes_ideal.txt]]
+check "model diff against swapped bits" [expr {[figure $output model_diff_lsb] eq "3"}]
+check "model diff half code fails" [expr {[post model_diff.tcl $ramp [file join $cases model_codes_half.txt]] eq ""}]
+check "model diff short list fails" [expr {[post model_diff.tcl $ramp [file join $cases model_codes_short.txt]] eq ""}]
+check "model diff rows out of order fail" [expr {[post model_diff.tcl $ramp [file join $cases model_codes_out_of_order.txt]] eq ""}]
+check "model diff missing file fails" [expr {[post model_diff.tcl $ramp [file join $cases no_such_file.txt]] eq ""}]
+check "model diff garbled ramp fails" [expr {[post model_diff.tcl [file join $cases garbled_table.txt] [file join $cases model_codes_ideal.txt]] eq ""}]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

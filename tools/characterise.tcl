@@ -3,63 +3,20 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools measure.tcl]
+source [file join $root tools spice.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} { error "$name is not set" }
-}
-set dir $env(SIGNOFF_DIR)
-file mkdir $dir
+set dir [spice::environment]
 
-# SIMULATION
-# One deck a block group: the corner's header and netlist, the fixtures, the runner's parameters
-# and the body. Any error line in the log voids the run, because ngspice goes on after most.
+# One deck a block group: the fixtures, the runner's parameters and the body.
 proc simulate {name title {parameters {}}} {
-    global root dir env
-    set deck [file join $dir $name.sp]
-    set file [open $deck w]
-    puts $file $title
-    puts $file ".include $env(SIGNOFF_HEADER)"
-    puts $file ".include $env(SIGNOFF_NETLIST)"
-    puts $file ".include [file join $root benches fixtures.inc]"
-    dict for {key value} $parameters { puts $file ".param $key=$value" }
-    puts $file ".include [file join $root benches $name.inc]"
-    puts $file ".end"
-    close $file
-
-    set spiceinit [open [file join $dir .spiceinit] w]
-    puts $spiceinit "set num_threads=1"
-    close $spiceinit
-
-    set log [file join $dir $name.log]
-    set start [clock milliseconds]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    if {$status} { error "$name: ngspice failed: $message (log in $log)" }
-
-    set file [open $log r]
-    set text [read $file]
-    close $file
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|aborted|timestep too small|singular matrix} $line]} {
-            error "$name: $line (log in $log)"
-        }
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> key value]} {
-            if {![string is double -strict $value]} { error "$name: $key is not a number: '$value'" }
-            dict set figures $key $value
-        }
-    }
-    puts "# $name: [format %.1f $seconds] s"
-    return $figures
+    global root
+    set lines [list ".include [file join $root benches fixtures.inc]"]
+    dict for {key value} $parameters { lappend lines ".param $key=$value" }
+    lappend lines ".include [file join $root benches $name.inc]"
+    return [spice::run $name $title $lines]
 }
 
-proc figure {figures name} {
-    if {![dict exists $figures $name]} { error "no figure $name" }
-    return [dict get $figures $name]
-}
+proc figure {figures name} { spice::figure $figures $name }
 
 set begin [clock milliseconds]
 

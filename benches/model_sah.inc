@@ -7,16 +7,17 @@ xiref iref vsup 0 iref_source
 * INPUT
 * Through 1 kohm a side around 1.2 V with 0.5 ns edges: -0.6 V, a full-scale step to +0.6 V while
 * tracking, then 0 and -0.6 V for the next two samples
-vinp dp 0 dc 0.9 ac 1 pwl(0 0.9 20n 0.9 20.5n 1.5 64n 1.5 64.5n 1.2 104n 1.2 104.5n 0.9)
-vinn dn 0 pwl(0 1.5 20n 1.5 20.5n 0.9 64n 0.9 64.5n 1.2 104n 1.2 104.5n 1.5)
+vinp dp 0 dc 0.9 ac 1 pwl(0 0.9 35n 0.9 35.5n 1.5 104n 1.5 104.5n 1.2 179n 1.2 179.5n 0.9)
+vinn dn 0 pwl(0 1.5 35n 1.5 35.5n 0.9 104n 0.9 104.5n 1.2 179n 1.2 179.5n 1.5)
 rinp dp inp 1k
 rinn dn inn 1k
 
 * SEQUENCER LEVELS
-* A hold from 2 to 12 ns charges the bootstrap capacitors, and the samples are taken at 50, 90
-* and 130 ns. The DAC is parked at code 128 and the comparator is idle.
-vtrk trkin 0 pwl(0 {vdd} 2n {vdd} 2.5n 0 12n 0 12.5n {vdd} 50n {vdd} 50.5n 0 62n 0 62.5n {vdd}
-+ 90n {vdd} 90.5n 0 102n 0 102.5n {vdd} 130n {vdd} 130.5n 0)
+* As in a conversion, one cycle of hold recharges the bootstrap capacitors and two cycles of
+* tracking follow. The samples are taken at 77, 152 and 227 ns. The DAC is parked at code 128
+* and the comparator is idle.
+vtrk trkin 0 pwl(0 {vdd} 2n {vdd} 2.5n 0 27n 0 27.5n {vdd} 77n {vdd} 77.5n 0 102n 0 102.5n {vdd}
++ 152n {vdd} 152.5n 0 177n 0 177.5n {vdd} 227n {vdd} 227.5n 0)
 rtrk trkin trk_req 50
 vclk clk 0 0
 vpd pd 0 0
@@ -42,7 +43,7 @@ ac lin 1 1meg 1meg
 let current = (v(dp) - v(inp)) / 1k
 let capacitance = imag(current / v(xfront.hp)) / (2 * pi * 1e6)
 
-tran 0.1n 136n
+tran 0.1n 233n
 let failed = 0
 let sentinel = 1e3
 let source = v(dp) - v(dn)
@@ -53,8 +54,8 @@ let held = v(xfront.hp) - v(xfront.hn)
 let error = source - held
 let t10 = sentinel
 let t1 = sentinel
-meas tran t10 when error=0.12 fall=1 from=20.5n to=50n
-meas tran t1 when error=0.012 fall=1 from=20.5n to=50n
+meas tran t10 when error=0.12 fall=1 from=35.5n to=77n
+meas tran t1 when error=0.012 fall=1 from=35.5n to=77n
 if (t10 = sentinel) | (t1 = sentinel) | (t1 <= t10)
   let failed = failed + 1
 end
@@ -63,7 +64,7 @@ let sah_tau_ns = (t1 - t10) / ln(10) * 1e9
 * SAMPLES
 * source differential at the sampling edge, held differential 5 ns after it
 echo "# source differential (V), held differential (V)" > model_sah.txt
-foreach edge 50e-9 90e-9 130e-9
+foreach edge 77e-9 152e-9 227e-9
   let at_source = sentinel
   let at_held = sentinel
   meas tran at_source find source at=$edge

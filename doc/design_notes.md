@@ -442,6 +442,79 @@ configurations (KLayout and Magic DRC, netgen LVS, capacitance extraction).
   ten seeds too, so offset trim is what closes it.
 
 
+## Model
+
+The model's parameters come from three decks that tools/characterise.tcl runs at the corner of
+its bench, with the extracted vic, sumnode and comparator and every other block as a schematic.
+Each runs the front of the converter from the fixtures with the real bias, DAC, summing nodes and
+comparator around the block under test, and feeds it through 1 kohm a side.
+
+- benches/model_dc.inc reads the residue (sink current of sumn less that of sump, from the 0 V
+  probes) at 21 operating points: code 128 at 13 held inputs over +-0.63 V, for a least-squares
+  fit of offset, linear and cubic terms, and zero input at code 0 and each of bits 0 to 6 alone
+  for the weights. A .noise run at zero input refers the noise at the preamplifier outputs to the
+  input current by their low-frequency gain. That is an estimate, because the comparator is
+  clocked and ngspice has no periodic noise analysis.
+- benches/model_sah.inc samples -0.6 V, then a full-scale step to +0.6 V while tracking (time
+  constant from 10 % to 1 % of the step), then 0 V, each after one cycle of hold and two cycles
+  of tracking, and reads the held differential 5 ns after each sampling edge. An ac run gives the
+  capacitance at hp while tracking, for kT/C.
+- benches/model_cmp.inc clocks the latch with the DAC at code 128 and the sampler tracking. It
+  climbs through the threshold in 0.15 uA steps of dc residue and then gives each sign at 2 and
+  0.5 uA after a decision of the other sign. Each decision is referred to the dc residue at the
+  held input of its cycle, the residue that the model computes. The slower sign gives delay and
+  regeneration time constant.
+
+Each operating point of the front needs dynamic gmin stepping (about 1.2 s at tt, and raising
+itl1 and itl2 to 500 does not avoid it), so the VIC curve has 13 points, against the vic
+bench's 121-point sweep of 175 s. The characterisation takes 73 to 88 s a corner, of which the
+operating points take 26 to 40 s (ss_cold slowest), the sampler 18 to 22 s and the comparator
+26 to 30 s, with three runs at a time on the machine.
+
+Figures from `signoff sim signoff/didsar.toml model --corner C` and `signoff sim
+signoff/didsar.toml ramp --corner C` on 2026-12-22, extracted core, model and transistors as
+named. The static gain is the VIC's linear term over one LSB (twice the mean unit, from the
+weights) times the sampler gain.
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| vic_gm (uA/V) | 415.9 | 386.9 | 353.2 | 460.7 |
+| one LSB from the weights (uA) | 1.985 | 1.797 | 1.696 | 2.242 |
+| sah_gain | 0.99895 | 1.00112 | 1.00002 | 0.99826 |
+| static gain (LSB/V) | 209.36 | 215.61 | 208.22 | 205.08 |
+| transistor ramp gain (LSB/V) | 209.35 | 215.42 | 207.90 | 204.95 |
+| cmp_offset (uA) | -0.075 | +0.075 | +0.075 | +0.075 |
+| cmp_noise, estimate from .noise (uA rms) | 0.41 | 0.35 | 0.35 | 0.47 |
+| cmp_delay at 0.5 uA (ns) | 1.94 | 2.46 | 2.48 | 1.60 |
+| cmp_tau (ns) | 0.098 | 0.109 | 0.116 | 0.062 |
+| sndr_db, model | 47.93 | 48.20 | 47.32 | 47.07 |
+| model_diff_lsb, model against transistors | 1 | 1 | 1 | 1 |
+
+The comparator's threshold lies within 0.15 uA of zero at every corner, which is the step of
+the climb, so its offset reads +-0.075 uA. The noise estimate is about 18 pA per root Hz
+referred to the input, over a bandwidth set by the preamplifier outputs; the 100 MHz to 10 GHz
+decades carry most of it at tt.
+
+Every ramp code difference is 1 LSB at most. A noiseless copy of the model's equations places
+each ramp input within -0.08 to +1.09 LSB of the bin of its transistor code at the four
+corners (a value from 0 to 1 is the same code), so the 1 LSB differences come from inputs that
+lie near a transition, moved by the model's comparator noise. The copy is a check made while
+characterising and is not part of the project.
+
+- **Sampler gain at ss_cold from a short first hold.** The first sampler deck held for 10 ns
+  after the operating point and then sampled +0.6, 0 and -0.6 V with 12 ns holds between. At
+  ss_cold the +0.6 V sample came out 9 mV short (sah_gain 0.9928, pedestal -3 mV), so the
+  model's gain was 213.8 LSB/V against 215.4 for the transistor ramp, and the model read up to
+  2 LSB under it at the top of the ramp (253 against 255). The bootstrap capacitors had not
+  charged in the short hold. The deck now holds one full cycle before each sample and tracks for
+  two, as a conversion does. A 200 ns first hold gives the same held values within 2 uV at ss_cold, and
+  ss_cold now reads sah_gain 1.0011 and at most 1 LSB of difference.
+- **Kit compatibility mode lost.** The first runner wrote its own .spiceinit into the run
+  folder to set one thread. It took the place of signoff's start-up file, so ngspice ran without
+  the kit's hsa compatibility mode and stopped at ss_cold on a fatal BSIM parameter check (Pclm
+  negative) in an extracted hvt PMOS of the comparator. The runner now uses signoff's start-up
+  file, which sets the mode and one thread, and fails when SPICE_USERINIT_DIR is not set.
+
 ## Benches and tools
 
 - **Comparator bench started from a floating sampler.** With trk_req low at the operating point,

@@ -13,7 +13,7 @@ module model_tb;
   string inputs;
   int    samples = 1024;
   int    cycles = 511;
-  real   amplitude = 0.58;   // peak differential (V)
+  real   amplitude = 0.55;   // peak differential (V)
   real   phase = 0.3;        // rad
   real   span = 0.64;        // ramp from -span to +span (V)
   real   step = 0.5;         // source update (ns)
@@ -31,11 +31,12 @@ module model_tb;
   didsar_model dut (.clk, .rst_n, .pd, .start, .vin, .code, .valid, .ready);
 
   // CLOCK AND RESET
-  // Reset is a pulse, so the sequencer sees an edge, and it ends in the clock's high phase.
+  // Reset is a pulse, so the sequencer sees an edge, and it ends in the high phase after the
+  // first rising edge.
   always #(PERIOD / 2) clk = ~clk;
   initial begin
     #1 rst_n = 1'b0;
-    #(PERIOD - 1) rst_n = 1'b1;
+    #(PERIOD / 2) rst_n = 1'b1;
   end
 
   // SOURCE

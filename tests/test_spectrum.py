@@ -224,8 +224,42 @@ with tempfile.TemporaryDirectory() as folder:
     for name, (text, reason) in broken.items():
         result = run_with(name.replace(" ", "_") + ".txt", text)
         check(f"{name} key fails", result.returncode != 0 and reason in result.stdout + result.stderr)
+    garbled = os.path.join(folder, "garbled_inputs.txt")
+    with open(garbled, "w") as levels:
+        levels.write("-0.45\n0.0x\n0.45\n")
+    check("garbled input level fails", model("codes", "ideal", os.path.join(folder, "garbled.run"), garbled).returncode != 0)
+    empty = os.path.join(folder, "empty_inputs.txt")
+    with open(empty, "w") as levels:
+        levels.write("# nothing\n")
+    check("empty inputs fail", model("codes", "ideal", os.path.join(folder, "empty.run"), empty).returncode != 0)
+    check("missing inputs fail", model("codes", "ideal", os.path.join(folder, "none.run"),
+                                       os.path.join(folder, "none.txt")).returncode != 0)
     check("missing parameter file fails", model("codes", os.path.join(folder, "none.txt"),
                                                 os.path.join(folder, "none.run"), inputs).returncode != 0)
+
+# MODEL RUNNER
+# Ideal blocks quantise the 117.2 LSB sine (0.55 V) to about 49.2 dB, less a little kT/C and
+# comparator noise. The record repeats exactly from run to run, because every noise source is seeded.
+with tempfile.TemporaryDirectory() as folder:
+    first = model("sine", "ideal", os.path.join(folder, "first"))
+    figures = {}
+    for line in first.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = value
+    check("ideal sine runs", first.returncode == 0)
+    check("ideal sine sndr", 48.7 < float(figures.get("sndr_db", 0)) < 49.5)
+    check("ideal sine amplitude", figures.get("amplitude_v") == "0.55" and figures.get("codes_at_ends") == "0")
+    second = model("sine", "ideal", os.path.join(folder, "second"))
+    records = []
+    for run in ("first", "second"):
+        with open(os.path.join(folder, run, "model_sine.txt")) as record:
+            records.append(record.read())
+    check("sine repeats", second.returncode == 0 and records[0] == records[1] and len(records[0]) > 10000)
+    check("clipped sine fails", model("sine", "ideal", os.path.join(folder, "clipped"), "--amplitude", "0.65").returncode != 0)
+    check("repeating phases fail", model("sine", "ideal", os.path.join(folder, "even"), "--cycles", "510").returncode != 0)
+    check("short sine fails", model("sine", "ideal", os.path.join(folder, "short"), "--samples", "512", "--cycles", "255").returncode != 0)
+    check("unknown mode fails", model("square", "ideal", os.path.join(folder, "square")).returncode != 0)
+    check("unknown option fails", model("sine", "ideal", os.path.join(folder, "option"), "--gain", "2").returncode != 0)
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

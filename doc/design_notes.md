@@ -467,9 +467,10 @@ comparator around the block under test, and feeds it through 1 kohm a side.
 
 Each operating point of the front needs dynamic gmin stepping (about 1.2 s at tt, and raising
 itl1 and itl2 to 500 does not avoid it), so the VIC curve has 13 points, against the vic
-bench's 121-point sweep of 175 s. The characterisation takes 73 to 88 s a corner, of which the
-operating points take 26 to 40 s (ss_cold slowest), the sampler 18 to 22 s and the comparator
-26 to 30 s, with three runs at a time on the machine.
+bench's 121-point sweep of 175 s. The characterisation takes 70 to 88 s a corner on one core:
+the operating points take 25 to 40 s (ss_cold slowest), the sampler 16 to 22 s and the
+comparator 26 to 33 s, with three such runs at a time on the machine. The ramp bench adds it
+to the transistor ramp's 254 to 286 s.
 
 Figures from `signoff sim signoff/didsar.toml model --corner C` and `signoff sim
 signoff/didsar.toml ramp --corner C` on 2026-12-22, extracted core, model and transistors as
@@ -487,7 +488,7 @@ weights) times the sampler gain.
 | cmp_noise, estimate from .noise (uA rms) | 0.41 | 0.35 | 0.35 | 0.47 |
 | cmp_delay at 0.5 uA (ns) | 1.94 | 2.46 | 2.48 | 1.60 |
 | cmp_tau (ns) | 0.098 | 0.109 | 0.116 | 0.062 |
-| sndr_db, model | 47.93 | 48.20 | 47.32 | 47.07 |
+| sndr_db, model, 0.55 V sine | 47.37 | 47.48 | 46.95 | 46.73 |
 | model_diff_lsb, model against transistors | 1 | 1 | 1 | 1 |
 
 The comparator's threshold lies within 0.15 uA of zero at every corner, which is the step of

@@ -55,12 +55,12 @@ dict set params cmp_noise_ua [figure $dc cmp_noise_ua]
 # SAMPLER
 set sah [simulate model_sah "didsar model characterisation: sampler in the converter's front"]
 set sources {}
-set helds {}
+set held_values {}
 foreach row [measure::read_table [file join $dir model_sah.txt] 2 3] {
     lappend sources [lindex $row 0]
-    lappend helds [lindex $row 1]
+    lappend held_values [lindex $row 1]
 }
-lassign [measure::line_fit $sources $helds] gain pedestal
+lassign [measure::line_fit $sources $held_values] gain pedestal
 dict set params sah_tau_ns [figure $sah sah_tau_ns]
 dict set params sah_gain $gain
 dict set params sah_offset_mv [expr {1e3 * $pedestal}]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Known answers for the README's results table.
+# Known answers for the README's and the datasheet's results tables.
 
 import os
 import sys
@@ -74,6 +74,47 @@ with tempfile.TemporaryDirectory() as folder:
     check("missing schematic shown as a dash", "| - / 0.5 |" in text)
     text = results_table.table([lower], {}, {})
     check("row with no figure left out", "margin" not in text)
+
+    # COMMAND AND NETLIST ROWS
+    mixed = write(folder, "mixed.csv", "row,where,value,unit,netlist\n"
+                  "dnl,tt,0.2,LSB,schematic\nsequencer_rtl,tt,0.0,checks,configured\n")
+    check("netlist rows only", set(results_table.read_values(mixed, commands=False)) == {("dnl", "tt")})
+    check("command rows only", set(results_table.read_values(mixed, commands=True)) == {("sequencer_rtl", "tt")})
+    check("every row without a choice", len(results_table.read_values(mixed)) == 2)
+    check("choice without a netlist column fails", fails(lambda: results_table.read_values(
+        write(folder, "no_netlist.csv", "row,where,value\ndnl,tt,0.2\n"), commands=False)))
+
+    # PRINTED TABLES
+    stretch = {"name": "offset", "max": 4, "stretch": True}
+    printed = write(folder, "printed.md", "# Results\n\n" + results_table.table(
+        [upper, stretch], {("dnl", "tt"): [0.2, 0.4], ("offset", "tt"): [3.25]},
+        {("dnl", "tt"): [0.5], ("dnl", "ff_hot"): [0.3], ("offset", "tt"): [6.0]})
+        + "\n\n| row | tt | ss_cold | ss_hot | ff_hot |\n|---|---|---|---|---|\n| drawn | 1 | 2 | 3 | 4 |\n")
+    first = results_table.read_printed(printed, 1)
+    second = results_table.read_printed(printed, 2)
+    check("first figure of each cell", first == {("dnl", "tt"): [0.4], ("offset", "tt"): [3.25]})
+    check("second figure of each cell", second == {("dnl", "tt"): [0.5], ("dnl", "ff_hot"): [0.3], ("offset", "tt"): [6.0]})
+    check("other tables ignored", ("drawn", "tt") not in first)
+    check("one figure in a cell fails", fails(lambda: results_table.read_printed(
+        write(folder, "one.md", results_table.HEADER + "\n|---|\n| dnl | at most 0.7 | LSB | 0.4 |  |  |  |\n"), 1)))
+    check("garbled figure fails", fails(lambda: results_table.read_printed(
+        write(folder, "word.md", results_table.HEADER + "\n| dnl | at most 0.7 | LSB | 0.4 / O.5 |  |  |  |\n"), 2)))
+    check("missing cell fails", fails(lambda: results_table.read_printed(
+        write(folder, "cells.md", results_table.HEADER + "\n| dnl | at most 0.7 | LSB | 0.4 / 0.5 |  |  |\n"), 1)))
+    check("file without the table fails", fails(lambda: results_table.read_printed(
+        write(folder, "none.md", "| row | tt |\n|---|---|\n| dnl | 0.4 / 0.5 |\n"), 1)))
+    check("missing printed file fails", fails(lambda: results_table.read_printed(os.path.join(folder, "no.md"), 1)))
+
+    # DATASHEET
+    model = {"name": "sndr_model", "min": 45}
+    sources = [("schematic P", {("dnl", "tt"): [0.2, 0.4]}), ("extracted S", {("dnl", "tt"): [0.5], ("dnl", "ff_hot"): [0.3]})]
+    text = results_table.datasheet([upper, model], sources)
+    check("sources in their order, worst sample", "| dnl | at most 0.7 |  | 0.4 / 0.5 |  |  | - / 0.3 | schematic P / extracted S |" in text)
+    check("row without a figure marked", "| sndr_model | at least 45 |  |  |  |  |  | not yet run |" in text)
+    text = results_table.datasheet([upper], list(reversed(sources)))
+    check("sources in the other order", "| 0.5 / 0.4 |  |  | 0.3 / - | extracted S / schematic P |" in text)
+    text = results_table.datasheet([upper], [("Icarus Q", {}), ("extracted S", {("dnl", "ff_hot"): [0.3]})])
+    check("a source without the row is not named", text.endswith("| dnl | at most 0.7 |  |  |  |  | 0.3 | extracted S |"))
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

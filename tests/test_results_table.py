@@ -113,6 +113,9 @@ with tempfile.TemporaryDirectory() as folder:
     check("row without a figure marked", "| sndr_model | at least 45 |  |  |  |  |  | not yet run |" in text)
     text = results_table.datasheet([upper], list(reversed(sources)))
     check("sources in the other order", "| 0.5 / 0.4 |  |  | 0.3 / - | extracted S / schematic P |" in text)
+    text = results_table.datasheet([upper], [("extracted S", {("dnl", "tt"): [0.2]}), ("Icarus Q", {("dnl", "tt"): [0.1]}),
+                                             ("extracted S", {("dnl", "tt"): [0.6], ("dnl", "ff_hot"): [0.3]})])
+    check("sources of one label are one run", "| 0.6 / 0.1 |  |  | 0.3 / - | extracted S / Icarus Q |" in text)
     text = results_table.datasheet([upper], [("Icarus Q", {}), ("extracted S", {("dnl", "ff_hot"): [0.3]})])
     check("a source without the row is not named", text.endswith("| dnl | at most 0.7 |  |  |  |  | 0.3 | extracted S |"))
 

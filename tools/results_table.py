@@ -124,7 +124,14 @@ def read_printed(path, part):
 
 def datasheet(rows, sources):
     """Every row, with the figure of each source that has one at a corner (worst over samples) and
-    the sources named; sources is a list of (label, values) in the order they are shown."""
+    the sources named; sources is a list of (label, values) in the order they are shown, and
+    sources of one label are one run."""
+    merged = {}
+    for label, values in sources:
+        run = merged.setdefault(label, {})
+        for key, numbers in values.items():
+            run.setdefault(key, []).extend(numbers)
+    sources = list(merged.items())
     lines = [HEADER.removesuffix(" |") + " | from |", "|---|---|---|" + "---|" * (len(CORNERS) + 1)]
     for spec in rows:
         used = [label for label, values in sources if any((spec["name"], corner) in values for corner in CORNERS)]

@@ -7,6 +7,8 @@ at two summing nodes, and a low-input-impedance current comparator decides the s
 left. A SystemVerilog sequencer walks the DAC from MSB to LSB, one bit per 40 MHz cycle, and ten
 cycles make a conversion. The input sees one 1 pF sampling capacitor per side and no capacitor
 array. The macro sleeps in power-down and wakes in a defined time.
+The datasheet (doc/datasheet.md) gives its ports, operating conditions, timing and every result
+with the run that made it.
 
 ```
  vinp -1k-+           +---- dac: 255 x 1 uA cascoded pfet units <--- b[7:0] drivers
@@ -185,7 +187,8 @@ ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Veril
 Tcl 8.6, Python 3.11 or later with numpy, Magic 8.3, GNU make and a C++ compiler, OpenROAD,
 Yosys and OpenROAD-flow-scripts under $FLOW_HOME (/opt/orfs/flow unless set), and the SKY130 kit
 under $PDK_ROOT (sky130A, combined ngspice models and Magic set-up, sky130_fd_sc_hd Liberty). The layout pictures need
-KLayout's Python module ($PYTHON_EXE) and are made outside CI.
+KLayout's Python module ($PYTHON_EXE), and the datasheet's plots need matplotlib for python3
+(`pip install matplotlib`). Both are made outside CI.
 
 ## Layout of the repository
 

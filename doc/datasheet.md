@@ -1,0 +1,348 @@
+# didsar datasheet
+
+didsar is an 8-bit, 4 MS/s successive-approximation ADC macro for a microcontroller's
+burst-sampled sensor inputs, built with SKY130 1.8 V devices. It converts by subtracting currents
+rather than charge. The input sees one 1 pF sampling capacitor per side and no capacitor array, so
+a 1 kohm source can drive it directly. Between bursts the macro sleeps in power-down and draws
+well under a microamp, and it wakes in under 1 us.
+
+## Conversion
+
+The differential input is sampled on a 1 pF cap_mim_m3_1 per side by a bootstrapped NMOS switch,
+with a bottom-plate switch that opens first. The held voltage drives a source-degenerated
+nfet_01v8_lvt pair with 640 uA of tail current, which turns the differential input into a
+differential current at the two summing nodes. A binary current-steering DAC of 255 cascoded
+1 uA pfet_01v8 units steers each bit to one summing node or the other and subtracts its trial
+current there. A low-input-impedance current comparator holds both nodes at a reference voltage
+with local shunt feedback and decides the sign of what is left. A preamplifier and a regenerative
+latch read the decision and an SR latch holds it.
+
+A SystemVerilog sequencer runs the search from the MSB down, one bit per 40 MHz cycle. It parks the
+DAC at the MSB trial (1000_0000) while the sampler tracks, so the residue on either node stays
+within 128 uA for any input inside full scale. Ten cycles make a conversion: tracking, eight bit
+decisions and a spare cycle in which the sampler tracks again.
+
+One code step is 2 uA of differential residue, and the nominal transfer is
+
+    code = floor(213 vin + 127.5), limited to 0 to 255
+
+with vin the differential input in volts. A zero input is the centre of code 127, the codes are
+offset binary, and one LSB is about 4.69 mV. The DAC unit is IREF / 20 and the V-I converter's
+degeneration is the same res_high_po as the SoC's reference resistor, so the full scale follows the
+reference current over process and temperature. The measured conversion gain and its spread over
+the corners are in the results table (conversion_gain).
+
+## Ports
+
+The ports are those of the didsar subcircuit in analog/didsar.spice, in this order.
+
+| port | direction | level | function |
+|---|---|---|---|
+| inp, inn | analog input | 1.2 V common mode, 0.9 to 1.5 V a side | differential input, +-0.6 V full scale; 1 pF sampling capacitor per side |
+| clk | input | CMOS, 0 to vdd | conversion clock, 40 MHz; stopped at the first gate inside the macro in power-down |
+| rst_n | input | CMOS, active low, asynchronous | resets the sequencer as a power-down of the logic alone; its release runs the wake sequence |
+| pd | input | CMOS, active high, asynchronous | power-down of the whole macro; its release is synchronised to clk |
+| start | input | CMOS, active high, synchronous to clk | requests a conversion at each rising clock edge; held high, it gives back-to-back conversions |
+| iref | analog input | 20 uA into the pin | reference current, sunk to vss by the bias generator; the sink opens in power-down |
+| code7 to code0 | output | CMOS | result, MSB first; changes only with valid, and reads 0 in power-down and reset |
+| valid | output | CMOS | high for one clock cycle when a new code is loaded |
+| ready | output | CMOS | high once the hold-off after a wake or reset has ended, and through conversions |
+| vdd | supply | 1.7 to 1.9 V | one supply for the analog blocks and the sequencer |
+| vss | ground | 0 V | |
+
+In the benches the digital inputs are driven through 50 ohm with 0.5 ns edges, and the sequencer
+runs in ngspice as Verilator through d_cosim. Its outputs reach the transistor drivers through
+bridges with a 0.3 ns delay and 0.1 ns edges. start is taken into several registers without a
+synchroniser, so it must come from logic clocked by clk (Sequencer flow notes, Not done).
+
+## Operating conditions
+
+| parameter | value |
+|---|---|
+| supply vdd | 1.7 to 1.9 V, 1.8 V typical |
+| temperature | -40 to 85 C |
+| reference current iref | 20 uA, the SoC bandgap voltage over a res_high_po (the benches use 1.2 V over 60 kohm, mirrored into the pin) |
+| input common mode | 1.2 V |
+| differential full scale | +-0.6 V (+-0.3 V a side) |
+| source impedance | 1 kohm a side |
+| clock | 40 MHz, 0.5 ns edges, 50 % duty cycle |
+| conversion rate | 4 MS/s with start held high |
+
+The CI corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, resistors and capacitors high),
+ss_hot (ss, 1.7 V, 85 C, high) and ff_hot (ff, 1.9 V, 85 C, low). The specification's stretch row
+runs the converter at 5 MS/s from a 50 MHz clock at tt alone, and the logic flow does not time it.
+
+## Timing
+
+A conversion takes ten cycles of 25 ns, counted from the rising edge that launches it.
+
+| instant | what happens |
+|---|---|
+| launch edge | start and ready are high and the sequencer is idle or in cycle 9; trk_req is high and the DAC parks at 1000_0000 |
+| cycle 9 of the conversion before, and cycle 0 | the sampler tracks, 50 ns back to back |
+| rising edge ending cycle 0 | trk_req falls; the sampling instant is the opening of the bottom-plate switch, which clkgen opens 0.3 to 0.6 ns before the input switch |
+| cycles 1 to 8 | one bit a cycle from the MSB: the summing nodes settle in the high phase, the falling edge clocks the comparator's latch, and the rising edge that ends the cycle reads the decision and sets the next trial |
+| rising edge ending cycle 8 | code loads, valid rises for one cycle, trk_req rises and the DAC parks |
+| rising edge ending cycle 9 | the next conversion launches if start is high |
+
+The code is therefore valid 200 ns after its sampling instant and stays for ten cycles when
+conversions run back to back. The sequencer's constraints leave half a clock period (12.5 ns) of
+each path from code, valid and ready to the SoC. The benches model the sequencer's clock-to-output
+delay as the bridges' 0.3 ns, and the routed sequencer drives b 2.11 to 2.56 ns after the clock
+edge at the slow library corner and 0.72 to 0.85 ns at the fast one (Sequencer flow notes,
+Constraints).
+
+From idle, a conversion launches at the first rising edge at which start is high. While idle the
+sampler tracks, except for one cycle in ten in which trk_req falls to recharge the bootstrap
+capacitor, so the tracking before an idle launch lasts at least cycle 0.
+
+**Wake-up.** pd reaches the sequencer through a two-flop synchroniser, after which a hold-off
+counts 37 cycles. ready is low for 38 rising edges after the release and rises on the 39th, 950 to
+975 ns after the pd edge at 40 MHz in either clock phase. The bias generator's 4x boost on vbp and
+vbpc runs through the whole hold-off. A start that arrives during the hold-off waits, and a
+conversion launches at the edge that raises ready. The specification's wake row converts 1 us
+after the release and compares the result with the settled code.
+
+**Power-down.** pd sets the synchroniser asynchronously, so even a pulse shorter than a clock
+period takes effect at once: ready and valid fall, code reads 0, a conversion in progress is
+abandoned and the DAC parks. In the analog blocks the clock stops at clkgen's first gate, every
+bias line is pulled to its off rail and the iref sink opens. The power-down current in the results
+table is taken with the clock running. rst_n acts on the sequencer in the same way and starts the
+same wake sequence on release, but leaves the analog blocks biased.
+
+## Results
+
+Every figure in this section names its run, and whether it comes from the schematic, the
+extracted layout, Icarus, the OpenROAD flow or the model.
+
+| run | command | date (2026-12-22, UTC) and tree | netlists |
+|---|---|---|---|
+| S | `bash .ci/run` in a clean clone, which runs `signoff run` on signoff/didsar.toml, vic.toml, sumnode.toml and comparator.toml (ngspice 45) | 13:50 to 14:10, commit 35a9c36 | vic, sumnode and comparator from their extracted netlists (Magic, capacitance only), bias, clkgen, sah and dac as schematics with junction areas and estimated wire loads |
+| P | `signoff sim signoff/didsar.toml ramp wake pd ramp5 offset comparator dac sumnode stability sah vic sah_idle --schematic` (ngspice 45) | same day, the tree of run S (README, Results) | every block a schematic |
+| Q | `signoff sim signoff/didsar.toml seq --out build/seqbench` (Icarus 13) | 14:33, commit 0bc0f3f | sequencer RTL, and the model with ideal blocks for sequencer_bench |
+| F | `NUM_CORES=1 signoff sim signoff/didsar.toml flow --out build/flowbench` | 14:35 to 14:37, commit 0bc0f3f | routed sequencer, sky130_fd_sc_hd; the same figures as `make flow` at 14:18 (Sequencer flow notes, Figures) |
+| M | `make sweep PARAMS=ideal` and `tclsh tools/model.tcl sine ideal build/datasheet/sine_ideal` (Icarus 13) | 14:33, commit 0bc0f3f | model with ideal parameters, not from block benches |
+
+The analog blocks, the sequencer RTL and the layout scripts are unchanged from 35a9c36 to 0bc0f3f.
+Run S's values file labels every figure of the converter's configuration "schematic", but its
+cell netlists and log show vic, sumnode and comparator extracted.
+
+Each cell gives the figure of every run named in the last column, in that order, and a dash where
+that run has no figure at the corner. The dac and offset rows run ten mismatch seeds a corner and
+show the worst. An empty cell is a corner that the row does not name.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
+|---|---|---|---|---|---|---|---|
+| converter_ramp_typical | at most 1.5 | LSB | 0.483 / 0.483 |  |  |  | schematic P / extracted S |
+| converter_ramp | at most 1.5 | LSB | 0.483 / 0.483 | 0.513 / 0.513 | 0.624 / 0.543 | 0.434 / 0.434 | schematic P / extracted S |
+| converter_monotonic | at most 0 | steps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted S |
+| wake | at most 1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted S |
+| power | at most 4.6 | mW | 2.278 / 2.286 |  |  |  | schematic P / extracted S |
+| powerdown_current | at most 2 | uA |  |  |  | 0.1779 / 0.1779 | schematic P / extracted S |
+| comparator_resolve | at most 8 | ns | 0.815 / 2.008 | 1.047 / 2.534 | 1.1 / 2.311 | 0.63 / 1.65 | schematic P / extracted S |
+| dac_dnl | at most 0.7 | LSB | 0.378 / 0.3741 | 0.4418 / 0.4407 | 0.3646 / 0.3615 | 0.3303 / 0.3323 | schematic P / extracted S |
+| summing_node_low | 0.95 to 1.2 | V |  | 1.073 / 1.073 | 1.071 / 1.071 |  | schematic P / extracted S |
+| summing_node_high | 0.95 to 1.2 | V |  | 1.079 / 1.079 | 1.078 / 1.078 |  | schematic P / extracted S |
+| loop_stability | at least 45 | degrees | 54.43 / 50.86 | 52.69 / 52.22 | 51.75 / 51.49 | 52.68 / 47.47 | schematic P / extracted S |
+| sndr_model | at least 45 | dB | not yet run | not yet run | not yet run | not yet run | model with parameters from block benches |
+| model_agreement | at most 1 | LSB | not yet run | not yet run | not yet run | not yet run | model against the transistor ramp |
+| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus Q |
+| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus Q |
+| sequencer_setup | at least 0 | ns | 0.213 |  |  |  | flow F |
+| sequencer_hold | at least 0 | ns | 0.0893 |  |  |  | flow F |
+| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow F |
+| offset_untrimmed (stretch) | at most 4 | LSB | 3.25 / 6 |  |  |  | schematic P / extracted S |
+| rate_5msps (stretch) | at most 1.5 | LSB | 0.483 / 0.777 |  |  |  | schematic P / extracted S |
+| sah_tracking_low | at most 0.235 | mV | 0.02052 / 0.02535 | 0.01803 / 0.02258 | 0.04943 / 0.05952 | 0.01426 / 0.0196 | schematic P / extracted S |
+| sah_tracking_high | at most 0.235 | mV | 0.01205 / 0.01493 | 0.01059 / 0.01329 | 0.0289 / 0.03514 | 0.02566 / 0.02565 | schematic P / extracted S |
+| sah_hold_bend | at most 0.1 | LSB | 0.00786 / 0.007181 | 0.006738 / 0.006584 | 0.004311 / 0.00521 | 0.006088 / 0.004984 | schematic P / extracted S |
+| sah_droop | at most 0.25 | LSB | 0.001792 / 0.001984 | 0.001259 / 0.001792 | 0.001131 / 0.001344 | 0.002091 / 0.002347 | schematic P / extracted S |
+| sah_after_idle | at most 0.1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted S |
+| sah_vds_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 | schematic P / extracted S |
+| sah_vgs_max | at most 1.95 | V | 1.875 / 1.875 | 1.789 / 1.789 | 1.771 / 1.771 | 1.946 / 1.946 | schematic P / extracted S |
+| sah_vbs_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 | schematic P / extracted S |
+| sah_vbs_forward | at most 0.3 | V | 0.2003 / 0.2003 | 0.193 / 0.193 | 0.2195 / 0.2195 | 0.2248 / 0.2248 | schematic P / extracted S |
+| wake_bias | at most 0.25 | LSB | 0.01081 / 0.01059 | 0.07125 / 0.1014 | 0.007229 / 0.0222 | 0.04026 / 0.04026 | schematic P / extracted S |
+| vic_linearity | at most 0.4 | LSB | 0.04509 / 0.05021 | 0.0842 / 0.07542 | 0.05636 / 0.06286 | 0.1751 / 0.1772 | schematic P / extracted S |
+| vic_tail_margin | at least 0 | V | 0.218 / 0.2179 | 0.1817 / 0.1811 | 0.2184 / 0.2178 | 0.2451 / 0.2455 | schematic P / extracted S |
+| conversion_gain | 204 to 216 | LSB/V | 209.6 / 209.3 | 215.4 / 215.4 | 208.2 / 207.9 | 204.9 / 204.9 | schematic P / extracted S |
+| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9365 / 0.9259 | 0.9168 / 0.9087 |  | schematic P / extracted S |
+| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.183 / 1.187 | 1.194 / 1.199 |  | schematic P / extracted S |
+| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus Q |
+
+The rows down to rate_5msps are the specification's, and the rest are the project's own. What the
+rows measure:
+
+- converter_ramp and converter_ramp_typical: largest distance of the 16 ramp codes at 4 MS/s from
+  their least-squares line. The inputs are the bin centres of codes 1, 22, 43, 48, 69, 90, 111,
+  116, 137, 158, 163, 184, 204, 215, 226 and 253. converter_monotonic counts steps that go down,
+  and conversion_gain is the slope of the line.
+- wake: first conversion 1 us after pd is released, against the settled code. wake_bias is the
+  DAC error at that code from the unit current during the first conversion.
+- power: analog macro supply power while converting at 4 MS/s. powerdown_current: analog macro
+  supply current in power-down. Neither includes the sequencer's standard cells, which run as
+  d_cosim, or the reference current.
+- comparator_resolve: latch edge to a correct decision at 0.5 uA of either sign.
+- dac_dnl: largest DNL over the 255 code transitions, built from the eight measured bit weights.
+- summing_node_low and summing_node_high: settled node voltages over the residue range.
+  summing_node_transient_low and summing_node_transient_high: the extremes during the 16 ramp
+  conversions, with DAC and park steps.
+- loop_stability: smallest phase margin of any feedback loop.
+- sah rows: tracking error 50 ns after a full-scale step through 1 kohm, bend of the held value,
+  droop over 225 ns, the first sample after a long idle, and the largest device voltages against
+  the kit's 1.95 V model range.
+- vic_linearity and vic_tail_margin: the V-I converter's distance from its line over +-0.6 V,
+  and its tail headroom.
+- offset_untrimmed: converter offset at zero input over ten mismatch seeds, before trim.
+  rate_5msps: the ramp at 5 MS/s from a 50 MHz clock.
+- sequencer_bench: the self-checking testbench around the model (30418 checks). sequencer_reset:
+  outputs unknown after reset. sequencer_rtl: the RTL testbench around an ideal comparator
+  (20 checks). sequencer_setup, sequencer_hold and sequencer_routed: worst slack at the flow's
+  slow and fast corners with a 5 % derate, and the detailed router's violations.
+
+Every figure meets its limit except these:
+
+- summing_node_transient_low misses on both netlists, 0.9087 V at ss_hot and 0.9259 V at ss_cold
+  on the extracted core. The park step at the end of a conversion moves up to 125 units at once,
+  and the node dips for a few ns while the sampler tracks. Three recorded attempts did not fix it
+  (design notes, Summing nodes). The ramp and wake rows still hold at both corners.
+- offset_untrimmed, a stretch row, reads 6 LSB on the extracted core against 4 (3.25 LSB on the
+  schematic over the same ten seeds). The cause of the wider spread is not found.
+- rate_5msps, the other stretch row, is met at 0.777 LSB on the extracted core.
+- sndr_model and model_agreement have no figure yet. Their cells will hold the model's SNDR at
+  each corner and its largest code difference from the extracted ramp, from parameters that the
+  block benches measure at the same corner.
+
+The drawn blocks have configurations of their own, each with one locked row on the extracted
+block and its neighbours as schematics, from the same run S (printed by the same command from the
+three blocks' values files).
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
+|---|---|---|---|---|---|---|---|
+| vic_linearity_drawn | at most 1.5 | LSB | 0.05026 | 0.07546 | 0.06292 | 0.1778 | extracted S |
+| summing_node_low_drawn | 0.95 to 1.2 | V |  | 1.073 | 1.07 |  | extracted S |
+| summing_node_high_drawn | 0.95 to 1.2 | V |  | 1.079 | 1.078 |  | extracted S |
+| comparator_resolve_drawn | at most 8 | ns | 1.985 | 2.504 | 2.399 | 1.669 | extracted S |
+
+### Outside CI
+
+The transistor sine converts a 1.9375 MHz sine of 0.58 V peak, 64 conversions at 4 MS/s, on the
+whole macro (Transistor sine notes, `make sine CORNER=...`, 2026-12-22). ngspice's devices are
+silent in transient, so these records hold quantisation, distortion and settling, and no device
+noise. With 64 samples an ideal quantiser reads 48.5 to 51.3 dB.
+
+| corner | netlists | SNDR (dB) | ENOB |
+|---|---|---|---|
+| tt | schematic | 50.12 | 8.03 |
+| ss_cold | schematic | 49.44 | 7.92 |
+| ff_hot | schematic | 48.72 | 7.80 |
+| ff_hot | extracted vic, sumnode and comparator | 48.98 | 7.84 |
+
+Each block's shortest bench ran once on the schematic at the eight crossings that the
+specification's ranges allow, and the ramp at the three that looked worst (Crossing corners notes,
+`make crossings`, 2026-12-22), the dac bench without mismatch. Every block row and the ramp hold
+there. The conversion gain at ss_cold_rc_low (ss, 1.7 V, -40 C, resistors and capacitors low)
+reads 216.1 LSB/V, just over the 204 to 216 LSB/V that conversion_gain holds at the CI corners,
+and the ramp's end codes reach 0 and 255 there.
+
+The model with ideal parameters (run M) reads 49.07 to 49.21 dB from 0.05 to 1.996 MHz at 0.55 V
+peak. With the ideal and the hand-written typical parameters it gives the figures below (Real-number
+model notes, Checks run). Neither set comes from a block bench, so none of these is a figure of the
+design.
+
+| parameters | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
+|---|---|---|---|---|
+| ideal | 49.15 | 64.05 | 0.053 | 0.033 |
+| hand-written typical | 46.73 | 52.73 | 0.252 | 0.632 |
+| from block benches, each CI corner | not yet run | not yet run | not yet run | not yet run |
+
+## Curves
+
+![Ramp codes against input](img/ramp_codes.png)
+
+The 16 ramp conversions at tt from run S (extracted vic, sumnode and comparator), with the ideal
+line of 213 LSB/V through code 127 and the least-squares line of the codes.
+
+![DAC DNL against code](img/dac_dnl.png)
+
+DNL at every code transition, built from the eight bit weights that the dac bench measures, for
+the worst of the ten mismatch seeds at tt in run S (sample 2, 0.374 LSB at code 128). The dashed
+lines are the specification's 0.7 LSB.
+
+![Model spectrum](img/model_spectrum.png)
+
+Spectrum of 1024 conversions of a 1.996 MHz sine at 0.55 V peak from the model with ideal
+parameters (run M). This curve does not come from block-bench parameters and will be redrawn from
+them.
+
+![Model SNDR against input frequency](img/model_sndr_frequency.png)
+
+SNDR against input frequency at 0.55 V peak from the model with ideal parameters (run M). Like the
+spectrum, it will be redrawn from block-bench parameters.
+
+## Layout
+
+vic, sumnode and comparator are drawn by one Magic script each from the kit's device generators,
+with their matched groups in common-centroid rows with dummies inside guard rings. All three pass
+DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) with zero errors in run S. The
+sequencer is placed and routed by the stock OpenROAD flow (run F). bias, clkgen, sah and dac are not
+drawn, and there is no macro floorplan yet, so the macro has no total area.
+
+| block | size (um) | area (um2) | extracted wiring (fF) |
+|---|---|---|---|
+| vic | 33.15 x 62.51 | 2072 | 369 |
+| sumnode | 58.53 x 59.98 | 3511 | 939 |
+| comparator | 70.19 x 100.45 | 7051 | 613 |
+| seq | 68.06 x 68.06 | 4632, of which 2091 in cells | |
+
+The areas of the drawn blocks are run S's figures, and their sizes and wiring are those of the
+README (README, Layout). The sequencer's die and cell area come from run F.
+
+| vic | sumnode | comparator |
+|---|---|---|
+| ![vic layout](img/vic_layout.png) | ![sumnode layout](img/sumnode_layout.png) | ![comparator layout](img/comparator_layout.png) |
+
+The pictures show wells, diffusion, poly and metals one to four (`make pictures`).
+
+## Not done
+
+- The model's parameters from block benches, and with them sndr_model at each corner and
+  model_agreement on the ramp, are not in this tree. The planted DAC bit-weight fault that must
+  move the model's SNDR comes with them.
+- The specification leaves an offset trim and a tenth bit to later work.
+- The crossing corners ran outside CI and on the schematic only. At ss_cold_rc_low the conversion
+  gain lies over the window that conversion_gain holds at the CI corners (above).
+- summing_node_transient_low is missed, and offset_untrimmed misses on the extracted core (above).
+- At ff_hot in the converter, clkgen's trkb and bpb overshoot vdd by about 70 mV, which puts the
+  sampler's bottom-plate dummies and its base, hold and reset devices at 1.95 to 1.97 V. The sah
+  rows drive the sampler from the sah bench's own inverters, and no row covers the converter's
+  clock edges (design notes, Sampler and V-I converter).
+- The routed sequencer drives its analog outputs up to 2.59 ns after the clock edge at the slow
+  library corner, against the 0.3 ns of the benches' bridges. The ramp at the slow corners has not
+  been run with the longer delay.
+- The sequencer's layout has had no LVS and no DRC of its own, and no gate-level simulation.
+- bias, clkgen, sah and dac have no layout, and the macro has no top-level assembly.
+- No input-referred noise figure is given. The comparator noise in the model's parameters can
+  only be an estimate from .noise, because ngspice has no periodic noise analysis and its devices
+  are silent in transient.
+
+## Regenerating the figures
+
+The results tables come from
+
+    python3 tools/results_table.py datasheet --printed "schematic P=README.md:1" \
+      --values "extracted S=RUN_S/values.csv" --commands "Icarus Q=build/seqbench/spec/values.csv" \
+      --commands "flow F=build/flowbench/spec/values.csv" signoff/didsar.limits.toml signoff/didsar.toml
+
+where RUN_S is run S's spec folder, and the two model rows were filled in by hand as not yet run.
+The drawn rows come from the same command with the three blocks' values files and limits. The
+curves come from tools/datasheet_plots.py, which needs matplotlib:
+
+    python3 tools/datasheet_plots.py ramp RUN_S/ramp/tt/ramp_codes.txt \
+      --title "Ramp at 4 MS/s, tt, extracted vic, sumnode and comparator"
+    python3 tools/datasheet_plots.py dnl RUN_S/dac/tt_sample_*/dac_weights.txt
+    python3 tools/datasheet_plots.py spectrum build/datasheet/sine_ideal/model_sine.txt \
+      --title "Model spectrum, 1.996 MHz at 4 MS/s, ideal parameters"
+    python3 tools/datasheet_plots.py sweep build/sweep/table.md
+
+Each command draws one PNG into doc/img and fails with a message on a missing or garbled input.

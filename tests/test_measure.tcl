@@ -172,5 +172,43 @@ check "model diff rows out of order fail" [expr {[post model_diff.tcl $ramp [fil
 check "model diff missing file fails" [expr {[post model_diff.tcl $ramp [file join $cases no_such_file.txt]] eq ""}]
 check "model diff garbled ramp fails" [expr {[post model_diff.tcl [file join $cases garbled_table.txt] [file join $cases model_codes_ideal.txt]] eq ""}]
 
+# MODEL BIN
+set ideal [measure::read_params [file join $root tests cases model_params_ideal.txt]]
+check "bin centre" [near [measure::bin_position $ideal [expr {3 / 213.0}] 130] 0.5]
+check "bin centre below zero" [near [measure::bin_position $ideal [expr {-3 / 213.0}] 124] 0.5]
+check "bin two codes low" [near [measure::bin_position $ideal [expr {3 / 213.0}] 128] 2.5]
+check "bin two codes high" [near [measure::bin_position $ideal [expr {3 / 213.0}] 132] -1.5]
+set doubled [dict replace $ideal vic_gm_ua_per_v 852]
+check "bin doubled gain" [near [measure::bin_position $doubled [expr {3 / 213.0}] 130] 3.5]
+set shifted [dict replace $ideal cmp_offset_ua 1.0]
+check "bin offset" [near [measure::bin_position $shifted [expr {3 / 213.0}] 130] 1.0]
+check "bin top code" [near [measure::bin_position $ideal [expr {128 / 213.0}] 255] 0.5]
+check "bin no code" [fails {measure::bin_position $ideal 0.0 256}]
+check "bin missing key" [fails {measure::bin_position [dict remove $ideal vic_gm_ua_per_v] 0.0 127}]
+check "bin error inside" [near [measure::bin_error {0.5 0.1 0.9}] 0.0]
+check "bin error above" [near [measure::bin_error {0.5 1.7 -0.4}] 0.7]
+check "bin error above, reversed" [near [measure::bin_error {-0.4 1.7 0.5}] 0.7]
+check "bin error below" [near [measure::bin_error {1.2 -0.9}] 0.9]
+check "bin error below, reversed" [near [measure::bin_error {-0.9 1.2}] 0.9]
+check "bin error of nothing" [fails {measure::bin_error {}}]
+set ramp [file join $root tests cases ramp_ideal.txt]
+set params [file join $root tests cases model_params_ideal.txt]
+set output [exec tclsh [file join $root tools model_bin.tcl] $params $ramp]
+check "bin script ideal ramp" [regexp -line {^model_bin_err_lsb = 0\.000$} $output]
+set output [exec tclsh [file join $root tools model_bin.tcl] $params [file join $root tests cases ramp_swapped_bits.txt]]
+check "bin script swapped bits" [regexp -line {^model_bin_err_lsb = 2\.500$} $output]
+check "bin script garbled params" [fails {exec tclsh [file join $root tools model_bin.tcl] [file join $root tests cases garbled_table.txt] $ramp}]
+check "bin script missing params" [fails {exec tclsh [file join $root tools model_bin.tcl] [file join $root tests cases no_such_file.txt] $ramp}]
+check "bin script missing ramp" [fails {exec tclsh [file join $root tools model_bin.tcl] $params [file join $root tests cases no_such_file.txt]}]
+set handle [open [file join $root tests cases model_params_ideal.txt]]
+set text [read $handle]
+close $handle
+set twice [file join [file dirname [info script]] .. build tests twice_params.txt]
+file mkdir [file dirname $twice]
+set handle [open $twice w]
+puts $handle "$text\nsah_gain = 1"
+close $handle
+check "bin params given twice" [fails {measure::read_params $twice}]
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

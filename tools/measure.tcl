@@ -276,3 +276,57 @@ proc measure::slower {pairs} {
     }
     return $worst
 }
+
+# MODEL BIN
+# Where the model's noiseless residue equation puts an input inside the transistor's code c:
+# 0 at the bin's lower transition, 1 at its upper one. The model keeps a trial when the
+# residue plus the comparator offset is positive, so code c spans the residue from 0 at the
+# DAC's code c to 0 at code c + 1.
+proc measure::read_params {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set params [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} continue
+        if {![regexp {^([a-z0-9_]+)\s*=\s*(\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "$path:$number: not 'name = number': $line"
+        }
+        if {[dict exists $params $name]} { error "$path:$number: $name given twice" }
+        dict set params $name $value
+    }
+    return $params
+}
+
+proc measure::dac_current {params code} {
+    set current [dict get $params dac_base_ua]
+    for {set bit 0} {$bit < 8} {incr bit} {
+        if {($code >> $bit) & 1} { set current [expr {$current + [dict get $params dac_weight${bit}_ua]}] }
+    }
+    return $current
+}
+
+proc measure::bin_position {params input code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 255} { error "no 8-bit code: '$code'" }
+    set held [expr {[dict get $params sah_gain] * $input + [dict get $params sah_offset_mv] * 1e-3}]
+    set signal [expr {[dict get $params vic_offset_ua] + [dict get $params vic_gm_ua_per_v] * $held
+                      + [dict get $params vic_cubic_ua_per_v3] * $held ** 3 + [dict get $params cmp_offset_ua]}]
+    set low [measure::dac_current $params $code]
+    set step [expr {$code < 255 ? [measure::dac_current $params [expr {$code + 1}]] - $low : [dict get $params dac_weight0_ua]}]
+    if {$step <= 0} { error "DAC step at code $code is not positive" }
+    return [expr {($signal - $low) / $step}]
+}
+
+# Largest distance outside the transistor's bin, in LSB; 0 when every input lies inside.
+proc measure::bin_error {positions} {
+    if {[llength $positions] == 0} { error "bin error needs positions" }
+    set worst 0.0
+    foreach position $positions {
+        set distance [expr {$position < 0 ? -$position : ($position > 1 ? $position - 1 : 0.0)}]
+        if {$distance > $worst} { set worst $distance }
+    }
+    return $worst
+}

@@ -28,3 +28,7 @@ foreach row [measure::read_table [file join $dir ramp_codes.txt] 9 16] { puts $f
 close $file
 puts [exec tclsh [file join $root tools model.tcl] codes [file join $dir params.txt] $dir [file join $dir model_inputs.txt]]
 puts [exec tclsh [file join $root tools model_diff.tcl] [file join $dir ramp_codes.txt] [file join $dir model_codes.txt]]
+
+# The model's comparator noise can tip an input near a transition, so the noiseless residue
+# equation's place for each input inside the transistor's code is printed beneath.
+puts [exec tclsh [file join $root tools model_bin.tcl] [file join $dir params.txt] [file join $dir ramp_codes.txt]]

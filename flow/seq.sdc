@@ -11,7 +11,7 @@ set_timing_derate -late 1.05
 # DRIVERS AND LOADS
 # Each output drives a few transistor gates, and the rest of its 20 fF is wire across the macro.
 set inputs [get_ports {cmp pd start rst_n}]
-set analog_outputs [get_ports {b[*] trk_req cmp_en boost}]
+set drive_outputs [get_ports {b[*] trk_req cmp_en}]
 set soc_outputs [get_ports {code[*] valid ready}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 [all_outputs]
@@ -24,11 +24,14 @@ set_input_delay -clock clk -max 21.0 [get_ports cmp]
 set_input_delay -clock clk -min 12.5 [get_ports cmp]
 
 # ANALOG OUTPUTS
-# The summing node must settle to 0.5 uA by the falling edge at 12.5 ns, and a 128 uA step at
-# the 1.5 ns time constant takes 8.3 ns of it. Of the 4.2 ns left after the rising edge, 3 go to
-# the sequencer up to its pins and 1.2 to the drivers and switches.
-set_output_delay -clock clk -max 22.0 $analog_outputs
-set_output_delay -clock clk -min 0.0 $analog_outputs
+# b, trk_req and cmp_en get 2 ns from the clock edge to the pins. The ramp bench on the
+# extracted core at ss_hot (signoff sim, 2026-12-22), with the bridges' delay set to the
+# sequencer's, gave 0.490 LSB at 1.0, 1.5 and 2.0 ns and 2.602 LSB at 2.6 ns, where one decision
+# went wrong and the specification's 1.5 LSB was exceeded. boost keeps 3 ns, because it only raises
+# the bias current, which settles over its 37 cycles.
+set_output_delay -clock clk -max 23.0 $drive_outputs
+set_output_delay -clock clk -max 22.0 [get_ports boost]
+set_output_delay -clock clk -min 0.0 [get_ports {b[*] trk_req cmp_en boost}]
 
 # SOC OUTPUTS
 set_output_delay -clock clk -max 12.5 $soc_outputs

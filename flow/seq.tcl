@@ -9,3 +9,14 @@ foreach corner [sta::scenes] {
   }
 }
 close $report
+
+# Latest arrival at each analog output, for the constraints notes
+set report [open $::env(REPORTS_DIR)/6_output_arrival.rpt w]
+foreach corner [sta::scenes] {
+  foreach port [get_ports {b[*] trk_req cmp_en boost}] {
+    set end [find_timing_paths -to $port -path_delay max -corner $corner]
+    set arrival [get_property [lindex [get_property $end points] end] arrival]
+    puts $report "$corner [get_full_name $port] [format %.3f $arrival]"
+  }
+}
+close $report

@@ -4,7 +4,8 @@ The sequencer (rtl/seq.sv) goes from RTL to a routed GDS through OpenROAD-flow-s
 installed on this machine ($FLOW_HOME, /opt/orfs/flow unless set), on sky130hd with the
 sky130_fd_sc_hd library at 40 MHz. The design configuration is flow/config.mk, the constraints are
 flow/seq.sdc, and flow/seq.tcl runs at the end of the flow's final report to write the worst setup
-and hold slack of each corner. flow/bench.sh runs the flow in a fresh folder and prints the three
+and hold slack of each corner (6_corner_slack.rpt) and the latest arrival at each analog output
+(6_output_arrival.rpt). flow/bench.sh runs the flow in a fresh folder and prints the three
 figures of the rows sequencer_setup, sequencer_hold and sequencer_routed. `make flow` runs it into
 build/flow/orfs, and the sign-off bench flow runs it in its own run folder. Nothing the flow writes
 is committed.
@@ -19,13 +20,25 @@ is committed.
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | the sign-off tool's fast corner for sky130hd |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold repair aims above zero, so the final extraction does not undo it |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.6 | a small square die that routes cleanly |
-| POST_FINAL_REPORT_TCL | flow/seq.tcl | slack of each corner after the flow's own extraction |
+| DONT_BUFFER_PORTS | 1 | the flow's port buffer is a delay cell (clkdlybuf4s15_1, 0.55 ns at the slow corner) |
+| DONT_USE_CELLS | the platform's list and every set flip-flop (dfstp, dfsbp, dfbbp, dfbbn) | b[7] and the synchroniser become reset flip-flops that hold the inverted value |
+| CTS_BUF_LIST | sky130_fd_sc_hd__clkbuf_16 | 0.02 to 0.04 ns less clock insertion delay than the default tree with a clkbuf_8 root |
+| POST_FINAL_REPORT_TCL | flow/seq.tcl | slack of each corner and output arrivals after the flow's own extraction |
 
 Synthesis maps with the platform's typical library, because the platform sets LIB_FILES itself.
 The slow library runs at 1.6 V, 0.1 V below the specification's lowest supply, so the slow corner
 is pessimistic. The stock timing repair after the clock tree is kept. The port budgets count from
 the clock port rather than from the registers' mean clock arrival, so the SDC does not need a
 second reading once the tree is built.
+
+Without set flip-flops, Yosys' dfflegalize stores b[7], sleep_sync[0] and sleep_sync[1] inverted in
+dfrtp cells, with the inversion at both sides. Every cycle's outputs and the asynchronous set
+stay as they were, and the RTL is unchanged. The routed netlist (6_final.v) passes the
+sequencer's testbenches seq_tb (20 passed), seq_reset_tb (1 passed) and seq_model_tb (30418
+passed, around the behavioural model with +no_noise, both as of commit cdc37b4) in Icarus with
+the kit's functional cell models at zero delay. That run was made by hand on 2026-12-22
+(`iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0` with primitives.v and sky130_fd_sc_hd.v) and is
+not part of the tests.
 
 ## Constraints
 
@@ -37,47 +50,77 @@ SDC lacks it. Every input is driven by a sky130_fd_sc_hd__buf_2 and every output
 | port | constraint | reason |
 |---|---|---|
 | cmp | input delay 12.5 ns min, 21.0 ns max | the comparator latches at the falling edge and decides within the specification's 8 ns; 0.5 ns for its SR latch, leaving 4 ns for the sequencer's setup path |
-| b[7:0], trk_req, cmp_en, boost | output delay 22.0 ns max, 0 min | the sequencer gets 3 ns up to its pins (below) |
+| b[7:0], trk_req, cmp_en | output delay 23.0 ns max, 0 min | 2 ns from the clock edge to the pins, set by the transistor converter's ramp (below) |
+| boost | output delay 22.0 ns max, 0 min | 3 ns, because boost only raises the bias current, which settles over its 37 cycles |
 | code[7:0], valid, ready | output delay 12.5 ns max, 0 min | half the period for the SoC |
 | pd, rst_n, start | input delay 0, max delay 5 ns without clock latency, no hold check | asynchronous to the clock |
 
-The architecture plans 1.5 ns for register, bridge, drivers and switches in each bit cycle. We
-first gave the sequencer 1 ns of it (output delay 24 ns), and `make flow` on 2026-12-22 gave a
-setup slack of -1.47 ns at the slow corner, with all eleven analog outputs failing. At the slow
-corner the clock tree alone takes 0.76 ns from a 0.5 ns clock edge, and the set flip-flop behind
-boost takes 1.19 ns from clock to output. The SDC now takes the budget from the deadline instead.
-The summing node must settle to 0.5 uA by the falling edge at 12.5 ns, and a 128 uA step at the
-architecture's 1.5 ns time constant takes 8.3 ns of that. Of the 4.2 ns left, 3 ns go to the
-sequencer and 1.2 ns to the drivers and switches.
+With the 0.2 ns setup uncertainty, the outputs b, trk_req and cmp_en must arrive at their pins
+1.8 ns after the clock edge at the slow corner.
 
-The routed sequencer drives b at the pins 2.11 to 2.56 ns after the clock edge at the slow corner
-and 0.72 to 0.85 ns at the fast corner (trk_req and cmp_en 2.12 ns, boost 2.59 ns, slow). The
-converter testbenches model this delay as 0.3 ns in the bridges. The plan's 1.5 ns is not met at
-the slow corner, and the ramp at the slow corners has not been run with the longer delay.
+The budget of the drivers' outputs comes from the transistor converter. The full-scale ramp
+(ramp bench, `signoff sim` at ss_hot on the extracted core, 2026-12-22) was run with the
+d_cosim bridges' model delay raised from 0.3 ns to the sequencer's delay. It gave 0.490 LSB
+with the outputs 1.0, 1.5 and 2.0 ns after the clock, and 2.602 LSB at 2.6 ns, where one
+conversion took a wrong decision (the specification's limit is 1.5 LSB). ss_cold gave 0.513 LSB
+at 2.6 ns. The converter therefore tolerates 2.0 ns from the clock edge to the sequencer's pins,
+and the SDC gives the sequencer no more. The earlier SDC gave 3 ns (output delay 22 ns), and
+the layout that met it drove b at 2.11 to 2.56 ns at the slow corner.
+
+### Meeting the 2 ns budget
+
+Each attempt is one `bash flow/bench.sh build/attemptN` on 2026-12-22 with the 2 ns SDC, on three
+cores. The arrivals are at the slow corner, where every attempt had its worst setup path.
+
+| attempt | change, on top of the one before | setup slack | b[7] | other drivers' outputs | runtime |
+|---|---|---|---|---|---|
+| 0 | none (the 3 ns layout's arrivals against the 2 ns budget, by STA) | -0.76 ns | 2.56 ns | 2.11 to 2.20 ns | |
+| 1 | no port buffers | -0.329 ns | 2.129 ns (dfstp_2, 1.36 ns clock to Q) | 1.73 to 1.79 ns | 84 s |
+| 2 | dfstp and dfsbp barred | -0.238 ns | 2.038 ns (Yosys took dfbbp_1) | 1.72 to 1.76 ns | 78 s |
+| 3 | dfbbp barred, clock tree of clkbuf_16 | -0.315 ns | 2.115 ns (Yosys took dfbbn_1 on an inverted clock) | 1.69 to 1.72 ns | 72 s |
+| 4 | dfbbn barred | 0.0357 ns | 1.764 ns (dfrtp_1 and inv_2) | 1.68 to 1.72 ns | 66 s |
+
+Attempt 4 is the flow as committed. SETUP_SLACK_MARGIN of 0.1 ns on top of it gave 0.0416 ns in
+93 s and was not kept. Each of b, trk_req and cmp_en is now driven by its dfrtp_1 directly, and
+b[7] through one inverter. Of the 1.76 ns at b[7], 0.72 ns is the clock tree, whose first buffer
+alone takes 0.46 ns from the clock port's 0.5 ns edge. Larger sink clusters (CTS run by hand on
+attempt 2's placement) lengthened the tree to 1.28 ns.
 
 ## Figures
 
-From `make flow` on 2026-12-22 (14:18 UTC), and the same figures from `signoff sim
-signoff/didsar.toml flow --out build/flowbench` that day. Slack is timed on the routed layout
-with the flow's own extraction (OpenRCX with the platform's rules, one nominal RC at both library
-corners), both corners loaded and the 5 % derate.
+From `make flow` on 2026-12-22 (15:12 UTC), and the same figures from `signoff sim
+signoff/didsar.toml flow --out build/flowbench` that day (15:13 UTC). Slack is timed on the
+routed layout with the flow's own extraction (OpenRCX with the platform's rules, one nominal RC at
+both library corners), both corners loaded and the 5 % derate.
 
 | row | figure | limit | worst at |
 |---|---|---|---|
-| sequencer_setup | 0.213 ns | at least 0 | slow, boost output (1.950 ns at fast) |
-| sequencer_hold | 0.0893 ns | at least 0 | fast, removal of wake_count at the synchroniser's release (0.235 ns at slow) |
+| sequencer_setup | 0.0357 ns | at least 0 | slow, b[7] output (1.19 ns at fast) |
+| sequencer_hold | 0.1204 ns | at least 0 | fast, removal of wake_count at the synchroniser's release (0.343 ns at slow) |
 | sequencer_routed | 0 violations | at most 0 | detailed router, last iteration |
 
-The comparator input keeps 2.57 ns of setup slack at the slow corner, and the start path 2.17 ns
+Latest arrival at the pins after the rising clock edge at the clock port, from
+6_output_arrival.rpt of the same run:
+
+| port | slow (ss, 1.6 V, 100 C) | fast (ff, 1.95 V, -40 C) | budget |
+|---|---|---|---|
+| b[7] | 1.764 ns | 0.610 ns | 1.8 ns |
+| b[6:1] | 1.705 to 1.716 ns | 0.594 to 0.601 ns | 1.8 ns |
+| b[0] | 1.678 ns | 0.577 ns | 1.8 ns |
+| trk_req | 1.680 ns | 0.577 ns | 1.8 ns |
+| cmp_en | 1.677 ns | 0.576 ns | 1.8 ns |
+| boost | 2.154 ns | 0.766 ns | 2.8 ns |
+
+The comparator input keeps 2.81 ns of setup slack at the slow corner, and the start path 2.82 ns
 under its 5 ns bound. The flow's own checks report no slew, capacitance or fanout violation.
 
 | item | value |
 |---|---|
-| die | 68.06 x 68.06 um (4632 um2), core 4086 um2 |
-| cells | 183 and 50 taps: 35 flip-flops, 114 logic cells, 26 repair buffers, 8 clock-tree cells |
-| cell area | 2091 um2, 51 % of the core |
-| clock latency | 0.24 to 0.76 ns over the corners |
-| runtime | 68 s wall on three cores (NUM_CORES=3), 19 s of it in detailed routing |
+| die | 67.54 x 67.54 um (4561 um2), core 4058 um2 |
+| cells | 158 and 50 taps: 35 flip-flops, 112 logic cells, 3 repair buffers, 8 clock-tree cells |
+| cell area | 1888 um2, 47 % of the core |
+| clock latency | 0.65 to 0.73 ns at the slow corner, 0.24 to 0.27 ns at the fast corner |
+| runtime | 64 s wall on three cores (NUM_CORES=3) for `make flow`, 69 s in the sign-off bench, 16 s of it in detailed routing |
 
 The bench reads the slack from the report that flow/seq.tcl writes during the final report, one
 line for each corner and check, and takes the worse corner. The violations come from the
@@ -93,7 +136,8 @@ bench, and so does a failed flow.
   violations.
 - The sign-off tool's timing of a block (its own extraction with maximum and minimum RC) does not
   apply, because the sequencer has no configuration of kind block.
-- No gate-level simulation of the routed netlist was run.
+- The gate-level simulation of the routed netlist is functional at zero delay, and was run by
+  hand. No simulation with the extracted delays (SDF) was run.
 - The RTL takes start into several registers without a synchroniser. The 5 ns bound keeps those
   paths short, but a start edge close to a clock edge can still reach some of the registers and
   not others. pd and rst_n go through the two-flop synchroniser.

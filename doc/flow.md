@@ -120,7 +120,7 @@ under its 5 ns bound. The flow's own checks report no slew, capacitance or fanou
 | cells | 158 and 50 taps: 35 flip-flops, 112 logic cells, 3 repair buffers, 8 clock-tree cells |
 | cell area | 1888 um2, 47 % of the core |
 | clock latency | 0.65 to 0.73 ns at the slow corner, 0.24 to 0.27 ns at the fast corner |
-| runtime | 64 s and 75 s wall in two `make flow` runs on three cores (NUM_CORES=3), 69 s in the sign-off bench, about 16 s of each in detailed routing |
+| runtime | 64 s and 75 s wall in two `make flow` runs on three cores (NUM_CORES=3), 69 s in the sign-off bench, 16 to 18 s of each in detailed routing |
 
 The bench reads the slack from the report that flow/seq.tcl writes during the final report, one
 line for each corner and check, and takes the worse corner. The violations come from the

@@ -366,6 +366,21 @@ reading leaves out.
   which points at model bins. The delay spans 0.31 to 0.57 ns over the corners and the ff -40 C
   crossing, against a 0.3 to 0.6 ns window, so corner runs are repeated after any change there.
 
+## Sequencer timing
+
+- **Routed clock-to-output delay against the benches' bridges.** The converter benches model the
+  sequencer's clock-to-output delay as the bridges' 0.3 ns, and the first routed sequencer drove b
+  2.11 to 2.56 ns after the clock edge at the flow's slow corner (ss, 1.6 V, 100 C). The ramp at
+  ss_hot on the extracted core, with the d_cosim delay changed in a copy of the deck, gave the same
+  16 codes and 0.490 LSB with the outputs 1.0, 1.5 and 2.0 ns after the clock, and 2.602 LSB at
+  2.6 ns (one conversion 3 codes high, a bit decided before the summing nodes had settled).
+  ss_cold held 0.513 LSB at 2.6 ns (`signoff sim` with copies of the ramp deck and
+  configuration, 2026-12-22). The flow's constraints now give b, trk_req and cmp_en 2.0 ns to the
+  pins, and the routed sequencer reaches them at 1.68 to 1.76 ns (slow) and 0.58 to 0.61 ns
+  (fast) with port buffers off and the set and set-reset flip-flops barred (Sequencer flow notes).
+  The benches keep the 0.3 ns bridges, so their slow-corner figures assume about 1.4 ns more
+  settling time than the routed logic leaves. The ramp at ss_hot lost nothing up to 2.0 ns.
+
 ## Layout
 
 The three drawn blocks are placed from the kit's Magic generators by layout/vic.tcl,

@@ -177,5 +177,47 @@ bench made either set.
 
 A sine took 1.2 to 1.3 s and a histogram about 12 s of wall time on one core, compile and FFT
 included. `make linearity PARAMS=ideal` took 50 s for the four corners and `make sweep
-PARAMS=ideal` 21 s for its 17 sines. Without PARAMS both fail at their first step today, because
-the configuration has no bench named model yet.
+PARAMS=ideal` 21 s for its 17 sines.
+
+## Records with parameters from the block benches
+
+`make linearity` on 2026-12-22 (15:09 to 15:16 UTC, commit cdc37b4, 7 minutes on one core), with
+the parameters that the model bench measured at each corner on the extracted vic, sumnode and
+comparator (bias, clkgen, sah and dac as schematics). Model figures, comparator noise from the
+.noise estimate. No run failed.
+
+| corner | dnl_max_lsb | inl_max_lsb | sndr_db | enob | sfdr_db |
+|---|---|---|---|---|---|
+| tt | 0.095 | 0.102 | 47.37 | 7.58 | 66.74 |
+| ss_cold | 0.093 | 0.151 | 47.48 | 7.59 | 65.83 |
+| ss_hot | 0.095 | 0.157 | 46.95 | 7.51 | 65.69 |
+| ff_hot | 0.118 | 0.215 | 46.73 | 7.47 | 63.42 |
+
+`make sweep` on 2026-12-22 (15:18 to 15:21 UTC, commit 56322d6, parameters from the model bench
+at tt), model figures:
+
+| input (MHz) | amplitude (V peak) | sndr_db | sfdr_db | codes |
+|---|---|---|---|---|
+| 0.051 | 0.55 | 47.39 | 65.50 | 12 to 242 |
+| 0.395 | 0.55 | 47.47 | 66.19 | 11 to 242 |
+| 0.793 | 0.55 | 47.66 | 66.37 | 12 to 242 |
+| 1.199 | 0.55 | 47.31 | 65.38 | 11 to 242 |
+| 1.566 | 0.55 | 47.25 | 66.10 | 12 to 242 |
+| 1.785 | 0.55 | 47.27 | 66.41 | 12 to 242 |
+| 1.965 | 0.55 | 47.32 | 66.87 | 12 to 242 |
+| 1.996 | 0.006 | 8.71 | 23.15 | 125 to 129 |
+| 1.996 | 0.06 | 27.84 | 46.19 | 114 to 140 |
+| 1.996 | 0.15 | 35.99 | 53.93 | 95 to 159 |
+| 1.996 | 0.3 | 41.79 | 61.34 | 64 to 190 |
+| 1.996 | 0.45 | 45.73 | 65.75 | 32 to 221 |
+| 1.996 | 0.55 | 47.37 | 66.74 | 12 to 242 |
+| 1.996 | 0.58 | 47.93 | 67.95 | 5 to 249 |
+| 1.996 | 0.6 | 47.98 | 67.62 | 1 to 253 |
+| 1.996 | 0.62 | 43.42 | 50.89 | 0 to 255, clipped |
+
+SNDR is flat within 0.4 dB up to Nyquist, because the model's sampler tracks with a time constant
+of about 2 ns over 50 ns. It rises with amplitude by about 6 dB a doubling up to full scale, so
+it is set by noise and quantisation rather than distortion (SFDR 63 to 68 dB). The block
+benches give a comparator noise of 0.35 to 0.47 uA rms (about 0.2 LSB, the .noise estimate),
+and the corners read 1.7 to 2.4 dB under the ideal parameters' 49.15 dB. The model was not run
+with its noise off at these parameters, so how much of that is noise is not measured.

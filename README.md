@@ -34,22 +34,30 @@ with the run that made it.
 
 analog/didsar_core.spice joins the analog blocks, and analog/didsar.spice adds the sequencer, which
 ngspice runs through d_cosim with Verilator (rtl/seq_cosim.v, built by `make build`). Its outputs
-reach the transistor drivers through bridges with a 0.3 ns model delay and 0.1 ns edges.
+reach the transistor drivers through bridges with a 0.3 ns model delay and 0.1 ns edges. The
+routed sequencer drives them 0.58 to 1.76 ns after the clock edge, and the ramp at ss_hot reads
+0.49 to 0.54 LSB with the bridges' delay anywhere from 0.3 to 2.0 ns (design notes, Sequencer
+timing).
 
 ## Results
 
-Each cell reads schematic / extracted. The extracted figures are from `signoff run
-signoff/didsar.toml` on 2026-12-22 (21 minutes on 8 cores), which simulates vic, sumnode and
-comparator from their extracted netlists (Magic, capacitance only) and the other blocks as
-schematics with junction areas and estimated wire loads. The schematic figures are from
-`signoff sim signoff/didsar.toml ramp wake pd ramp5 offset comparator dac sumnode stability sah vic
-sah_idle --schematic` on the same day and the same tree, with every block a schematic. Both ran in
-ngspice 45 as installed on this machine, the build CI uses. No figure comes from the model, which
-is not built yet. An empty cell is a corner that the row does not name, and a dash a figure that
-run did not make (the sequencer rows come from the RTL in Icarus and run once). The ramp inputs
-are the bin centres of codes 1, 22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184, 204, 215, 226
-and 253, so the ends lie 1.8 LSB inside the full scale and the low four bits take every value.
-The dac and offset rows run ten mismatch seeds a corner and show the worst.
+Each cell reads schematic / extracted, and a dash stands where a run has no figure. Run R is
+`signoff run signoff/didsar.toml` on 2026-12-22 (15:19 to 15:42 UTC, commit 56322d6, 23 minutes
+on 8 cores), which simulates vic, sumnode and comparator from their extracted netlists (Magic,
+capacitance only) and the other blocks as schematics with junction areas and estimated wire
+loads. In the same run the model bench characterises those blocks at each corner and runs the
+real-number model, the ramp bench compares the model with the transistors, the sequencer's
+benches run in Icarus and the flow bench runs the stock OpenROAD flow. So the second figure of
+sndr_model comes from the model with parameters from the extracted core, model_agreement from the
+model against the extracted ramp, the sequencer_bench, sequencer_reset and sequencer_rtl rows from
+Icarus, and the other sequencer rows from the flow; run P makes none of these. Run P is `signoff sim
+signoff/didsar.toml ramp wake pd ramp5 offset comparator dac sumnode stability sah vic sah_idle
+--schematic` on the same day, with every block a schematic and the analog blocks as in run R.
+Both ran in ngspice 45 as installed on this machine, the build CI uses. An empty cell is a corner
+that the row does not name. The ramp inputs are the bin centres of codes 1, 22, 43, 48, 69, 90,
+111, 116, 137, 158, 163, 184, 204, 215, 226 and 253, so the ends lie 1.8 LSB inside the full
+scale and the low four bits take every value. The dac and offset rows run ten mismatch seeds a
+corner and show the worst.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -64,18 +72,26 @@ The dac and offset rows run ten mismatch seeds a corner and show the worst.
 | summing_node_low | 0.95 to 1.2 | V |  | 1.073 / 1.073 | 1.071 / 1.071 |  |
 | summing_node_high | 0.95 to 1.2 | V |  | 1.079 / 1.079 | 1.078 / 1.078 |  |
 | loop_stability | at least 45 | degrees | 54.43 / 50.86 | 52.69 / 52.22 | 51.75 / 51.49 | 52.68 / 47.47 |
+| sndr_model | at least 45 | dB | - / 47.37 | - / 47.48 | - / 46.95 | - / 46.73 |
+| model_agreement | at most 1 | LSB | - / 1 | - / 1 | - / 1 | - / 1 |
+| sequencer_bench | at most 0 | checks | - / 0 |  |  |  |
 | sequencer_reset | at most 0 | outputs | - / 0 |  |  |  |
+| sequencer_setup | at least 0 | ns | - / 0.0357 |  |  |  |
+| sequencer_hold | at least 0 | ns | - / 0.1204 |  |  |  |
+| sequencer_routed | at most 0 | violations | - / 0 |  |  |  |
 | offset_untrimmed (stretch) | at most 4 | LSB | 3.25 / 6 |  |  |  |
 | rate_5msps (stretch) | at most 1.5 | LSB | 0.483 / 0.777 |  |  |  |
 
-Every figure in this table meets its limit but one: the stretch row offset_untrimmed reads 6 LSB
-on the drawn core against 4 (3.25 on the schematic). A stretch row gates nothing; the cause of the
-larger offset is not found, and the row is listed in signoff/pending. sndr_model, model_agreement and
-sequencer_bench have no figure yet and are listed in signoff/pending. The three flow rows are met
-and come from a run of their own (Sequencer flow notes). The dac row's DNL comes from
-the measured bit weights, which reproduced full 256-code sweeps within 0.003 LSB on 40 runs
-(design notes). The offset bench converts four inputs from -0.375 to +0.375 LSB, so its figure
-resolves a quarter LSB.
+Every binding row meets its limit. model_agreement is met with no margin at every corner: the
+model's seeded comparator noise (0.35 to 0.47 uA rms, an estimate from .noise) moves one of the
+16 codes by one. The ramp bench prints beneath it where the model's noiseless residue equation
+puts each input inside the code that the transistors gave it, and the farthest input lies 0, 0.103,
+0.080 and 0 LSB outside that code at tt, ss_cold, ss_hot and ff_hot. The stretch row
+offset_untrimmed reads 6 LSB on the drawn core against 4 (3.25 on the schematic). A stretch row
+gates nothing; the cause of the larger offset is not found, and the row is listed in
+signoff/pending. The dac row's DNL comes from the measured bit weights, which reproduced full
+256-code sweeps within 0.003 LSB on 40 runs (design notes). The offset bench converts four inputs
+from -0.375 to +0.375 LSB, so its figure resolves a quarter LSB.
 
 The project adds rows of its own for the plan's budgets of blocks that the specification does
 not bound, and for cases of the design review that need a bench of their own. They come from
@@ -103,19 +119,21 @@ the same two runs.
 summing_node_transient_low misses on both netlists and stays in signoff/pending with its three
 recorded attempts. Every other project row is met.
 
-The tables in this section are printed by `python3 tools/results_table.py SCHEMATIC.csv
-EXTRACTED.csv CONFIG.toml` from the values.csv files that the two runs leave in their spec
-folders.
+The figures are those that `python3 tools/results_table.py datasheet` (the datasheet,
+Regenerating the figures) prints from run R's values.csv and, for the schematic, from the tables
+of this README, which the tool reads back.
 
-The run also planted three faults, each in a copy of the project, and each failed its row: the
-SR latch's set and clear crossed in the comparator's schematic and drawing alike
-(comparator_resolve), b[0] and b[2] crossed between sequencer and DAC (converter_ramp_typical),
-and a power-down synchroniser set only at clock edges (sequencer_rtl).
+Run R also planted four faults, each in a copy of the project, and each failed its row: the SR
+latch's set and clear crossed in the comparator's schematic and drawing alike
+(comparator_resolve), b[0] and b[2] crossed between sequencer and DAC (converter_ramp_typical), a
+power-down synchroniser set only at clock edges (sequencer_rtl), and a DAC generator that gives
+every bit one unit too many (sndr_model).
 
 Outside CI, the transistor sine near Nyquist reads 50.1 dB at tt, 49.4 dB at ss_cold and 48.7 dB
 at ff_hot on the schematic, and 49.0 dB at ff_hot on the drawn core (Transistor sine notes). The
-block benches and the ramp at the crossing corners ran on the schematic and are in the Crossing
-corners notes.
+model's DNL, INL and spectrum at each corner and its SNDR against input frequency and amplitude
+are in the Real-number model notes (`make linearity`, `make sweep`). The block benches and the
+ramp at the crossing corners ran on the schematic and are in the Crossing corners notes.
 
 ## Layout
 
@@ -162,7 +180,8 @@ the file times of each run folder.
 The project needs `signoff`, the sign-off command installed on the machine, which runs every
 bench at the corners of the locked specification limits (signoff/didsar.limits.toml) and judges
 each figure. Only a run whose last line is SIGNOFF PASS is signed off. Today the converter's run
-ends open, with every failing row and unbuilt part in signoff/pending. The drawn blocks have
+ends open, because summing_node_transient_low misses, and that row is in signoff/pending with
+the other open items. The drawn blocks have
 configurations of their own (signoff/vic.toml, signoff/sumnode.toml and signoff/comparator.toml),
 which run DRC, LVS and extraction and their locked row on the extracted block.
 
@@ -196,10 +215,11 @@ KLayout's Python module ($PYTHON_EXE), and the datasheet's plots need matplotlib
 |---|---|
 | analog/ | one SPICE subcircuit a block, the core and the macro |
 | rtl/ | the sequencer, its d_cosim wrapper and build rules |
+| model/ | the real-number SystemVerilog model, one module a block, around the sequencer RTL |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints and bench |
 | layout/ | one Magic script a drawn block |
-| benches/ | ngspice testbench decks and their fixtures |
-| tools/ | measurements computed from bench output (Tcl, and Python with numpy for the sine), the DAC netlist generator, the results table and the layout pictures |
+| benches/ | ngspice testbench decks and their fixtures, the model's characterisation decks and its Icarus testbench |
+| tools/ | measurements computed from bench output (Tcl, and Python with numpy for the spectra), the characterisation and model runners, the DAC netlist generator, the results table, the flow report reader and the datasheet's plots |
 | tests/ | measurement tests and their cases, sequencer testbenches, planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table, design notes, the transistor sine records, the crossing corners, the sequencer flow and the layout pictures |
+| doc/ | datasheet, design review table, design notes, the transistor sine records, the crossing corners, the model, the sequencer flow and the plots |

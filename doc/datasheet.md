@@ -88,9 +88,11 @@ A conversion takes ten cycles of 25 ns, counted from the rising edge that launch
 The code is therefore valid 200 ns after its sampling instant and stays for ten cycles when
 conversions run back to back. The sequencer's constraints leave half a clock period (12.5 ns) of
 each path from code, valid and ready to the SoC. The benches model the sequencer's clock-to-output
-delay as the bridges' 0.3 ns, and the routed sequencer drives b 2.11 to 2.56 ns after the clock
-edge at the slow library corner and 0.72 to 0.85 ns at the fast one (Sequencer flow notes,
-Constraints).
+delay as the bridges' 0.3 ns. The routed sequencer drives b, trk_req and cmp_en 1.68 to 1.76 ns
+after the clock edge at the slow library corner and 0.58 to 0.61 ns at the fast one, within the
+2.0 ns that its constraints give it, because the ramp at ss_hot read 0.49 LSB with the outputs
+up to 2.0 ns late and 2.60 LSB at 2.6 ns (Sequencer flow notes, Constraints; design notes,
+Sequencer timing).
 
 From idle, a conversion launches at the first rising edge at which start is high. While idle the
 sampler tracks, except for one cycle in ten in which trk_req falls to recharge the bootstrap
@@ -117,14 +119,13 @@ extracted layout, Icarus, the OpenROAD flow or the model.
 
 | run | command | date (2026-12-22, UTC) and tree | netlists |
 |---|---|---|---|
-| S | `bash .ci/run` in a clean clone, which runs `signoff run` on signoff/didsar.toml, vic.toml, sumnode.toml and comparator.toml (ngspice 45) | 13:50 to 14:10, commit 35a9c36 | vic, sumnode and comparator from their extracted netlists (Magic, capacitance only), bias, clkgen, sah and dac as schematics with junction areas and estimated wire loads |
-| P | `signoff sim signoff/didsar.toml ramp wake pd ramp5 offset comparator dac sumnode stability sah vic sah_idle --schematic` (ngspice 45) | same day, the tree of run S (README, Results) | every block a schematic |
-| Q | `signoff sim signoff/didsar.toml seq --out build/seqbench` (Icarus 13) | 14:33, commit 0bc0f3f | sequencer RTL, and the model with ideal blocks for sequencer_bench |
-| F | `NUM_CORES=1 signoff sim signoff/didsar.toml flow --out build/flowbench` | 14:35 to 14:37, commit 0bc0f3f | routed sequencer, sky130_fd_sc_hd; the same figures as `make flow` at 14:18 (Sequencer flow notes, Figures) |
-| M | `make sweep PARAMS=ideal` and `tclsh tools/model.tcl sine ideal build/datasheet/sine_ideal` (Icarus 13) | 14:33, commit 0bc0f3f | model with ideal parameters, not from block benches |
+| R | `signoff run signoff/didsar.toml` (ngspice 45, Icarus 13, OpenROAD-flow-scripts) | 15:19 to 15:42, commit 56322d6 | vic, sumnode and comparator from their extracted netlists (Magic, capacitance only), bias, clkgen, sah and dac as schematics with junction areas and estimated wire loads; the model with parameters that its block benches measure on those netlists at each corner; the sequencer RTL and the model in Icarus; the routed sequencer on sky130_fd_sc_hd |
+| S | `bash .ci/run` in a clean clone, which also runs `signoff run` on signoff/vic.toml, sumnode.toml and comparator.toml (ngspice 45) | 13:50 to 14:10, commit 35a9c36 | each drawn block extracted, its neighbours schematics |
+| P | `signoff sim signoff/didsar.toml ramp wake pd ramp5 offset comparator dac sumnode stability sah vic sah_idle --schematic` (ngspice 45) | same day, with the analog blocks of run R (README, Results) | every block a schematic |
+| L | `make linearity` and `make sweep` (Icarus 13, model bench through ngspice 45) | 15:09 to 15:21, commits cdc37b4 and 56322d6 | the model with parameters from the model bench at each corner, on the extracted vic, sumnode and comparator |
 
-The analog blocks, the sequencer RTL and the layout scripts are unchanged from 35a9c36 to 0bc0f3f.
-Run S's values file labels every figure of the converter's configuration "schematic", but its
+The analog blocks, the sequencer RTL and the layout scripts are the same in all four runs. The
+values file of run R labels every figure of the converter's configuration "schematic", but its
 cell netlists and log show vic, sumnode and comparator extracted.
 
 Each cell gives the figure of every run named in the last column, in that order, and a dash where
@@ -133,42 +134,42 @@ show the worst. An empty cell is a corner that the row does not name.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| converter_ramp_typical | at most 1.5 | LSB | 0.483 / 0.483 |  |  |  | schematic P / extracted S |
-| converter_ramp | at most 1.5 | LSB | 0.483 / 0.483 | 0.513 / 0.513 | 0.624 / 0.543 | 0.434 / 0.434 | schematic P / extracted S |
-| converter_monotonic | at most 0 | steps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted S |
-| wake | at most 1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted S |
-| power | at most 4.6 | mW | 2.278 / 2.286 |  |  |  | schematic P / extracted S |
-| powerdown_current | at most 2 | uA |  |  |  | 0.1779 / 0.1779 | schematic P / extracted S |
-| comparator_resolve | at most 8 | ns | 0.815 / 2.008 | 1.047 / 2.534 | 1.1 / 2.311 | 0.63 / 1.65 | schematic P / extracted S |
-| dac_dnl | at most 0.7 | LSB | 0.378 / 0.3741 | 0.4418 / 0.4407 | 0.3646 / 0.3615 | 0.3303 / 0.3323 | schematic P / extracted S |
-| summing_node_low | 0.95 to 1.2 | V |  | 1.073 / 1.073 | 1.071 / 1.071 |  | schematic P / extracted S |
-| summing_node_high | 0.95 to 1.2 | V |  | 1.079 / 1.079 | 1.078 / 1.078 |  | schematic P / extracted S |
-| loop_stability | at least 45 | degrees | 54.43 / 50.86 | 52.69 / 52.22 | 51.75 / 51.49 | 52.68 / 47.47 | schematic P / extracted S |
-| sndr_model | at least 45 | dB | not yet run | not yet run | not yet run | not yet run | model with parameters from block benches |
-| model_agreement | at most 1 | LSB | not yet run | not yet run | not yet run | not yet run | model against the transistor ramp |
-| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus Q |
-| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus Q |
-| sequencer_setup | at least 0 | ns | 0.213 |  |  |  | flow F |
-| sequencer_hold | at least 0 | ns | 0.0893 |  |  |  | flow F |
-| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow F |
-| offset_untrimmed (stretch) | at most 4 | LSB | 3.25 / 6 |  |  |  | schematic P / extracted S |
-| rate_5msps (stretch) | at most 1.5 | LSB | 0.483 / 0.777 |  |  |  | schematic P / extracted S |
-| sah_tracking_low | at most 0.235 | mV | 0.02052 / 0.02535 | 0.01803 / 0.02258 | 0.04943 / 0.05952 | 0.01426 / 0.0196 | schematic P / extracted S |
-| sah_tracking_high | at most 0.235 | mV | 0.01205 / 0.01493 | 0.01059 / 0.01329 | 0.0289 / 0.03514 | 0.02566 / 0.02565 | schematic P / extracted S |
-| sah_hold_bend | at most 0.1 | LSB | 0.00786 / 0.007181 | 0.006738 / 0.006584 | 0.004311 / 0.00521 | 0.006088 / 0.004984 | schematic P / extracted S |
-| sah_droop | at most 0.25 | LSB | 0.001792 / 0.001984 | 0.001259 / 0.001792 | 0.001131 / 0.001344 | 0.002091 / 0.002347 | schematic P / extracted S |
-| sah_after_idle | at most 0.1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted S |
-| sah_vds_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 | schematic P / extracted S |
-| sah_vgs_max | at most 1.95 | V | 1.875 / 1.875 | 1.789 / 1.789 | 1.771 / 1.771 | 1.946 / 1.946 | schematic P / extracted S |
-| sah_vbs_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 | schematic P / extracted S |
-| sah_vbs_forward | at most 0.3 | V | 0.2003 / 0.2003 | 0.193 / 0.193 | 0.2195 / 0.2195 | 0.2248 / 0.2248 | schematic P / extracted S |
-| wake_bias | at most 0.25 | LSB | 0.01081 / 0.01059 | 0.07125 / 0.1014 | 0.007229 / 0.0222 | 0.04026 / 0.04026 | schematic P / extracted S |
-| vic_linearity | at most 0.4 | LSB | 0.04509 / 0.05021 | 0.0842 / 0.07542 | 0.05636 / 0.06286 | 0.1751 / 0.1772 | schematic P / extracted S |
-| vic_tail_margin | at least 0 | V | 0.218 / 0.2179 | 0.1817 / 0.1811 | 0.2184 / 0.2178 | 0.2451 / 0.2455 | schematic P / extracted S |
-| conversion_gain | 204 to 216 | LSB/V | 209.6 / 209.3 | 215.4 / 215.4 | 208.2 / 207.9 | 204.9 / 204.9 | schematic P / extracted S |
-| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9365 / 0.9259 | 0.9168 / 0.9087 |  | schematic P / extracted S |
-| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.183 / 1.187 | 1.194 / 1.199 |  | schematic P / extracted S |
-| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus Q |
+| converter_ramp_typical | at most 1.5 | LSB | 0.483 / 0.483 |  |  |  | schematic P / extracted R |
+| converter_ramp | at most 1.5 | LSB | 0.483 / 0.483 | 0.513 / 0.513 | 0.624 / 0.543 | 0.434 / 0.434 | schematic P / extracted R |
+| converter_monotonic | at most 0 | steps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted R |
+| wake | at most 1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted R |
+| power | at most 4.6 | mW | 2.278 / 2.286 |  |  |  | schematic P / extracted R |
+| powerdown_current | at most 2 | uA |  |  |  | 0.1779 / 0.1779 | schematic P / extracted R |
+| comparator_resolve | at most 8 | ns | 0.815 / 2.008 | 1.047 / 2.534 | 1.1 / 2.311 | 0.63 / 1.65 | schematic P / extracted R |
+| dac_dnl | at most 0.7 | LSB | 0.378 / 0.3741 | 0.4418 / 0.4407 | 0.3646 / 0.3615 | 0.3303 / 0.3323 | schematic P / extracted R |
+| summing_node_low | 0.95 to 1.2 | V |  | 1.073 / 1.073 | 1.071 / 1.071 |  | schematic P / extracted R |
+| summing_node_high | 0.95 to 1.2 | V |  | 1.079 / 1.079 | 1.078 / 1.078 |  | schematic P / extracted R |
+| loop_stability | at least 45 | degrees | 54.43 / 50.86 | 52.69 / 52.22 | 51.75 / 51.49 | 52.68 / 47.47 | schematic P / extracted R |
+| sndr_model | at least 45 | dB | 47.37 | 47.48 | 46.95 | 46.73 | model R, parameters from block benches on the extracted core |
+| model_agreement | at most 1 | LSB | 1 | 1 | 1 | 1 | model R against the extracted ramp |
+| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus R |
+| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus R |
+| sequencer_setup | at least 0 | ns | 0.0357 |  |  |  | flow R |
+| sequencer_hold | at least 0 | ns | 0.1204 |  |  |  | flow R |
+| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow R |
+| offset_untrimmed (stretch) | at most 4 | LSB | 3.25 / 6 |  |  |  | schematic P / extracted R |
+| rate_5msps (stretch) | at most 1.5 | LSB | 0.483 / 0.777 |  |  |  | schematic P / extracted R |
+| sah_tracking_low | at most 0.235 | mV | 0.02052 / 0.02535 | 0.01803 / 0.02258 | 0.04943 / 0.05952 | 0.01426 / 0.0196 | schematic P / extracted R |
+| sah_tracking_high | at most 0.235 | mV | 0.01205 / 0.01493 | 0.01059 / 0.01329 | 0.0289 / 0.03514 | 0.02566 / 0.02565 | schematic P / extracted R |
+| sah_hold_bend | at most 0.1 | LSB | 0.00786 / 0.007181 | 0.006738 / 0.006584 | 0.004311 / 0.00521 | 0.006088 / 0.004984 | schematic P / extracted R |
+| sah_droop | at most 0.25 | LSB | 0.001792 / 0.001984 | 0.001259 / 0.001792 | 0.001131 / 0.001344 | 0.002091 / 0.002347 | schematic P / extracted R |
+| sah_after_idle | at most 0.1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted R |
+| sah_vds_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 | schematic P / extracted R |
+| sah_vgs_max | at most 1.95 | V | 1.875 / 1.875 | 1.789 / 1.789 | 1.771 / 1.771 | 1.946 / 1.946 | schematic P / extracted R |
+| sah_vbs_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 | schematic P / extracted R |
+| sah_vbs_forward | at most 0.3 | V | 0.2003 / 0.2003 | 0.193 / 0.193 | 0.2195 / 0.2195 | 0.2248 / 0.2248 | schematic P / extracted R |
+| wake_bias | at most 0.25 | LSB | 0.01081 / 0.01059 | 0.07125 / 0.1014 | 0.007229 / 0.0222 | 0.04026 / 0.04026 | schematic P / extracted R |
+| vic_linearity | at most 0.4 | LSB | 0.04509 / 0.05021 | 0.0842 / 0.07542 | 0.05636 / 0.06286 | 0.1751 / 0.1772 | schematic P / extracted R |
+| vic_tail_margin | at least 0 | V | 0.218 / 0.2179 | 0.1817 / 0.1811 | 0.2184 / 0.2178 | 0.2451 / 0.2455 | schematic P / extracted R |
+| conversion_gain | 204 to 216 | LSB/V | 209.6 / 209.3 | 215.4 / 215.4 | 208.2 / 207.9 | 204.9 / 204.9 | schematic P / extracted R |
+| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9365 / 0.9259 | 0.9168 / 0.9087 |  | schematic P / extracted R |
+| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.183 / 1.187 | 1.194 / 1.199 |  | schematic P / extracted R |
+| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus R |
 
 The rows down to rate_5msps are the specification's, and the rest are the project's own. What the
 rows measure:
@@ -200,7 +201,7 @@ rows measure:
   (20 checks). sequencer_setup, sequencer_hold and sequencer_routed: worst slack at the flow's
   slow and fast corners with a 5 % derate, and the detailed router's violations.
 
-Every figure meets its limit except these:
+Every binding figure meets its limit except summing_node_transient_low. The misses and thin margins:
 
 - summing_node_transient_low misses on both netlists, 0.9087 V at ss_hot and 0.9259 V at ss_cold
   on the extracted core. The park step at the end of a conversion moves up to 125 units at once,
@@ -209,9 +210,11 @@ Every figure meets its limit except these:
 - offset_untrimmed, a stretch row, reads 6 LSB on the extracted core against 4 (3.25 LSB on the
   schematic over the same ten seeds). The cause of the wider spread is not found.
 - rate_5msps, the other stretch row, is met at 0.777 LSB on the extracted core.
-- sndr_model and model_agreement have no figure yet. Their cells will hold the model's SNDR at
-  each corner and its largest code difference from the extracted ramp, from parameters that the
-  block benches measure at the same corner.
+- model_agreement is met with no margin: at every corner one of the 16 model codes lies one code
+  from the transistors'. The ramp bench prints beneath it where the model's noiseless residue
+  equation puts each input inside the transistor's code, and the farthest input lies 0, 0.103,
+  0.080 and 0 LSB outside it at tt, ss_cold, ss_hot and ff_hot, so the model's seeded comparator
+  noise (0.35 to 0.47 uA rms, an estimate from .noise) makes most of the difference.
 
 The drawn blocks have configurations of their own, each with one locked row on the extracted
 block and its neighbours as schematics, from the same run S (printed by the same command from the
@@ -245,16 +248,23 @@ there. The conversion gain at ss_cold_rc_low (ss, 1.7 V, -40 C, resistors and ca
 reads 216.1 LSB/V, just over the 204 to 216 LSB/V that conversion_gain holds at the CI corners,
 and the ramp's end codes reach 0 and 255 there.
 
-The model with ideal parameters (run M) reads 49.07 to 49.21 dB from 0.05 to 1.996 MHz at 0.55 V
-peak. With the ideal and the hand-written typical parameters it gives the figures below (Real-number
-model notes, Checks run). Neither set comes from a block bench, so none of these is a figure of the
-design.
+The model's full-code histogram and spectrum with the parameters that the model bench measured at
+each corner (run L, `make linearity`) give the figures below; the ideal parameters are shown for
+comparison (Real-number model notes). The histogram ramps over 65536 conversions from -0.64 to
++0.64 V, and the sine is 1.996 MHz at 0.55 V peak over 1024 conversions. Model figures, with the
+comparator noise estimated from .noise.
 
 | parameters | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
 |---|---|---|---|---|
 | ideal | 49.15 | 64.05 | 0.053 | 0.033 |
-| hand-written typical | 46.73 | 52.73 | 0.252 | 0.632 |
-| from block benches, each CI corner | not yet run | not yet run | not yet run | not yet run |
+| block benches at tt | 47.37 | 66.74 | 0.095 | 0.102 |
+| block benches at ss_cold | 47.48 | 65.83 | 0.093 | 0.151 |
+| block benches at ss_hot | 46.95 | 65.69 | 0.095 | 0.157 |
+| block benches at ff_hot | 46.73 | 63.42 | 0.118 | 0.215 |
+
+Against input frequency at tt the model's SNDR stays within 47.25 to 47.66 dB from 0.05 to
+1.996 MHz, and against amplitude at 1.996 MHz it rises from 27.8 dB at 0.06 V to 47.98 dB at
+0.6 V; at 0.62 V the sine clips (run L, `make sweep`).
 
 ## Curves
 
@@ -271,21 +281,21 @@ lines are the specification's 0.7 LSB.
 
 ![Model spectrum](img/model_spectrum.png)
 
-Spectrum of 1024 conversions of a 1.996 MHz sine at 0.55 V peak from the model with ideal
-parameters (run M). This curve does not come from block-bench parameters and will be redrawn from
-them.
+Spectrum of 1024 conversions of a 1.996 MHz sine at 0.55 V peak from the model with the
+parameters that the model bench measured at tt on the extracted core (run R, the model bench's
+run folder at tt).
 
 ![Model SNDR against input frequency](img/model_sndr_frequency.png)
 
-SNDR against input frequency at 0.55 V peak from the model with ideal parameters (run M). Like the
-spectrum, it will be redrawn from block-bench parameters.
+SNDR against input frequency at 0.55 V peak from the model with the parameters of the model
+bench at tt (run L, `make sweep`).
 
 ## Layout
 
 vic, sumnode and comparator are drawn by one Magic script each from the kit's device generators,
 with their matched groups in common-centroid rows with dummies inside guard rings. All three pass
 DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) with zero errors in run S. The
-sequencer is placed and routed by the stock OpenROAD flow (run F). bias, clkgen, sah and dac are not
+sequencer is placed and routed by the stock OpenROAD flow (run R). bias, clkgen, sah and dac are not
 drawn, and there is no macro floorplan yet, so the macro has no total area.
 
 | block | size (um) | area (um2) | extracted wiring (fF) |
@@ -293,10 +303,10 @@ drawn, and there is no macro floorplan yet, so the macro has no total area.
 | vic | 33.15 x 62.51 | 2072 | 369 |
 | sumnode | 58.53 x 59.98 | 3511 | 939 |
 | comparator | 70.19 x 100.45 | 7051 | 613 |
-| seq | 68.06 x 68.06 | 4632, of which 2091 in cells | |
+| seq | 67.54 x 67.54 | 4561, of which 1888 in cells | |
 
 The areas of the drawn blocks are run S's figures, and their sizes and wiring are those of the
-README (README, Layout). The sequencer's die and cell area come from run F.
+README (README, Layout). The sequencer's die and cell area come from `make flow` on the same tree (Sequencer flow notes).
 
 | vic | sumnode | comparator |
 |---|---|---|
@@ -306,9 +316,6 @@ The pictures show wells, diffusion, poly and metals one to four (`make pictures`
 
 ## Not done
 
-- The model's parameters from block benches, and with them sndr_model at each corner and
-  model_agreement on the ramp, are not in this tree. The planted DAC bit-weight fault that must
-  move the model's SNDR comes with them.
 - The specification leaves an offset trim and a tenth bit to later work.
 - The crossing corners ran outside CI and on the schematic only. At ss_cold_rc_low the conversion
   gain lies over the window that conversion_gain holds at the CI corners (above).
@@ -317,9 +324,9 @@ The pictures show wells, diffusion, poly and metals one to four (`make pictures`
   sampler's bottom-plate dummies and its base, hold and reset devices at 1.95 to 1.97 V. The sah
   rows drive the sampler from the sah bench's own inverters, and no row covers the converter's
   clock edges (design notes, Sampler and V-I converter).
-- The routed sequencer drives its analog outputs up to 2.59 ns after the clock edge at the slow
-  library corner, against the 0.3 ns of the benches' bridges. The ramp at the slow corners has not
-  been run with the longer delay.
+- The benches keep the bridges' 0.3 ns, so at the slow corners they give the summing nodes about
+  1.4 ns more settling than the routed sequencer (1.76 ns) leaves. The ramp at ss_hot held with
+  delays up to 2.0 ns in a separate run, and no CI row runs with the routed delays.
 - The sequencer's layout has had no LVS and no DRC of its own, and no gate-level simulation.
 - bias, clkgen, sah and dac have no layout, and the macro has no top-level assembly.
 - No input-referred noise figure is given. The comparator noise in the model's parameters can
@@ -331,18 +338,20 @@ The pictures show wells, diffusion, poly and metals one to four (`make pictures`
 The results tables come from
 
     python3 tools/results_table.py datasheet --printed "schematic P=README.md:1" \
-      --values "extracted S=RUN_S/values.csv" --commands "Icarus Q=build/seqbench/spec/values.csv" \
-      --commands "flow F=build/flowbench/spec/values.csv" signoff/didsar.limits.toml signoff/didsar.toml
+      --values "extracted R=RUN_R/values.csv" --commands "Icarus or flow R=RUN_R/values.csv" \
+      signoff/didsar.limits.toml signoff/didsar.toml
 
-where RUN_S is run S's spec folder, and the two model rows were filled in by hand as not yet run.
+where RUN_R is run R's spec folder (build/signoff/didsar/spec after `make signoff`), and the
+last column of the model and sequencer rows was then named by hand (model, Icarus or flow).
 The drawn rows come from the same command with the three blocks' values files and limits. The
 curves come from tools/datasheet_plots.py, which needs matplotlib:
 
     python3 tools/datasheet_plots.py ramp RUN_S/ramp/tt/ramp_codes.txt \
       --title "Ramp at 4 MS/s, tt, extracted vic, sumnode and comparator"
     python3 tools/datasheet_plots.py dnl RUN_S/dac/tt_sample_*/dac_weights.txt
-    python3 tools/datasheet_plots.py spectrum build/datasheet/sine_ideal/model_sine.txt \
-      --title "Model spectrum, 1.996 MHz at 4 MS/s, ideal parameters"
-    python3 tools/datasheet_plots.py sweep build/sweep/table.md
+    python3 tools/datasheet_plots.py spectrum RUN_R/model/tt/model_sine.txt \
+      --title "Model spectrum, 1.996 MHz at 4 MS/s, tt, parameters from block benches"
+    python3 tools/datasheet_plots.py sweep build/sweep/table.md \
+      --title "Model SNDR against input frequency, tt, parameters from block benches"
 
 Each command draws one PNG into doc/img and fails with a message on a missing or garbled input.

@@ -19,25 +19,12 @@ import datasheet_plots as plots
 
 RAMP_CODES = [1, 22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184, 204, 215, 226, 253]
 
-passed = 0
-failed = 0
-
-
-def check(name, ok):
-    global passed, failed
-    if ok:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name}")
+from harness import check, finish
+from harness import fails as fails_with
 
 
 def fails(action):
-    try:
-        action()
-    except (OSError, ValueError):
-        return True
-    return False
+    return fails_with(action, (OSError, ValueError))
 
 
 def case(name):
@@ -167,5 +154,4 @@ run = subprocess.run([sys.executable, os.path.join(root, "tools", "datasheet_plo
                       case("garbled_table.txt"), "--out", os.devnull], capture_output=True, text=True)
 check("command fails on a garbled input", run.returncode == 1 and "garbled_table" in run.stderr)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

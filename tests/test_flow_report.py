@@ -11,25 +11,12 @@ sys.dont_write_bytecode = True   # keeps tools/ free of __pycache__
 sys.path.insert(0, os.path.join(root, "tools"))
 import flow_report
 
-passed = 0
-failed = 0
-
-
-def check(name, ok):
-    global passed, failed
-    if ok:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name}")
+from harness import check, finish
+from harness import fails as fails_with
 
 
 def fails(action):
-    try:
-        action()
-    except (ValueError, OSError):
-        return True
-    return False
+    return fails_with(action, (ValueError, OSError))
 
 
 def case(name):
@@ -73,5 +60,4 @@ run = subprocess.run([sys.executable, os.path.join(root, "tools", "flow_report.p
                       case("flow_drc_two.rpt"), case("flow_route_two.log")], capture_output=True, text=True)
 check("garbled report exits non-zero and prints no figure", run.returncode != 0 and "=" not in run.stdout)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

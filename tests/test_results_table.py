@@ -10,25 +10,12 @@ sys.dont_write_bytecode = True   # keeps tools/ free of __pycache__
 sys.path.insert(0, os.path.join(root, "tools"))
 import results_table
 
-passed = 0
-failed = 0
-
-
-def check(name, ok):
-    global passed, failed
-    if ok:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name}")
+from harness import check, finish
+from harness import fails as fails_with
 
 
 def fails(action):
-    try:
-        action()
-    except (ValueError, OSError):
-        return True
-    return False
+    return fails_with(action, (ValueError, OSError))
 
 
 def write(folder, name, text):
@@ -119,5 +106,4 @@ with tempfile.TemporaryDirectory() as folder:
     text = results_table.datasheet([upper], [("Icarus Q", {}), ("extracted S", {("dnl", "ff_hot"): [0.3]})])
     check("a source without the row is not named", text.endswith("| dnl | at most 0.7 |  |  |  |  | 0.3 | extracted S |"))
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

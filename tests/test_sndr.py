@@ -14,25 +14,7 @@ sys.dont_write_bytecode = True   # keeps tools/ free of __pycache__
 sys.path.insert(0, os.path.join(root, "tools"))
 import sndr
 
-passed = 0
-failed = 0
-
-
-def check(name, ok):
-    global passed, failed
-    if ok:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name}")
-
-
-def fails(action):
-    try:
-        action()
-    except ValueError:
-        return True
-    return False
+from harness import check, fails, finish
 
 
 def wave(signal, spur, signal_bin=31, spur_bin=7, spur_phase=1.1, count=64):
@@ -136,5 +118,4 @@ with tempfile.TemporaryDirectory() as folder:
     check("undecided bit fails", post(write_table(folder, "undecided.txt", known[:63],
                                                   rows=["0.1 0.1 1.8 0 0.9 0 0 0 0 0"]))[0] != 0)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

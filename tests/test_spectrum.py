@@ -19,25 +19,7 @@ import spectrum
 COUNT = 1024
 SIGNAL_BIN = 511
 
-passed = 0
-failed = 0
-
-
-def check(name, ok):
-    global passed, failed
-    if ok:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name}")
-
-
-def fails(action):
-    try:
-        action()
-    except ValueError:
-        return True
-    return False
+from harness import check, fails, finish
 
 
 def tones(signal, spur, signal_bin=SIGNAL_BIN, spur_bin=37, count=COUNT):
@@ -261,5 +243,4 @@ with tempfile.TemporaryDirectory() as folder:
     check("unknown mode fails", model("square", "ideal", os.path.join(folder, "square")).returncode != 0)
     check("unknown option fails", model("sine", "ideal", os.path.join(folder, "option"), "--gain", "2").returncode != 0)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

@@ -185,7 +185,7 @@ the other open items. The drawn blocks have
 configurations of their own (signoff/vic.toml, signoff/sumnode.toml and signoff/comparator.toml),
 which run DRC, LVS and extraction and their locked row on the extracted block.
 
-The two commands, from the project root:
+The main commands, from the project root:
 
 ```
 make signoff    # the main job: builds the sequencer library and the layouts, then signoff run signoff/didsar.toml
@@ -196,7 +196,10 @@ make flow       # the sequencer through the OpenROAD flow, about a minute on thr
 One bench at one corner, while designing: `make bench BENCH=ramp CORNER=tt`. The transistor sine
 runs outside CI with `make sine CORNER=ff_hot` (about 30 CPU minutes a corner on the drawn core),
 and its records are in the Transistor sine notes. The crossing corners run outside CI with `make
-crossings`, and their figures are in the Crossing corners notes. CI (`bash .ci/run`) installs the
+crossings`, and their figures are in the Crossing corners notes. `make linearity` (about 7
+minutes) and `make sweep` (about 2 minutes) run the model's full-code histogram and spectrum at
+every corner and its SNDR against input frequency and amplitude, with parameters from the model
+bench; their records are in the Real-number model notes. CI (`bash .ci/run`) installs the
 Debian packages it uses, builds from source, runs `make test`, runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending.
 

@@ -82,11 +82,13 @@ corner and show the worst.
 | offset_untrimmed (stretch) | at most 4 | LSB | 3.25 / 6 |  |  |  |
 | rate_5msps (stretch) | at most 1.5 | LSB | 0.483 / 0.777 |  |  |  |
 
-Every binding row meets its limit. model_agreement is met with no margin at every corner: the
-model's seeded comparator noise (0.35 to 0.47 uA rms, an estimate from .noise) moves one of the
-16 codes by one. The ramp bench prints beneath it where the model's noiseless residue equation
-puts each input inside the code that the transistors gave it, and the farthest input lies 0, 0.103,
-0.080 and 0 LSB outside that code at tt, ss_cold, ss_hot and ff_hot. The stretch row
+Every binding row meets its limit. model_agreement is met with no margin: at every corner the
+largest difference between a model code and a transistor code is one. The ramp bench prints
+beneath it where the model's noiseless residue equation puts each input inside the code that the
+transistors gave it, and the farthest input lies 0, 0.103, 0.080 and 0 LSB outside that code at
+tt, ss_cold, ss_hot and ff_hot. At tt and ff_hot the difference therefore comes from the model's
+seeded comparator noise (0.35 to 0.47 uA rms, an estimate from .noise), and at ss_cold and
+ss_hot the noiseless equation already misses by about a tenth of an LSB. The stretch row
 offset_untrimmed reads 6 LSB on the drawn core against 4 (3.25 on the schematic). A stretch row
 gates nothing; the cause of the larger offset is not found, and the row is listed in
 signoff/pending. The dac row's DNL comes from the measured bit weights, which reproduced full

@@ -210,11 +210,13 @@ Every binding figure meets its limit except summing_node_transient_low. The miss
 - offset_untrimmed, a stretch row, reads 6 LSB on the extracted core against 4 (3.25 LSB on the
   schematic over the same ten seeds). The cause of the wider spread is not found.
 - rate_5msps, the other stretch row, is met at 0.777 LSB on the extracted core.
-- model_agreement is met with no margin: at every corner one of the 16 model codes lies one code
-  from the transistors'. The ramp bench prints beneath it where the model's noiseless residue
-  equation puts each input inside the transistor's code, and the farthest input lies 0, 0.103,
-  0.080 and 0 LSB outside it at tt, ss_cold, ss_hot and ff_hot, so the model's seeded comparator
-  noise (0.35 to 0.47 uA rms, an estimate from .noise) makes most of the difference.
+- model_agreement is met with no margin: at every corner the largest difference between a model
+  code and a transistor code is one. The ramp bench prints beneath it where the model's noiseless
+  residue equation puts each input inside the transistor's code, and the farthest input lies 0,
+  0.103, 0.080 and 0 LSB outside it at tt, ss_cold, ss_hot and ff_hot. At tt and ff_hot the
+  difference therefore comes from the model's seeded comparator noise (0.35 to 0.47 uA rms, an
+  estimate from .noise), and at ss_cold and ss_hot the noiseless equation already misses by about
+  a tenth of an LSB.
 
 The drawn blocks have configurations of their own, each with one locked row on the extracted
 block and its neighbours as schematics, from the same run S (printed by the same command from the

@@ -373,7 +373,8 @@ reading leaves out.
   2.11 to 2.56 ns after the clock edge at the flow's slow corner (ss, 1.6 V, 100 C). The ramp at
   ss_hot on the extracted core, with the d_cosim delay changed in a copy of the deck, gave the same
   16 codes and 0.490 LSB with the outputs 1.0, 1.5 and 2.0 ns after the clock, and 2.602 LSB at
-  2.6 ns (one conversion 3 codes high, a bit decided before the summing nodes had settled).
+  2.6 ns (one conversion 3 codes high). We take it for a decision made before the summing nodes
+  had settled, but did not look at that conversion's waveforms.
   ss_cold held 0.513 LSB at 2.6 ns (`signoff sim` with copies of the ramp deck and
   configuration, 2026-12-22). The flow's constraints now give b, trk_req and cmp_en 2.0 ns to the
   pins, and the routed sequencer reaches them at 1.68 to 1.76 ns (slow) and 0.58 to 0.61 ns

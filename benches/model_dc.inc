@@ -38,12 +38,20 @@ setplot const
 let level = 0
 let rows = 0
 let failed = 0
+let pushed_noise_ua = 0
+let pushed_up = 0
+let pushed_down = 0
+let moved_up = 0
+let moved_down = 0
+let residue_up = 0
+let residue_down = 0
 echo "# held differential (V), DAC code, residue (uA): sink current of sumn less that of sump" > model_residue.txt
 
 * NOISE
 * At zero input and code 128. The comparator decides on the preamplifier outputs, so their noise
-* is referred to the input current by the low-frequency gain. The comparator is clocked and
-* ngspice has no periodic noise, so this is an estimate.
+* is referred back by the low-frequency gain from inoise, then to the residue by the residue that
+* each pushed uA moves (below). The comparator is clocked and ngspice has no periodic noise, so
+* this is an estimate.
 op
 let level = op1.v(vdd)
 let residue = ((i(v.xfront.vsrcn) - i(v.xfront.vvicn)) - (i(v.xfront.vsrcp) - i(v.xfront.vvicp))) * 1e6
@@ -54,9 +62,43 @@ noise v(xfront.xcomparator.pre_p, xfront.xcomparator.pre_n) inoise dec 10 10k 10
 setplot noise1
 let gain = abs(onoise_spectrum[0] / inoise_spectrum[0])
 setplot noise2
-let cmp_noise_ua = onoise_total / noise1.gain * 1e6
-echo "cmp_noise_ua = $&cmp_noise_ua"
+let pushed_noise_ua = onoise_total / noise1.gain * 1e6
 setplot const
+
+* REFERRAL
+* inoise pushes 1 uA each way from sump to sumn, and the held input then moves the probed
+* residue by about 4 uA each way, both read at the preamplifier outputs. The probes do not see
+* inoise, so the ratio is the residue per pushed current, 2 by design.
+alter inoise dc = 1u
+op
+let pushed_up = v(xfront.xcomparator.pre_p) - v(xfront.xcomparator.pre_n)
+alter inoise dc = -1u
+op
+let pushed_down = v(xfront.xcomparator.pre_p) - v(xfront.xcomparator.pre_n)
+alter inoise dc = 0
+let side = 1.2 + 0.0047
+alter vinp dc = $&side
+let side = 1.2 - 0.0047
+alter vinn dc = $&side
+op
+let moved_up = v(xfront.xcomparator.pre_p) - v(xfront.xcomparator.pre_n)
+let residue_up = (i(v.xfront.vsrcn) - i(v.xfront.vvicn)) - (i(v.xfront.vsrcp) - i(v.xfront.vvicp))
+let side = 1.2 - 0.0047
+alter vinp dc = $&side
+let side = 1.2 + 0.0047
+alter vinn dc = $&side
+op
+let moved_down = v(xfront.xcomparator.pre_p) - v(xfront.xcomparator.pre_n)
+let residue_down = (i(v.xfront.vsrcn) - i(v.xfront.vvicn)) - (i(v.xfront.vsrcp) - i(v.xfront.vvicp))
+alter vinp dc = 1.2
+alter vinn dc = 1.2
+setplot const
+let moved_ua = (residue_up - residue_down) * 1e6
+let noise_referral = (pushed_up - pushed_down) / (moved_up - moved_down) * moved_ua / 2
+let cmp_noise_ua = pushed_noise_ua * noise_referral
+echo "referral_step_ua = $&moved_ua"
+echo "noise_referral = $&noise_referral"
+echo "cmp_noise_ua = $&cmp_noise_ua"
 
 * VIC
 * Code 128 over the full scale and a little beyond, 13 points with zero among them

@@ -6,7 +6,7 @@ module didsar_comparator #(
   input  logic lat,
   input  real  residue_ua,
   input  real  offset_ua,
-  input  real  noise_ua,      // input-referred rms, an estimate from .noise
+  input  real  noise_ua,      // rms, referred to the residue, an estimate from .noise
   input  real  delay_ns,      // latch edge to cmp at 0.5 uA
   input  real  tau_ns,        // regeneration time constant
   input  logic noise_on,

@@ -51,6 +51,7 @@ dict set params vic_cubic_ua_per_v3 $cubic
 dict set params dac_base_ua $base
 for {set bit 0} {$bit < 8} {incr bit} { dict set params dac_weight${bit}_ua [lindex $weights $bit] }
 dict set params cmp_noise_ua [figure $dc cmp_noise_ua]
+puts "noise_referral = [figure $dc noise_referral]"
 
 # SAMPLER
 set sah [simulate model_sah "didsar model characterisation: sampler in the converter's front"]

@@ -50,34 +50,66 @@ ccmp cmp 0 5f
 
 .control
 save v(vdd) v(xfront.lat) v(cmp) v.xfront.vsrcp#branch v.xfront.vsrcn#branch v.xfront.vvicp#branch v.xfront.vvicn#branch
-tran 50p 125n
 
 * INPUT CORRECTION
-* The step between codes 127 and 128 is not 2 uA at every corner: at ss_hot the two inputs
-* left only -0.05 and +0.05 uA at the sinks. A first run measures the sink difference before
-* each latch edge, and the second moves each input to -0.5 or +0.5 uA at 2 uA per LSB.
+* The step between codes 127 and 128 is not 2 uA at every corner, and the conversion gain is not
+* 213 LSB/V, so one correction at that gain left 0.83 to 0.92 uA at ss_hot and ff_hot. A first
+* run measures the sink difference before each latch edge at no shift, a second at the shift
+* that 213 LSB/V gives, and a secant step between the two places the third, measured run.
 * The probe difference alternates by about 1.5 uA from one time point to the next while the
 * node rings, and the residue still moves by about 2 uA/ns 1 ns ahead of the edge at ss_hot,
 * so it is averaged over the 0.5 ns that end 0.1 ns ahead of the edge, before the latch kicks.
-let half = v(vdd)[0] / 2
-let first = ((v.xfront.vsrcn#branch - v.xfront.vvicn#branch) - (v.xfront.vsrcp#branch - v.xfront.vvicp#branch))
-meas tran edge_neg when v(xfront.lat)=half rise=3
-meas tran edge_pos when v(xfront.lat)=half rise=5
-let from_neg = edge_neg - 0.6n
-let to_neg = edge_neg - 0.1n
-let from_pos = edge_pos - 0.6n
-let to_pos = edge_pos - 0.1n
-meas tran first_neg avg first from=$&from_neg to=$&to_neg
-meas tran first_pos avg first from=$&from_pos to=$&to_pos
-let shift_neg = (-0.5e-6 - first_neg) / (2e-6 * 213)
-let shift_pos = (0.5e-6 - first_pos) / (2e-6 * 213)
+* Correction values live in the const plot, which every later run can see.
+setplot const
+let first_neg = 0
+let first_pos = 0
+let second_neg = 0
+let second_pos = 0
+let shift_neg = 0
+let shift_pos = 0
+let pass = 0
+while pass < 2
+  tran 50p 125n
+  let half = v(vdd)[0] / 2
+  let difference = ((v.xfront.vsrcn#branch - v.xfront.vvicn#branch) - (v.xfront.vsrcp#branch - v.xfront.vvicp#branch))
+  meas tran edge_neg when v(xfront.lat)=half rise=3
+  meas tran edge_pos when v(xfront.lat)=half rise=5
+  let from_neg = edge_neg - 0.6n
+  let to_neg = edge_neg - 0.1n
+  let from_pos = edge_pos - 0.6n
+  let to_pos = edge_pos - 0.1n
+  let at_neg = 1
+  let at_pos = 1
+  meas tran at_neg avg difference from=$&from_neg to=$&to_neg
+  meas tran at_pos avg difference from=$&from_pos to=$&to_pos
+  if (at_neg = 1) | (at_pos = 1)
+    echo "no sink difference in correction run $&pass"
+    break
+  end
+  if pass = 0
+    let first_neg = at_neg
+    let first_pos = at_pos
+    let shift_neg = (-0.5e-6 - at_neg) / (2e-6 * 213)
+    let shift_pos = (0.5e-6 - at_pos) / (2e-6 * 213)
+  else
+    let second_neg = at_neg
+    let second_pos = at_pos
+    let shift_neg = shift_neg + (-0.5e-6 - at_neg) * shift_neg / (at_neg - first_neg)
+    let shift_pos = shift_pos + (0.5e-6 - at_pos) * shift_pos / (at_pos - first_pos)
+  end
+  alterparam shift_neg = $&shift_neg
+  alterparam shift_pos = $&shift_pos
+  reset
+  let pass = pass + 1
+end
 let first_neg_ua = first_neg * 1e6
 let first_pos_ua = first_pos * 1e6
+let second_neg_ua = second_neg * 1e6
+let second_pos_ua = second_pos * 1e6
 echo "first_neg_ua = $&first_neg_ua"
 echo "first_pos_ua = $&first_pos_ua"
-alterparam shift_neg = $&shift_neg
-alterparam shift_pos = $&shift_pos
-reset
+echo "second_neg_ua = $&second_neg_ua"
+echo "second_pos_ua = $&second_pos_ua"
 tran 50p 125n
 
 * DECISIONS
@@ -133,6 +165,18 @@ if t_neg_ns gt t_pos_ns
 end
 echo "t_neg_ns = $&t_neg_ns"
 echo "t_pos_ns = $&t_pos_ns"
-echo "t_resolve_ns = $&t_resolve_ns"
+
+* APPLIED DIFFERENCE
+* The figure stands only when each sign's sink difference lies within 5 % of 0.5 uA.
+let applied_error_ua = abs(sink_diff_neg_ua + 0.5)
+if abs(sink_diff_pos_ua - 0.5) gt applied_error_ua
+  let applied_error_ua = abs(sink_diff_pos_ua - 0.5)
+end
+echo "applied_error_ua = $&applied_error_ua"
+if applied_error_ua le 0.025
+  echo "t_resolve_ns = $&t_resolve_ns"
+else
+  echo "applied sink difference is off 0.5 uA by more than 5 %, so t_resolve_ns is not given"
+end
 .endc
 .end

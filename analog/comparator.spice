@@ -1,40 +1,40 @@
 .subckt comparator sump sumn vsum lat latb cmp vbcmp vdd vss
 
 * SHUNT SINKS
-xsink_p sump gate_p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1.3 mS at Ib: less gate offset reaches the node than at L=0.25, and its gate leaves 50 degrees at sf_cold
-xsink_n sumn gate_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xsink_p
+xsink_p sump gate_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.95 mS at Ib: more gate swing per uA of residue than W=10, so the preamplifier's noise and offset count for less, and the preamplifier tail gets 0.1 V more
+xsink_n sumn gate_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xsink_p
 
 * ERROR AMPLIFIERS
 * The node drives the diode side of the mirror, so the sink gate follows the node upward.
-xsense_p mirror_p sump tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 20 uA, source low enough for the sink gate swing
-xref_p gate_p vsum tail_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xsense_p
-xdiode_p mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, for a mirror pole well above the crossover
-xload_p gate_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xdiode_p
-xtail_p tail_p vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four vbcmp units, 40 uA; 80 uA left 31 degrees at sf_cold
+xsense_p mirror_p sump tail_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ moderate inversion at 40 uA, for gm against its own noise; source low enough for the sink gate swing
+xref_p gate_p vsum tail_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xsense_p
+xdiode_p mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, for a mirror pole well above the crossover; W=2 at 40 uA left xsense in triode at sf_cold
+xload_p gate_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xdiode_p
+xtail_p tail_p vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 80 uA; the wider mirror keeps sf_cold at 58 degrees
 
-xsense_n mirror_n sumn tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
-xref_n gate_n vsum tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
-xdiode_n mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the sump side
-xload_n gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the sump side
-xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
+xsense_n mirror_n sumn tail_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the sump side
+xref_n gate_n vsum tail_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the sump side
+xdiode_n mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
+xload_n gate_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
+xtail_n tail_n vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the sump side
 
 * LOOP COMPENSATION
 * The node pole sets the crossover, so the lead-lag on the sink gate brings the high-frequency
 * amplifier gain down to gm x Rz while the low-frequency gain keeps the node impedance low.
-xzero_p gate_p comp_p vss sky130_fd_pr__res_high_po w=0.35 l=1.8 $ sets the damping, 50 to 62 degrees over the corners and crossings
-xcomp_p comp_p vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, zero a decade under the lowest crossover
-xzero_n gate_n comp_n vss sky130_fd_pr__res_high_po w=0.35 l=1.8 $ matches xzero_p
-xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches xcomp_p
+xzero_p gate_p comp_p vss sky130_fd_pr__res_high_po w=0.35 l=1.5 $ sets the damping; shorter than before because the amplifier gm doubled, which keeps the crossover and lifts the gate pole
+xcomp_p comp_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, zero time constant within that of the 1.8 um resistor and 0.8 pF
+xzero_n gate_n comp_n vss sky130_fd_pr__res_high_po w=0.35 l=1.5 $ matches xzero_p
+xcomp_n comp_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches xcomp_p
 
 * PREAMPLIFIER
 * The latch kicks its inputs by tens of mV at each edge. On the sink gates the two shunt loops
 * recovered from that at rates set by the DAC code and flipped late decisions, so a
 * resistor-loaded pair takes the gates and the latch sits on its matched outputs.
 * Each output is the drain on the opposite gate, so pre_p rises with gate_p.
-xamp_p pre_n gate_p amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 standard-Vt for offset, gates 0.70 V or more over the corners and crossings
-xamp_n pre_p gate_n amp_tail vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xamp_p
-xamp_tail amp_tail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight vbcmp units, 40 uA a side
-xamp_load_p pre_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=29 $ about 15 kohm: the drawn outputs lagged a still-moving residue by 1 ns at 30 kohm; 0.6 V at 40 uA over res corners because vbcmp follows IREF
+xamp_p pre_n gate_p amp_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 standard-Vt for offset; W/L four times that of L=2 for gm against its own noise and for tail headroom
+xamp_n pre_p gate_n amp_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xamp_p
+xamp_tail amp_tail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten vbcmp units, 50 uA a side, 0.75 V across the loads
+xamp_load_p pre_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=29 $ about 15 kohm: the drawn outputs lagged a still-moving residue by 1 ns at 30 kohm; 0.75 V at 50 uA over res corners because vbcmp follows IREF
 xamp_load_n pre_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=29 $ matches xamp_load_p
 
 * REGENERATIVE LATCH

@@ -321,11 +321,12 @@ proc row {kind axis row_width ytop gap units bottom top {wide {}}} {
 
 # UNITS
 set n2 {sky130_fd_pr__nfet_01v8 2 0.25}
-set p2 {sky130_fd_pr__pfet_01v8 2 0.25}
+set n4 {sky130_fd_pr__nfet_01v8 4 0.25}
+set p4 {sky130_fd_pr__pfet_01v8 4 0.25}
 set bias {sky130_fd_pr__nfet_01v8 4 1}
 set park {sky130_fd_pr__nfet_01v8 0.42 0.5}
-set sink {sky130_fd_pr__nfet_01v8 5 0.5}
-set amp {sky130_fd_pr__nfet_01v8 4 2}
+set sink {sky130_fd_pr__nfet_01v8 2.5 0.5}
+set amp {sky130_fd_pr__nfet_01v8 8 1}
 set input {sky130_fd_pr__nfet_01v8_lvt 2 0.5}
 set cross {sky130_fd_pr__nfet_01v8 2 0.15}
 set buffer {sky130_fd_pr__nfet_01v8 0.5 0.25}
@@ -334,10 +335,10 @@ set hvt sky130_fd_pr__pfet_01v8_hvt
 proc dummy {spec rail} {concat [lrange $spec 0 2] $rail $rail $rail}
 
 # Mirror loads, diode outside, each side over its amplifier
-set mirror_units [list [dummy $p2 vdd] \
-    [concat $p2 vdd mirror_p mirror_p] [concat $p2 gate_p mirror_p vdd] {space 10.2} \
-    [concat $p2 vdd mirror_n gate_n] [concat $p2 mirror_n mirror_n vdd] \
-    [dummy $p2 vdd]]
+set mirror_units [list [dummy $p4 vdd] \
+    [concat $p4 vdd mirror_p mirror_p] [concat $p4 gate_p mirror_p vdd] {space 10.2} \
+    [concat $p4 vdd mirror_n gate_n] [concat $p4 mirror_n mirror_n vdd] \
+    [dummy $p4 vdd]]
 
 # Each error amplifier is sense, ref, ref, sense between two pairs of its tail units, and
 # the sumn side mirrors the sump side. The power-down pulls on the sink gates stand at the
@@ -345,15 +346,15 @@ set mirror_units [list [dummy $p2 vdd] \
 set amplifier_units {}
 foreach side {p n} {
     set half [list \
-        [concat $bias vss vbcmp tail_$side] [concat $bias tail_$side vbcmp vss] \
-        [concat $n2 mirror_$side sum$side tail_$side] [concat $n2 gate_$side vsum tail_$side] \
-        [concat $n2 tail_$side vsum gate_$side] [concat $n2 tail_$side sum$side mirror_$side] \
-        [concat $bias vss vbcmp tail_$side] [concat $bias tail_$side vbcmp vss]]
+        {*}[lrepeat 2 [concat $bias vss vbcmp tail_$side] [concat $bias tail_$side vbcmp vss]] \
+        [concat $n4 mirror_$side sum$side tail_$side] [concat $n4 gate_$side vsum tail_$side] \
+        [concat $n4 tail_$side vsum gate_$side] [concat $n4 tail_$side sum$side mirror_$side] \
+        {*}[lrepeat 2 [concat $bias vss vbcmp tail_$side] [concat $bias tail_$side vbcmp vss]]]
     if {$side eq "n"} {
         set half [lreverse [lmap unit $half {lreplace $unit 3 5 [lindex $unit 5] [lindex $unit 4] [lindex $unit 3]}]]
-        lappend amplifier_units [dummy $n2 vss] {*}$half [dummy $n2 vss] [concat $park vss sleep gate_n]
+        lappend amplifier_units [dummy $n4 vss] {*}$half [dummy $n4 vss] [concat $park vss sleep gate_n]
     } else {
-        lappend amplifier_units [concat $park gate_p sleep vss] [dummy $n2 vss] {*}$half
+        lappend amplifier_units [concat $park gate_p sleep vss] [dummy $n4 vss] {*}$half
     }
 }
 
@@ -362,12 +363,12 @@ set sink_units [list [dummy $sink vss] \
     [concat $sink sumn gate_n vss] [concat $sink sump gate_p vss] \
     [dummy $sink vss]]
 
-# Preamplifier pair with four of its tail units at each end
+# Preamplifier pair with five of its tail units at each end
 set preamp_units [list \
-    {*}[lrepeat 4 [concat $bias vss vbcmp amp_tail]] [dummy $amp vss] \
+    {*}[lrepeat 5 [concat $bias vss vbcmp amp_tail]] [dummy $amp vss] \
     [concat $amp amp_tail gate_p pre_n] [concat $amp pre_p gate_n amp_tail] \
     [concat $amp amp_tail gate_n pre_p] [concat $amp pre_n gate_p amp_tail] \
-    [dummy $amp vss] {*}[lrepeat 4 [concat $bias amp_tail vbcmp vss]]]
+    [dummy $amp vss] {*}[lrepeat 5 [concat $bias amp_tail vbcmp vss]]]
 
 # Latch tail units on both sides of the split clock device
 set tail_units [list [dummy $bias vss] \
@@ -499,8 +500,9 @@ set block_top 0.0
 
 # LATCH COLUMN
 # Logic at the top, the latch below it. The preamplifier outputs come over in the gap
-# above the latch inputs.
-set y [row n $xb $b_width 0 0.6 $logic_n_units \
+# above the latch inputs, which must lie below the preamplifier row of the loop column, so
+# the column starts under the block top.
+set y [row n $xb $b_width -2.5 0.6 $logic_n_units \
     {vss state_b state cmp awake sleep} {state_b state clear set sleep vbcmp}]
 to_edge cmp [expr {$y - 0.5}]
 set y [row p $xb $b_width [expr {$y - 1.0}] 0.6 $logic_p_units \
@@ -544,7 +546,7 @@ if {$link_pre_p > $y - 0.6} {error "latch input gap at $gap_top is above the pre
 # Each load is two 14.5 um bars in series, stacked p, n, n, p, close enough that one implant
 # covers them. Bars are turned so that the upper contact of the cell lies to the right.
 set load [device sky130_fd_pr__res_high_po_0p69 w 0.69 l 14.5 guard 0]
-set zero [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 1.8 guard 0]
+set zero [device sky130_fd_pr__res_high_po_0p35 w 0.35 l 1.5 guard 0]
 set res_top [expr {$gap_top - 3.0}]
 set bar_y {}
 foreach index {0 1 2 3} {
@@ -616,10 +618,10 @@ ring n [expr {-$a_width / 2 - 0.17}] $res_bottom [expr {$a_width / 2 + 0.17}] $r
 # COMPENSATION CAPACITORS
 # Top plates come down from the zero resistors on metal4. The sumn capacitor is flipped so
 # that both bottom plate straps face the middle, where a metal4 bridge takes them to vss.
-set cap [device sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
+set cap [device sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
 set cap_top [expr {$res_bottom - 3.5}]
-set cap_y [expr {$cap_top - 10.2}]
-foreach side {p n} x {-13 13} orientation {0 h} {
+set cap_y [expr {$cap_top - 11.2}]
+foreach side {p n} x {-14 14} orientation {0 h} {
     box [um $x] [um $cap_y] [um $x] [um $cap_y]
     getcell $cap $orientation child 0 0
     identify comparator_comp_$side
@@ -627,7 +629,7 @@ foreach side {p n} x {-13 13} orientation {0 h} {
 foreach {x cy} $comp_x {
     rect metal4 [expr {$x - 0.4}] [expr {$cap_y}] [expr {$x + 0.4}] [expr {$cy + 0.3}]
 }
-rect metal4 -2.57 [expr {$cap_y + 8.0}] 2.57 [expr {$cap_top + 1.9}]
+rect metal4 -2.57 [expr {$cap_y + 9.0}] 2.57 [expr {$cap_top + 1.9}]
 via3 0 [expr {$cap_top + 1.6}]
 tap vss 0 [expr {$cap_top + 1.6}]
 

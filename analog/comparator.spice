@@ -36,6 +36,8 @@ xamp_n pre_p gate_n amp_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.6
 xamp_tail amp_tail vbcmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ten vbcmp units, 50 uA a side, 0.75 V across the loads
 xamp_load_p pre_p vdd vss sky130_fd_pr__res_high_po w=0.69 l=29 $ about 15 kohm: the drawn outputs lagged a still-moving residue by 1 ns at 30 kohm; 0.75 V at 50 uA over res corners because vbcmp follows IREF
 xamp_load_n pre_n vdd vss sky130_fd_pr__res_high_po w=0.69 l=29 $ matches xamp_load_p
+xamp_cap_p pre_p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF, lowers the output pole from 250 to about 135 MHz at tt for less noise; larger ones left the output behind a settling residue at ss_cold
+xamp_cap_n pre_n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ matches xamp_cap_p
 
 * REGENERATIVE LATCH
 xinput_p drain_p pre_p common vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, its offset divided by the preamplifier gain

@@ -521,6 +521,7 @@ to_edge lat [expr {$y - 0.5}]
 set y [row n $xb $b_width [expr {$y - 1.0}] 0.5 $tail_units \
     {common switch vss} {vbcmp lat}]
 pin metal2 latb [expr {$right_edge - 0.5}] [expr {$y - 0.7}] $right_edge [expr {$y - 0.3}]
+set latch_bottom $y
 
 # LOOP COLUMN
 # Rows stand 1 um apart, and 2 um where links between the columns run in the gap.
@@ -632,6 +633,27 @@ foreach {x cy} $comp_x {
 rect metal4 -2.57 [expr {$cap_y + 9.0}] 2.57 [expr {$cap_top + 1.9}]
 via3 0 [expr {$cap_top + 1.6}]
 tap vss 0 [expr {$cap_top + 1.6}]
+
+# PREAMPLIFIER OUTPUT CAPACITORS
+# Under the latch column, placed as the compensation pair is about its own axis. The pre
+# trunks come down to the top plates on metal4 and the bottom plate straps meet in the middle.
+set output_size 4
+set output_cap [device sky130_fd_pr__cap_mim_m3_1 w $output_size l $output_size]
+set output_top [expr {$latch_bottom - 3.0}]
+set output_y [expr {$output_top - $output_size / 2.0 - 0.2}]
+foreach side {p n} direction {-1 1} orientation {0 h} {
+    set x [expr {$xb + $direction * (3.0 + $output_size / 2.0)}]
+    box [um $x] [um $output_y] [um $x] [um $output_y]
+    getcell $output_cap $orientation child 0 0
+    identify comparator_output_$side
+    set tx [expr {$xb + $direction * 7}]
+    via3 $tx [expr {$output_top + 1.6}]
+    tap pre_$side $tx [expr {$output_top + 1.6}]
+    rect metal4 [expr {$tx - 0.4}] $output_y [expr {$tx + 0.4}] [expr {$output_top + 1.9}]
+}
+rect metal4 [expr {$xb - 2.57}] [expr {$output_y + 0.5}] [expr {$xb + 2.57}] [expr {$output_top + 1.9}]
+via3 $xb [expr {$output_top + 1.6}]
+tap vss $xb [expr {$output_top + 1.6}]
 
 # LINKS
 link sleep 12 [expr {$xb - 8.2}] $link_sleep

@@ -143,6 +143,42 @@ schematic in development decks at the corner named, unless a project bench is na
   decisions in 0.64 to 1.16 ns at all twelve, and 0 to 3.25 LSB of offset over the ten seeds at
   tt (stability, comparator and offset benches).
 
+- **Noise band narrowed at the preamplifier outputs.** With the latch edge now 5 to 7 ns after
+  the falling clock edge, each preamplifier output has a 4 x 4 um cap_mim_m3_1 (about 32 fF) to
+  vss, and the output pole falls from about 250 MHz to about 135 MHz at tt (by hand, from the
+  extracted pole and the added capacitance). On the extracted block the noise density at
+  ff_hot, referred to the residue, peaks near 100 MHz (41 pA per root Hz against 31 to 32 at
+  10 to 30 MHz), where the shunt loops peak, and 64 % of the power lay above 100 MHz, so the
+  pole is taken down onto that peak. The noise estimate from .noise, referred to the residue,
+  reads as follows (model bench, extracted core, noise_referral 1.9995 to 1.9997). The first
+  row is from the run before this change at tt, ss_cold and ss_hot; ff_hot was run again with
+  the later latch edge (0.602 against 0.606).
+
+  | | tt | ss_cold | ss_hot | ff_hot |
+  |---|---|---|---|---|
+  | cmp_noise before (uA rms) | 0.540 | 0.477 | 0.458 | 0.602 |
+  | cmp_noise with the capacitors (uA rms) | 0.437 | 0.373 | 0.370 | 0.506 |
+
+  ff_hot stays 0.006 uA over the 0.5 uA target. Decisions take 1.67 to 2.65 ns and the loops
+  keep 53.5 to 57.4 degrees (comparator and stability benches).
+- **The band still covers what the latch sees.** The latch takes the preamplifier outputs at its
+  edge, so they must follow the residue as it stands there, not its faster movement. We read
+  this with a copy of the comparator bench (not part of the project) that drives its 64-unit
+  step from code 64 to 128 2.0 ns after the rising edge, lands near -0.5 uA and holds the latch
+  in reset afterwards, so that the outputs can be compared with the probed sink difference
+  through their settled gain. After that step the residue at ss_cold moves by under 0.05 uA/ns in the last 2 ns, and the outputs stand 0.067 uA (13.5 %)
+  past a 0.5 uA residue at the edge against 0.034 uA (7 %) without the capacitors. At ss_hot the
+  residue still rings at the edge (-0.45 uA, moving by 0.3 uA/ns toward -1.0 uA), and the outputs
+  miss it by 0.30 uA with the capacitors and 0.32 uA without, so that error belongs to the
+  summing node's settling and not to the band.
+- **Larger capacitors left the outputs behind (not kept).** With 5 x 5 um (about 50 fF) the
+  noise read 0.483 uA at ff_hot, but the outputs stood 0.13 uA (26 %) past the residue at the
+  ss_cold edge, still recovering from a 14 uA undershoot of the residue 10 ns earlier. With
+  7 x 7 um (0.414 uA) they recovered from that undershoot with a time constant near 4 ns at
+  ss_hot, and read -0.87 uA at the edge against -0.45 uA, close to the settled value by chance
+  only. At 3 x 3 um the lag was 10 % and the noise 0.550 uA. These trials added ideal-size kit
+  capacitors to the extracted netlist, so their figures leave out the wiring of the drawn ones.
+
 ## Offset
 
 The converter offset at zero input is the sum of each matched group's imbalance at the summing

@@ -27,24 +27,28 @@ rinp dp inp 1k
 rinn dn inn 1k
 
 * SEQUENCER LEVELS
-* A short low pulse in cycle 0 charges the sampler's bootstrap capacitor, then it tracks
-* throughout with the latch enabled. Code 64 stands from the start, and 128, 192 and 127
-* follow 1.5 ns after the rising edges of cycles 2, 3 and 4, so each small decision follows
-* a large one of the other sign.
-vclk clkin 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
+* A low pulse in cycle 0 charges the sampler's bootstrap capacitor, then it tracks throughout
+* with the latch enabled. Code 64 stands from the start, and 128, 192 and 127 follow
+* logic_delay after the rising edges of cycles 2, 3 and 4, with the bridges' 0.1 ns edges, so
+* each small decision follows a large one of the other sign.
+.param period=25n edge=0.5n
+.param launch={edge/2 + logic_delay - 0.05n}
+vclk clkin 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk clkin clk 50
 vpd pd 0 0
 vboost boost 0 0
-vtrk trk_req 0 pwl(0 {vdd} 2n {vdd} 2.5n 0 15n 0 15.5n {vdd})
+vtrk trk_req 0 pwl(0 {vdd} {launch} {vdd} {launch+0.1n} 0 {period+launch} 0 {period+launch+0.1n} {vdd})
 vcmpen cmp_en 0 {vdd}
-vb7 b7 0 pwl(0 0 51.5n 0 52n {vdd} 101.5n {vdd} 102n 0)
-vb6 b6 0 pwl(0 {vdd} 51.5n {vdd} 52n 0 76.5n 0 77n {vdd})
-vb5 b5 0 pwl(0 0 101.5n 0 102n {vdd})
-vb4 b4 0 pwl(0 0 101.5n 0 102n {vdd})
-vb3 b3 0 pwl(0 0 101.5n 0 102n {vdd})
-vb2 b2 0 pwl(0 0 101.5n 0 102n {vdd})
-vb1 b1 0 pwl(0 0 101.5n 0 102n {vdd})
-vb0 b0 0 pwl(0 0 101.5n 0 102n {vdd})
+vb7 b7 0 pwl(0 0 {2*period+launch} 0 {2*period+launch+0.1n} {vdd}
++ {4*period+launch} {vdd} {4*period+launch+0.1n} 0)
+vb6 b6 0 pwl(0 {vdd} {2*period+launch} {vdd} {2*period+launch+0.1n} 0
++ {3*period+launch} 0 {3*period+launch+0.1n} {vdd})
+vb5 b5 0 pwl(0 0 {4*period+launch} 0 {4*period+launch+0.1n} {vdd})
+vb4 b4 0 pwl(0 0 {4*period+launch} 0 {4*period+launch+0.1n} {vdd})
+vb3 b3 0 pwl(0 0 {4*period+launch} 0 {4*period+launch+0.1n} {vdd})
+vb2 b2 0 pwl(0 0 {4*period+launch} 0 {4*period+launch+0.1n} {vdd})
+vb1 b1 0 pwl(0 0 {4*period+launch} 0 {4*period+launch+0.1n} {vdd})
+vb0 b0 0 pwl(0 0 {4*period+launch} 0 {4*period+launch+0.1n} {vdd})
 xfront inp inn clk pd iref boost trk_req cmp_en b7 b6 b5 b4 b3 b2 b1 b0 cmp sump sumn vdd 0 front
 ccmp cmp 0 5f
 

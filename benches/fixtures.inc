@@ -1,5 +1,13 @@
 * didsar testbench fixtures
 
+* SEQUENCER DELAY
+* The routed logic's clock-to-output constraint, from the clock's mid-rail crossing to each
+* output's. The bridges around d_cosim add 50 ps each (input bridge delay, half the output edge),
+* so d_cosim takes the rest. Decks that drive the sequencer's levels from sources put each edge's
+* middle logic_delay after the clock's.
+.param logic_delay=2.0n
+.param cosim_delay={logic_delay - 0.1n}
+
 * IREF
 * The SoC reference: 1.2 V across a 60 kohm res_high_po, mirrored into iref by a PMOS pair on
 * its own supply, so the macro's supply current leaves it out.

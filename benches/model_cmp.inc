@@ -13,6 +13,7 @@ xiref iref vsup 0 iref_source
 .param l0=-0.6 l1=-0.6 l2=-0.45 l3=-0.3 l4=-0.15 l5=0 l6=0.15 l7=0.3 l8=0.45 l9=0.6
 + l10=-2 l11=2 l12=-0.5 l13=0.5
 .param period=25n edge=0.5n
+.param launch={edge/2 + logic_delay - 0.05n}
 .func side(sign, level) {1.2 + sign * (centre + level * step) / 2}
 vinp dp 0 pwl(0 {side(1, l0)}
 + {1*period+1n} {side(1, l0)} {1*period+1n+edge} {side(1, l1)}
@@ -46,11 +47,12 @@ rinp dp inp 1k
 rinn dn inn 1k
 
 * SEQUENCER LEVELS
-* A short hold in cycle 0 charges the sampler's bootstrap capacitors, then it tracks throughout
-* with the latch clocked and the DAC parked at code 128.
+* One cycle of hold in cycle 0 charges the sampler's bootstrap capacitors, then it tracks
+* throughout with the latch clocked and the DAC parked at code 128. trk_req moves logic_delay
+* after the rising edges with the bridges' 0.1 ns edges.
 vclk clkin 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk clkin clk 50
-vtrk trkin 0 pwl(0 {vdd} 2n {vdd} 2.5n 0 15n 0 15.5n {vdd})
+vtrk trkin 0 pwl(0 {vdd} {launch} {vdd} {launch+0.1n} 0 {period+launch} 0 {period+launch+0.1n} {vdd})
 rtrk trkin trk_req 50
 vpd pd 0 0
 vboost boost 0 0

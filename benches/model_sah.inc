@@ -14,10 +14,15 @@ rinn dn inn 1k
 
 * SEQUENCER LEVELS
 * As in a conversion, one cycle of hold recharges the bootstrap capacitors and two cycles of
-* tracking follow. The samples are taken at 77, 152 and 227 ns. The DAC is parked at code 128
-* and the comparator is idle.
-vtrk trkin 0 pwl(0 {vdd} 2n {vdd} 2.5n 0 27n 0 27.5n {vdd} 77n {vdd} 77.5n 0 102n 0 102.5n {vdd}
-+ 152n {vdd} 152.5n 0 177n 0 177.5n {vdd} 227n {vdd} 227.5n 0)
+* tracking follow. trk_req moves logic_delay after the rising edges of a 40 MHz clock that the
+* bench leaves stopped, with the bridges' 0.1 ns edges, so the samples are taken at about 77,
+* 152 and 227 ns. The DAC is parked at code 128 and the comparator is idle.
+.param period=25n edge=0.5n
+.param launch={edge/2 + logic_delay - 0.05n}
+vtrk trkin 0 pwl(0 {vdd} {launch} {vdd} {launch+0.1n} 0
++ {period+launch} 0 {period+launch+0.1n} {vdd} {3*period+launch} {vdd} {3*period+launch+0.1n} 0
++ {4*period+launch} 0 {4*period+launch+0.1n} {vdd} {6*period+launch} {vdd} {6*period+launch+0.1n} 0
++ {7*period+launch} 0 {7*period+launch+0.1n} {vdd} {9*period+launch} {vdd} {9*period+launch+0.1n} 0)
 rtrk trkin trk_req 50
 vclk clk 0 0
 vpd pd 0 0

@@ -10,7 +10,7 @@ didsar offset: zero-input conversion with mismatch
 .include analog/didsar.spice
 .include benches/fixtures.inc
 
-.model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay=0.3n
+.model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay={cosim_delay}
 
 vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}

@@ -10,6 +10,6 @@ didsar ramp5: 16 conversions at 5 MS/s, 50 MHz clock
 .include analog/didsar.spice
 .include benches/fixtures.inc
 
-.model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay=0.3n
+.model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay={cosim_delay}
 .param period=20n
 .include benches/ramp_body.inc

@@ -10,7 +10,7 @@ didsar sine: 64 conversions of a near-Nyquist coherent sine at 4 MS/s, 40 MHz cl
 .include analog/didsar.spice
 .include benches/fixtures.inc
 
-.model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay=0.3n
+.model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay={cosim_delay}
 .param period=25n
 
 * INPUT

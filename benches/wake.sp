@@ -8,7 +8,7 @@ didsar wake: first conversion 1 us after power-down is released, both clock phas
 .include analog/comparator.spice
 .include benches/fixtures.inc
 
-.model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay=0.3n
+.model seq_cosim d_cosim simulation="$ROOT/build/cosim/seq_cosim.so" delay={cosim_delay}
 
 * TIMING
 * Case 0 releases pd 0.45 ns before a rising clock edge (600.25 ns), case 1 0.45 ns after

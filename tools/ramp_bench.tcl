@@ -12,7 +12,7 @@ set lines [list \
     ".include [file join $root analog didsar_core.spice]" \
     ".include [file join $root analog didsar.spice]" \
     ".include [file join $root benches fixtures.inc]" \
-    ".model seq_cosim d_cosim simulation=\"[file join $root build cosim seq_cosim.so]\" delay=0.3n" \
+    ".model seq_cosim d_cosim simulation=\"[file join $root build cosim seq_cosim.so]\" delay={cosim_delay}" \
     ".param period=25n" \
     ".include [file join $root benches ramp_body.inc]"]
 set ramp [spice::run ramp "didsar ramp: 16 conversions at 4 MS/s, 40 MHz clock" $lines]

@@ -10,15 +10,15 @@ xpdinv_n pd_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xpdinv_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static while awake
 
 * LATCH DELAY
-* The latch edge waits for an RC delay after the falling clock edge, because the summing
-* nodes are still ringing 11 ns after a DAC step at ss_hot. The reset at the rising edge is
-* not delayed, so the NAND takes the clock directly too.
-xlate_inv_n late_a clk_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small next to the resistor
-xlate_inv_p late_a clk_low vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small next to the resistor
-xlate_r late_a late_rc vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 37 kohm: with xlate_c the latch edge comes 6.3 ns after the falling edge at ss_hot, 5.8 ns ahead of the next rising edge
-xlate_c late_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, MIM for a small spread over corners
-xlate_sq_n clk_late late_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares the RC edge
-xlate_sq_p clk_late late_rc vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the RC edge
+* The latch edge waits for a slow discharge after the falling clock edge, because the summing
+* nodes still ring 11 ns after a DAC step at ss_hot. A long NMOS sets the delay, so it grows with
+* temperature as the settling does; a poly RC gave the longest delay at ss_cold instead. The
+* reset at the rising edge is not delayed, so the NAND takes the clock directly too.
+xlate_inv_n late_a clk_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the latch delay: 6.6 ns at ss_hot, 5.4 at ss_cold, 3.1 at ff_hot
+xlate_inv_p late_a clk_low vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges within the high phase
+xlate_c late_a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, most of the delay node's load
+xlate_sq_n clk_late late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares the slow edge
+xlate_sq_p clk_late late_a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the slow edge
 
 * LATCH PHASE
 xlat_nand_n1 lat_n cmp_en lat_x vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three at three times the width

@@ -138,5 +138,20 @@ end
 echo "t_neg_ns = $&t_neg_ns"
 echo "t_pos_ns = $&t_pos_ns"
 echo "t_resolve_ns = $&t_resolve_ns"
+
+* SLACK
+* Time from the slower decision to the rising edge that reads it (mid-rail at 75.25 and
+* 125.25 ns), less the 50 ps of the sequencer's input bridge
+if (t_neg_ns < 12.5) & (t_pos_ns < 12.5)
+  let slack_neg_ns = (75.25n - cmp_neg - 50p) * 1e9
+  let slack_pos_ns = (125.25n - cmp_pos - 50p) * 1e9
+  let slack_ns = slack_pos_ns
+  if slack_neg_ns lt slack_pos_ns
+    let slack_ns = slack_neg_ns
+  end
+  let latch_after_clock_ns = (lat_neg - 50.25n) * 1e9
+  echo "latch_after_clock_ns = $&latch_after_clock_ns"
+  echo "slack_ns = $&slack_ns"
+end
 .endc
 .end

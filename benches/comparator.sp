@@ -59,7 +59,7 @@ tran 50p 125n
 * INPUT CORRECTION
 * The step between codes 127 and 128 is not 2 uA at every corner: at ss_hot the two inputs
 * left only -0.05 and +0.05 uA at the sinks. A first run measures the sink difference before
-* each latch edge, and the second moves each input to -0.5 or +0.5 uA at 2 uA per LSB.
+* each latch edge, and the second moves each input toward -0.5 or +0.5 uA at 2 uA per LSB.
 * The probe difference alternates by about 1.5 uA from one time point to the next while the
 * node rings, and the residue still moves by about 2 uA/ns 1 ns ahead of the edge at ss_hot,
 * so it is averaged over the 0.5 ns that end 0.1 ns ahead of the edge, before the latch kicks.
@@ -79,6 +79,36 @@ let first_neg_ua = first_neg * 1e6
 let first_pos_ua = first_pos * 1e6
 echo "first_neg_ua = $&first_neg_ua"
 echo "first_pos_ua = $&first_pos_ua"
+alterparam shift_neg = $&shift_neg
+alterparam shift_pos = $&shift_pos
+set first_neg = "$&first_neg"
+set first_pos = "$&first_pos"
+set shift_neg = "$&shift_neg"
+set shift_pos = "$&shift_pos"
+reset
+tran 50p 125n
+
+* SECOND CORRECTION
+* 2 uA per LSB at 213 LSB/V is 17 % too large a step at ss_hot, so the second run left -0.24 and
+* +0.23 uA there. Its change against the first run gives the real slope, and a third run uses it.
+let half = v(vdd)[0] / 2
+let second = ((v.xfront.vsrcn#branch - v.xfront.vvicn#branch) - (v.xfront.vsrcp#branch - v.xfront.vvicp#branch))
+meas tran edge_neg when v(xfront.lat)=half rise=3
+meas tran edge_pos when v(xfront.lat)=half rise=5
+let from_neg = edge_neg - 0.6n
+let to_neg = edge_neg - 0.1n
+let from_pos = edge_pos - 0.6n
+let to_pos = edge_pos - 0.1n
+meas tran second_neg avg second from=$&from_neg to=$&to_neg
+meas tran second_pos avg second from=$&from_pos to=$&to_pos
+let slope_neg = (second_neg - ($first_neg)) / ($shift_neg)
+let slope_pos = (second_pos - ($first_pos)) / ($shift_pos)
+let shift_neg = ($shift_neg) + (-0.5e-6 - second_neg) / slope_neg
+let shift_pos = ($shift_pos) + (0.5e-6 - second_pos) / slope_pos
+let second_neg_ua = second_neg * 1e6
+let second_pos_ua = second_pos * 1e6
+echo "second_neg_ua = $&second_neg_ua"
+echo "second_pos_ua = $&second_pos_ua"
 alterparam shift_neg = $&shift_neg
 alterparam shift_pos = $&shift_pos
 reset

@@ -362,6 +362,11 @@ reading leaves out.
 
 ## Clock generator
 
+- **Latch delay.** lat rises when cmp_en, the inverted clock and a delayed copy of it are all
+  high, so only the latch edge waits (Summing-node settling). The delay is a long NMOS
+  discharging a MIM capacitor, because it has to grow with temperature. It is fixed in time,
+  so at 50 MHz (ramp5) the latch edge comes about 17 ns into the 20 ns period at ss_hot and
+  14 ns at tt. ramp5 has not been run with it.
 - **Delay line binning.** The S1 delay jumped between L=0.45 and L=0.5 in the delay inverters,
   which points at model bins. The delay spans 0.31 to 0.57 ns over the corners and the ff -40 C
   crossing, against a 0.3 to 0.6 ns window, so corner runs are repeated after any change there.
@@ -379,8 +384,54 @@ reading leaves out.
   configuration, 2026-12-22). The flow's constraints now give b, trk_req and cmp_en 2.0 ns to the
   pins, and the routed sequencer reaches them at 1.68 to 1.76 ns (slow) and 0.58 to 0.61 ns
   (fast) with port buffers off and the set and set-reset flip-flops barred (Sequencer flow notes).
-  The benches keep the 0.3 ns bridges, so their slow-corner figures assume about 1.4 ns more
-  settling time than the routed logic leaves. The ramp at ss_hot lost nothing up to 2.0 ns.
+  The ramp at ss_hot lost nothing up to 2.0 ns, but its inputs sit at bin centres, which hide
+  any decision error under half an LSB. Every converter and characterisation bench now drives
+  the sequencer's outputs logic_delay (2.0 ns, benches/fixtures.inc) after the clock edge,
+  mid-rail to mid-rail, and the summing nodes' settling was mended for it (next section).
+
+## Summing-node settling
+
+The settle bench (benches/settle.sp) runs the front through two conversions, codes 171 and 85,
+with every trial code held for four cycles and the sequencer's levels 2.0 ns after the clock. It
+reads the residue over the 0.3 ns before the first latch edge after each DAC step and each
+sampling edge, against the same edge three cycles later. Every figure below is from the
+extracted vic, sumnode and comparator with the other blocks as schematics.
+
+- **Residue at the latch edge with the logic at 2.0 ns.** With the latch edge at the falling
+  clock edge (13.1 ns after the rising edge, 10.9 ns after the middle of the b edge), the
+  residue after the two 64-unit steps was 2.57 and 3.58 uA from its settled value at ss_hot
+  and 0.45 and 0.46 uA at ss_cold. Every step left 1.1 to 3.3 % of its size at ss_hot, so the
+  error is nearly linear in the step and largest at the first trial after the MSB.
+- **What the residue does.** With the latch held off, the 108.6 uA step from code 128 to 192
+  at ss_hot moves sump up by 66 mV and sumn down by 70 mV about 3 ns after the b edge: the DAC
+  current arrives within 1 ns (its steering gates switch in 0.5 ns), and the sinks take it
+  over only through the shunt loops. The held inputs follow the nodes by 3.7 mV through the
+  VIC pair's gate-drain capacitance. The residue is 32 uA from its settled value 6 ns after the b edge
+  and 6 uA at 10 ns, crosses it at 11.5 ns, overshoots by 2.9 uA at 14 ns and is within 0.6 uA
+  at 18 ns and 0.1 uA at 20 ns. At ss_cold the same step is within 0.33 uA at 10 ns. The
+  cause is the shunt loops' step response at ss_hot (comparator sinks, error amplifiers and
+  lead-lag against the summing-node capacitance), not the DAC drivers.
+- **A later latch edge.** clkgen now delays the latch edge after the falling clock edge, and
+  leaves the reset at the rising edge where it was. A res_high_po and MIM RC that gave 6.3 ns
+  at ss_hot gave 8.9 ns at ss_cold, where the 0.5 uA decision then came 0.61 ns before the
+  rising edge that reads it, because the poly resistance rises in the cold. A W=0.42 L=3 NMOS
+  discharging 50 fF is slower in the heat, as the shunt loops are. The latch edge now comes
+  19.5 ns after the rising clock edge at ss_hot, 18.3 ns at ss_cold, 16.7 ns at tt and 15.9 ns
+  at ff_hot, and the decision at 0.5 uA leaves 2.8, 4.1, 6.2 and 7.4 ns to the next rising edge
+  (comparator bench, less the 50 ps input bridge; ss_cold and ff_hot ran before the bench's
+  second input correction, at -0.50/+0.50 and -0.43/+0.44 uA).
+- **Settling left at ss_hot (open).** The settle bench reads 1.24 uA at ss_hot, 1.1 % of the
+  64-unit step 17.5 ns after the b edge, 0.005 uA at ss_cold and 0.65 uA at ff_hot, where the
+  delay is shortest. The 0.5 uA goal needs about 19.5 ns after the b edge at ss_hot, which
+  would leave about 1 ns for the decision, so the rest has to come from shunt loops that
+  settle faster at ss_hot or from less summing-node capacitance. The bench also prints the
+  part of each step left at the latch edge (settle_frac_N for N units) and its single-pole
+  time constant, 3.6 to 3.9 ns at ss_hot, for the model.
+- **Comparator bench inputs after a slow step.** The comparator bench's small inputs follow a
+  64-unit step, so they carry its settling error. Its input correction assumed 2 uA per LSB at
+  213 LSB/V, 17 % too large a step at ss_hot, and with the later latch edge it left -0.24 and
+  +0.23 uA there and the comparator made no decision of either sign. A second correction from
+  the slope that the first one measured gives -0.50 and +0.50 uA at ss_hot and tt.
 
 ## Layout
 

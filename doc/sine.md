@@ -63,6 +63,8 @@ the other blocks as schematics. All ran in ngspice 45 as installed on this machi
 | 2026-12-22 | ss_cold | final sizing | 49.44 | 7.92 | 0.298 | 0.298, 0.48 | 2 to 252 | 0 | met |
 | 2026-12-22 | ff_hot | final sizing | 48.72 | 7.80 | 0.307 | 0.321, 0.59 | 9 to 245 | 0 | met |
 | 2026-12-22 | ff_hot | drawn core (extracted vic, sumnode and comparator with the 40 uA preamplifier) | 48.98 | 7.84 | 0.299 | 0.328, 0.76 | 8 to 246 | 0 | met |
+| 2026-12-22 | ss_hot | drawn core, logic at 2.0 ns, latch edge delayed | 47.70 | 7.63 | 0.352 | 0.351, 1.01 | 7 to 248 | 0 | met, under 48 dB |
+| 2026-12-22 | ss_cold | drawn core, logic at 2.0 ns, latch edge delayed | 50.33 | 8.07 | 0.269 | 0.283, 0.54 | 2 to 252 | 0 | met |
 
 The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked
 the comparator's sink gates at every latch edge and the two shunt loops recovered unequally, by
@@ -85,3 +87,11 @@ blocks still schematics, and took 31 minutes of CPU time against about 10 for th
 SNDR is 0.3 dB above the schematic's and its held-value error 0.03 LSB rms larger, with a worst
 code 0.76 LSB from the line (0.59 on the schematic). Both sit inside the spread that 64 samples
 give an ideal quantiser.
+
+The last two rows ran with the sequencer's outputs at the flow's 2.0 ns after the clock edge
+(the earlier rows had 0.3 ns) and with clkgen's delayed latch edge (design notes, Summing-node
+settling). They took 29.0 and 26.8 minutes of wall time on one thread. At ss_cold the codes sit
+as close to their line as an ideal quantiser's. At ss_hot they miss it by 0.35 LSB rms and 1.01
+LSB at worst, which we put down to the residue still settling at the latch edge (1.24 uA after a
+64-unit step in the settle bench), and the record reads 0.3 dB under the 48 dB that we aim for
+there.

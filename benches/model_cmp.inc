@@ -52,6 +52,7 @@ rinn dn inn 1k
 * after the rising edges with the bridges' 0.1 ns edges.
 vclk clkin 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk clkin clk 50
+vperiod period 0 {period}
 vtrk trkin 0 pwl(0 {vdd} {launch} {vdd} {launch+0.1n} 0 {period+launch} 0 {period+launch+0.1n} {vdd})
 rtrk trkin trk_req 50
 vpd pd 0 0
@@ -69,9 +70,9 @@ xfront inp inn clk pd iref boost trk_req cmp_en b7 b6 b5 b4 b3 b2 b1 b0 cmp sump
 ccmp cmp 0 5f
 
 .control
-save v(vdd) v(cmp) v(xfront.lat) v(xfront.hp) v(xfront.hn)
+save v(vdd) v(period) v(cmp) v(xfront.lat) v(xfront.hp) v(xfront.hn)
 save v.xfront.vsrcp#branch v.xfront.vsrcn#branch v.xfront.vvicp#branch v.xfront.vvicn#branch
-tran 0.1n 350n
+tran 0.1n 355n
 
 let half = v(vdd)[0] / 2
 let failed = 0
@@ -81,8 +82,9 @@ let held = v(xfront.hp) - v(xfront.hn)
 
 * DECISIONS
 * Residue and held input are averaged over the 0.5 ns that end 0.1 ns ahead of the latch edge,
-* as the comparator bench does, because the node rings. cmp changes only when the decision
-* does, so the delay of a repeated decision is written as -1.
+* as the comparator bench does, because the node rings. The decision is read at the middle of
+* the rising edge that ends the cycle, as the sequencer reads it. cmp changes only when the
+* decision does, so the delay of a repeated decision is written as -1.
 echo "# cycle, held differential (V), residue (uA), decision, latch edge to cmp (ns)" > model_decisions.txt
 let cycle = 1
 while cycle < 14
@@ -95,8 +97,8 @@ while cycle < 14
   end
   let from = latch - 0.6n
   let to = latch - 0.1n
-  let late = latch + 10n
-  let next = latch + 12n
+  let late = (cycle + 1) * v(period)[0] + 0.25n
+  let next = late
   let at_residue = sentinel
   let at_held = sentinel
   let at_cmp = sentinel

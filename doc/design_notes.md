@@ -427,6 +427,18 @@ extracted vic, sumnode and comparator with the other blocks as schematics.
   settle faster at ss_hot or from less summing-node capacitance. The bench also prints the
   part of each step left at the latch edge (settle_frac_N for N units) and its single-pole
   time constant, 3.6 to 3.9 ns at ss_hot, for the model.
+- **Converter with the delayed latch edge.** The transistor sine (64 conversions near Nyquist)
+  reads 47.70 dB at ss_hot, 0.35 LSB rms and 1.01 LSB at worst from the line against the held
+  value, and 50.33 dB at ss_cold (0.28 and 0.54 LSB). The ramp reads 0.624 LSB at ss_hot,
+  0.513 at ss_cold and 0.483 at tt, against 0.490 and 0.513 at the slow corners with the logic
+  at 2.0 ns and the latch edge at the falling clock edge. Its inputs sit at bin centres, so it
+  moves only where a conversion is off by half an LSB or more: at ss_hot three codes moved by
+  one (25 to 24, 111 to 112 and 223 to 224). Power at tt is 2.30 mW and the power-down current
+  at ff_hot 0.18 uA.
+- **Model's comparator deck after the delay.** model_cmp.inc read cmp 10 ns after each latch
+  edge, which now lies past the next rising edge and, in the last cycle, past the end of the
+  run, so the characterisation stopped on a failed measure. It now reads each decision at the
+  rising edge that ends its cycle, as the sequencer does.
 - **Comparator bench inputs after a slow step.** The comparator bench's small inputs follow a
   64-unit step, so they carry its settling error. Its input correction assumed 2 uA per LSB at
   213 LSB/V, 17 % too large a step at ss_hot, and with the later latch edge it left -0.24 and

@@ -102,17 +102,19 @@ let cycles = 5 + 16 * hold
 let park = 3 + 8 * hold
 let edges = vector(cycles)
 let at_edge = vector(cycles)
+* The two tracking cycles before B have no latch edge.
 let cycle = 3
 while cycle < cycles
+  if cycle = park
+    let cycle = cycle + 2
+  end
   let from = cycle * period
   let to = from + period
   let edge = sentinel
   meas tran edge when v(xfront.lat)=half rise=1 from=$&from to=$&to
   if edge = sentinel
-    if (cycle < park) | (cycle > park + 1)
-      let failed = failed + 1
-      echo "no latch edge in cycle $&cycle"
-    end
+    let failed = failed + 1
+    echo "no latch edge in cycle $&cycle"
   else
     let before = edge - 0.3n
     let mean = sentinel

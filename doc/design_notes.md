@@ -402,13 +402,13 @@ extracted vic, sumnode and comparator with the other blocks as schematics.
   residue after the two 64-unit steps was 2.57 and 3.58 uA from its settled value at ss_hot
   and 0.45 and 0.46 uA at ss_cold. Every step left 1.1 to 3.3 % of its size at ss_hot, so the
   error is nearly linear in the step and largest at the first trial after the MSB.
-- **What the residue does.** With the latch held off, the 108.6 uA step from code 128 to 192
-  at ss_hot moves sump up by 66 mV and sumn down by 70 mV about 3 ns after the b edge: the DAC
-  current arrives within 1 ns (its steering gates switch in 0.5 ns), and the sinks take it
-  over only through the shunt loops. The held inputs follow the nodes by 3.7 mV through the
-  VIC pair's gate-drain capacitance. The residue is 32 uA from its settled value 6 ns after the b edge
-  and 6 uA at 10 ns, crosses it at 11.5 ns, overshoots by 2.9 uA at 14 ns and is within 0.6 uA
-  at 18 ns and 0.1 uA at 20 ns. At ss_cold the same step is within 0.33 uA at 10 ns. The
+- **What the residue does.** With the latch held off, the 108.6 uA step from code 128 to 192 at
+  ss_hot moves sump up by 66 mV and sumn down by 70 mV about 3 ns after the b edge: the DAC
+  current arrives within 1 ns (its steering gates switch in 0.5 ns), and the sinks take it over
+  only through the shunt loops. The held inputs follow the nodes by 3.7 mV through the VIC
+  pair's gate-drain capacitance. The residue is 32 uA from its settled value 6 ns after the b
+  edge and 6 uA at 10 ns, crosses it at 11.5 ns, overshoots by 2.9 uA at 14 ns and is within 0.6
+  uA at 18 ns and 0.1 uA at 20 ns. At ss_cold the same step is within 0.33 uA at 10 ns. The
   cause is the shunt loops' step response at ss_hot (comparator sinks, error amplifiers and
   lead-lag against the summing-node capacitance), not the DAC drivers.
 - **A later latch edge.** clkgen now delays the latch edge after the falling clock edge, and

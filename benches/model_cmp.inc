@@ -13,6 +13,7 @@ xiref iref vsup 0 iref_source
 .param l0=-0.6 l1=-0.6 l2=-0.45 l3=-0.3 l4=-0.15 l5=0 l6=0.15 l7=0.3 l8=0.45 l9=0.6
 + l10=-2 l11=2 l12=-0.5 l13=0.5
 .param period=25n edge=0.5n
+.param launch={edge/2 + logic_delay - 0.05n}
 .func side(sign, level) {1.2 + sign * (centre + level * step) / 2}
 vinp dp 0 pwl(0 {side(1, l0)}
 + {1*period+1n} {side(1, l0)} {1*period+1n+edge} {side(1, l1)}
@@ -46,11 +47,13 @@ rinp dp inp 1k
 rinn dn inn 1k
 
 * SEQUENCER LEVELS
-* A short hold in cycle 0 charges the sampler's bootstrap capacitors, then it tracks throughout
-* with the latch clocked and the DAC parked at code 128.
+* One cycle of hold in cycle 0 charges the sampler's bootstrap capacitors, then it tracks
+* throughout with the latch clocked and the DAC parked at code 128. trk_req moves logic_delay
+* after the rising edges with the bridges' 0.1 ns edges.
 vclk clkin 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 rclk clkin clk 50
-vtrk trkin 0 pwl(0 {vdd} 2n {vdd} 2.5n 0 15n 0 15.5n {vdd})
+vperiod period 0 {period}
+vtrk trkin 0 pwl(0 {vdd} {launch} {vdd} {launch+0.1n} 0 {period+launch} 0 {period+launch+0.1n} {vdd})
 rtrk trkin trk_req 50
 vpd pd 0 0
 vboost boost 0 0
@@ -67,9 +70,9 @@ xfront inp inn clk pd iref boost trk_req cmp_en b7 b6 b5 b4 b3 b2 b1 b0 cmp sump
 ccmp cmp 0 5f
 
 .control
-save v(vdd) v(cmp) v(xfront.lat) v(xfront.hp) v(xfront.hn)
+save v(vdd) v(period) v(cmp) v(xfront.lat) v(xfront.hp) v(xfront.hn)
 save v.xfront.vsrcp#branch v.xfront.vsrcn#branch v.xfront.vvicp#branch v.xfront.vvicn#branch
-tran 0.1n 350n
+tran 0.1n 355n
 
 let half = v(vdd)[0] / 2
 let failed = 0
@@ -79,8 +82,9 @@ let held = v(xfront.hp) - v(xfront.hn)
 
 * DECISIONS
 * Residue and held input are averaged over the 0.5 ns that end 0.1 ns ahead of the latch edge,
-* as the comparator bench does, because the node rings. cmp changes only when the decision
-* does, so the delay of a repeated decision is written as -1.
+* as the comparator bench does, because the node rings. The decision is read at the middle of
+* the rising edge that ends the cycle, as the sequencer reads it. cmp changes only when the
+* decision does, so the delay of a repeated decision is written as -1.
 echo "# cycle, held differential (V), residue (uA), decision, latch edge to cmp (ns)" > model_decisions.txt
 let cycle = 1
 while cycle < 14
@@ -93,8 +97,8 @@ while cycle < 14
   end
   let from = latch - 0.6n
   let to = latch - 0.1n
-  let late = latch + 10n
-  let next = latch + 12n
+  let late = (cycle + 1) * v(period)[0] + 0.25n
+  let next = late
   let at_residue = sentinel
   let at_held = sentinel
   let at_cmp = sentinel

@@ -14,7 +14,7 @@ xpdinv_p pd_n pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=
 * nodes still ring 11 ns after a DAC step at ss_hot. A long NMOS sets the delay, so it grows with
 * temperature as the settling does; a poly RC gave the longest delay at ss_cold instead. The
 * reset at the rising edge is not delayed, so the NAND takes the clock directly too.
-xlate_inv_n late_a clk_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the latch delay: 6.6 ns at ss_hot, 5.4 at ss_cold, 3.1 at ff_hot
+xlate_inv_n late_a clk_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the latch delay: 7.3 ns at ss_hot, 6.0 at ss_cold, 3.5 at ff_hot (L=3 left 0.56 uA at ss_hot)
 xlate_inv_p late_a clk_low vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges within the high phase
 xlate_c late_a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, most of the delay node's load
 xlate_sq_n clk_late late_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ squares the slow edge

@@ -77,6 +77,7 @@ tran 0.1n 355n
 let half = v(vdd)[0] / 2
 let failed = 0
 let sentinel = 1e3
+let lat_sum = 0
 let residue = ((v.xfront.vsrcn#branch - v.xfront.vvicn#branch) - (v.xfront.vsrcp#branch - v.xfront.vvicp#branch)) * 1e6
 let held = v(xfront.hp) - v(xfront.hn)
 
@@ -95,6 +96,7 @@ while cycle < 14
     let failed = failed + 1
     break
   end
+  let lat_sum = lat_sum + latch - (cycle + 0.5) * v(period)[0] - 0.25n
   let from = latch - 0.6n
   let to = latch - 0.1n
   let late = (cycle + 1) * v(period)[0] + 0.25n
@@ -126,6 +128,10 @@ while cycle < 14
   echo "$&cycle $&at_held $&at_residue $&decision $&delay" >> model_decisions.txt
   let cycle = cycle + 1
 end
+* LATCH DELAY
+* From the middle of each falling clock edge to the latch edge, the mean of the 13 cycles
+let lat_delay_ns = lat_sum / 13 * 1e9
+echo "lat_delay_ns = $&lat_delay_ns"
 if failed = 0
   echo "decisions = 13"
 end

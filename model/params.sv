@@ -22,10 +22,12 @@ module didsar_params (
   output real  cmp_noise_ua,
   output real  cmp_delay_ns,
   output real  cmp_tau_ns,
+  output real  settle_left,
+  output real  lat_delay_ns,
   output logic noise_on
 );
 
-  localparam int COUNT = 21;
+  localparam int COUNT = 23;
 
   // KEYS AND IDEAL VALUES
   string names [COUNT] = '{
@@ -33,13 +35,15 @@ module didsar_params (
     "vic_offset_ua", "vic_gm_ua_per_v", "vic_cubic_ua_per_v3",
     "dac_base_ua", "dac_weight0_ua", "dac_weight1_ua", "dac_weight2_ua", "dac_weight3_ua",
     "dac_weight4_ua", "dac_weight5_ua", "dac_weight6_ua", "dac_weight7_ua",
-    "cmp_offset_ua", "cmp_noise_ua", "cmp_delay_ns", "cmp_tau_ns"
+    "cmp_offset_ua", "cmp_noise_ua", "cmp_delay_ns", "cmp_tau_ns", "settle_left",
+    "lat_delay_ns"
   };
   real ideal [COUNT] = '{
     27.0, 2.0, 1.0, 0.0, 1.0,
     0.0, 426.0, 0.0,
     -255.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0, 256.0,
-    0.0, 0.1, 2.0, 0.2
+    0.0, 0.1, 2.0, 0.2, 0.0,
+    0.0
   };
   real value [COUNT];
   bit  seen  [COUNT];
@@ -143,6 +147,9 @@ module didsar_params (
     if (value[key_index("sah_cap_pf")] <= 0.0)        $fatal(1, "params: sah_cap_pf must be positive");
     if (value[key_index("cmp_noise_ua")] < 0.0)       $fatal(1, "params: cmp_noise_ua is negative");
     if (value[key_index("cmp_tau_ns")] < 0.0)         $fatal(1, "params: cmp_tau_ns is negative");
+    if (value[key_index("settle_left")] <= -1.0 || value[key_index("settle_left")] >= 1.0)
+      $fatal(1, "params: settle_left must lie between -1 and 1");
+    if (value[key_index("lat_delay_ns")] < 0.0)       $fatal(1, "params: lat_delay_ns is negative");
   endtask
 
   // LOAD
@@ -179,6 +186,8 @@ module didsar_params (
     cmp_noise_ua        = value[18];
     cmp_delay_ns        = value[19];
     cmp_tau_ns          = value[20];
+    settle_left         = value[21];
+    lat_delay_ns        = value[22];
   end
 
 endmodule

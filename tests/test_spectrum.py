@@ -42,15 +42,19 @@ def ramp_codes(widths, hits=64):
 
 
 def sar(level, params):
-    # The residue equation without noise, walked as the sequencer walks it.
+    # The residue equation without noise, walked as the sequencer walks it, with the nodes still
+    # short of each DAC step by its share left at the latch edge.
     held = params["sah_gain"] * level + params["sah_offset_mv"] * 1e-3
     current = (params["vic_offset_ua"] + params["vic_gm_ua_per_v"] * held
                + params["vic_cubic_ua_per_v3"] * held ** 3 + params["cmp_offset_ua"])
+    left = params["settle_left"]
     code = 0
+    before = params["dac_base_ua"] + params["dac_weight7_ua"]
     for bit in range(7, -1, -1):
         trial = code | 1 << bit
         dac = params["dac_base_ua"] + sum(params[f"dac_weight{i}_ua"] for i in range(8) if trial >> i & 1)
-        margin = current - dac
+        margin = current - dac - (before - dac) * left
+        before = dac
         if abs(margin) < 0.8:
             raise ValueError(f"input {level} is within 0.8 uA of a decision")
         if margin > 0:
@@ -196,10 +200,29 @@ with tempfile.TemporaryDirectory() as folder:
         levels.write("-0.45\n0.0\n0.45\n")
     result = model("codes", "ideal", os.path.join(folder, "ideal.run"), ideal_inputs)
     check("ideal parameters codes", result.returncode == 0 and result.stdout.split()[1:] == ["31", "127", "223"])
+    # At -0.29695 V ideal blocks leave +0.5 uA at the bit 6 trial, after a 128 uA step. With
+    # 1.5 % of each step still to come at the latch edge, 1.9 uA of it is left and bit 6 is lost
+    # (code 63); with 0.02 % left, or 1.5 % past the step, the code is 64. The latch comes 4 ns
+    # after the falling edge, and the comparator is noiseless here.
+    settle_inputs = os.path.join(folder, "settle_inputs.txt")
+    with open(settle_inputs, "w") as levels:
+        levels.write("-0.29695\n")
+    with open(os.path.join(root, "tests", "cases", "model_params_ideal.txt")) as ideal:
+        ideal_lines = ideal.read().splitlines()
+    for left, code in (("0.015", "63"), ("0.0002", "64"), ("-0.015", "64")):
+        path = os.path.join(folder, f"settle_{left}.txt")
+        with open(path, "w") as slow:
+            slow.write("\n".join(line for line in ideal_lines
+                                  if not line.startswith(("settle_left", "lat_delay_ns", "cmp_noise_ua"))))
+            slow.write(f"\nsettle_left = {left}\nlat_delay_ns = 4\ncmp_noise_ua = 0\n")
+        result = model("codes", path, os.path.join(folder, f"settle_{left}.run"), settle_inputs)
+        check(f"{left} of the step left at the latch edge", result.returncode == 0 and result.stdout.split()[1:] == [code])
     broken = {
         "missing": ([line for line in lines if not line.startswith("dac_weight3_ua")], "dac_weight3_ua is missing"),
         "repeated": (lines + ["vic_gm_ua_per_v = 419.2"], "vic_gm_ua_per_v given twice"),
         "unknown": (lines + ["vic_gain = 1"], "unknown key vic_gain"),
+        "settling out of range": ([line.replace("settle_left = 0", "settle_left = 1.5") for line in lines],
+                                  "settle_left must lie between -1 and 1"),
         "non-numeric": ([line.replace("= 2.1", "= 2.1ns") for line in lines], "is not a number"),
         "empty value": ([line.replace("= 27", "=") for line in lines], "expected name = value"),
     }

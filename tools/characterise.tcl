@@ -107,12 +107,21 @@ lassign [measure::slower $pairs] tau delay
 dict set params cmp_offset_ua [expr {-$threshold}]
 dict set params cmp_delay_ns $delay
 dict set params cmp_tau_ns $tau
+dict set params lat_delay_ns [figure $cmp lat_delay_ns]
+
+# SETTLING
+# The settle bench's two conversions with the logic's delay. The model takes the share of the
+# 64-unit step still to come at the latch edge, the larger of its two directions. The bench
+# prints settle_err_ua only when every latch edge was measured.
+set settle [simulate settle_body "didsar model characterisation: summing-node settling after each DAC step"]
+figure $settle settle_err_ua
+dict set params settle_left [figure $settle settle_frac_64]
 
 # PARAMETERS
 set keys {corner_temp_c sah_tau_ns sah_gain sah_offset_mv sah_cap_pf vic_offset_ua vic_gm_ua_per_v
     vic_cubic_ua_per_v3 dac_base_ua dac_weight0_ua dac_weight1_ua dac_weight2_ua dac_weight3_ua
     dac_weight4_ua dac_weight5_ua dac_weight6_ua dac_weight7_ua cmp_offset_ua cmp_noise_ua
-    cmp_delay_ns cmp_tau_ns}
+    cmp_delay_ns cmp_tau_ns settle_left lat_delay_ns}
 set file [open [file join $dir params.txt] w]
 puts $file "# didsar model parameters at $env(SIGNOFF_CORNER), from tools/characterise.tcl"
 puts $file "# cmp_noise_ua is an estimate from .noise: ngspice has no periodic noise analysis."

@@ -143,6 +143,80 @@ schematic in development decks at the corner named, unless a project bench is na
   decisions in 0.64 to 1.16 ns at all twelve, and 0 to 3.25 LSB of offset over the ten seeds at
   tt (stability, comparator and offset benches).
 
+### Noise at the decision
+
+We estimate the noise at the decision from a .noise run on the converter's front at zero input
+and code 128 (benches/model_dc.inc, in the model bench), with the drawn vic, sumnode and
+comparator extracted. The noise at the preamplifier outputs v(pre_p, pre_n) is integrated from
+10 kHz to 10 GHz and referred back by the low-frequency gain from a current pushed from sump to
+sumn. That current moves the residue by twice its value, because the sink of one node takes it
+and the other gives it up, so the deck measures the factor at dc and multiplies by it: 1 uA
+pushed each way between the nodes against a held-input step of the probed residue, both read
+at the preamplifier outputs, gives 1.9996 at tt (project row noise_referral, 1.98 to 2.02).
+The probes sit outside the nodes, so a pushed current never reaches the probed residue, and the
+ratio of the two readings is the residue per pushed current. The comparator is clocked and
+ngspice has no periodic noise analysis, so every figure here is an estimate.
+
+- **The band.** The latch settles its decision within about 0.1 ns of its edge, so it sees the
+  preamplifier outputs as they stand, band-limited only by their own pole (about 250 MHz
+  extracted before the output capacitors below, about 135 MHz with them). The integral from
+  10 kHz to 10 GHz covers that pole by more than a decade on each side: at tt, before the
+  capacitors, the decade from 1 to 10 GHz held 2.3 % of the noise power and the decade from
+  10 to 100 kHz 1.0 %. Flicker noise below 10 kHz adds about 1 % of the power a decade
+  and is left out, because a conversion lasts 250 ns.
+- **Noise referred to half its size.** The first deck divided by the gain from the pushed
+  current alone, so the model's comparator noise was half the circuit's (0.35 to 0.47 uA
+  against 0.70 to 0.94 uA). With the noise doubled, the model's sine read 44.27 to 44.77 dB at
+  the four corners against 45. The deck now refers to the residue and checks the factor.
+
+The contributors at tt on the extracted front, before and after the redesign below (share of the
+noise power at the preamplifier outputs, and the rms each gives alone, referred to the residue):
+
+| device group | before | after |
+|---|---|---|
+| preamplifier pair | 36.7 %, 0.49 uA | 11.5 %, 0.18 uA |
+| error-amplifier pairs | 19.2 %, 0.36 uA | 21.3 %, 0.25 uA |
+| sinks | 7.2 %, 0.22 uA | 11.6 %, 0.18 uA |
+| lead-lag resistors | 5.4 %, 0.19 uA | 3.4 %, 0.10 uA |
+| preamplifier loads | 4.9 %, 0.18 uA | 0.6 %, 0.04 uA |
+| error-amplifier mirrors | 4.0 %, 0.16 uA | 4.5 %, 0.11 uA |
+| error-amplifier tails | 0.4 %, 0.05 uA | 0.3 %, 0.03 uA |
+| latch, logic, preamplifier tail | under 0.1 % | under 0.1 % |
+| comparator in all | 77.8 %, 0.72 uA | 53.2 %, 0.39 uA |
+| VIC | 16.7 %, 0.33 uA | 35.3 %, 0.32 uA |
+| sumnode | 4.1 %, 0.17 uA | 8.7 %, 0.16 uA |
+| DAC | 1.3 %, 0.09 uA | 2.8 %, 0.09 uA |
+| total | 0.815 uA | 0.540 uA |
+
+The redesign trades sink gm for amplifier gm. The sinks are W=5 L=0.5, so a uA of residue swings
+the sink gates further and the preamplifier's own noise counts for less. The preamplifier pair is
+W=16 L=1 (the same 16 um2) on ten tail units, and the error amplifiers run 80 uA a side at W=8
+with W=4 mirror loads. A shorter lead-lag resistor (l=1.5) with 0.97 pF keeps the crossover and
+the zero. Over the four corners the residue-referred noise went from 0.70 to 0.94 uA to 0.46
+to 0.61 uA, the phase margin from 47.5 to 54.4 degrees to 53.5 to 57.3, and the power at tt
+from 2.29 to 2.49 mW (extracted core, `signoff sim signoff/didsar.toml model stability
+comparator ramp`).
+
+- **Starved preamplifier tail.** With the W=8 L=2 pair the gates needed about 0.8 V of
+  gate-source voltage. At tt the tail node sat at 79 mV, so the eight tail units carried 54 uA
+  instead of 80. The W=16 L=1 pair and the higher sink gates of the W=5 sinks (about 0.13 V)
+  put the tail node at 0.23 V, and the pair's share of the noise power fell from 37 % to 12 %.
+- **Wider preamplifier pair.** W=32 L=1 cut the noise to 0.61 uA at tt in an exploration deck
+  (schematic with estimated wiring). Its gate capacitance loads the sink gates for a
+  differential residue only, which the stability bench does not see, because it drives vsum in
+  common mode. The differential loop margin fell to 41 degrees against 50.6 in common mode, and
+  a 64 uA residue step was still 1.2 uA off 10 ns later, against 0.13 uA before. The pair stays
+  at 16 um2.
+- **Slow doublet from a longer lead-lag resistor.** Smaller sinks with the resistor lengthened
+  to 2.6 um kept the crossover but raised the zero time constant. At ss_hot the 64 uA step was
+  still 3.2 uA off after 10 ns, against 0.7 uA. The crossover is now kept by doubling the
+  amplifier current and width, with a shorter resistor.
+- **80 uA amplifiers at sf_cold.** With W=2 mirrors the exploration deck gave 14 degrees at
+  sf_cold, because the mirror node sat at 0.30 V and put the sense devices in triode. W=4
+  mirrors give 58 degrees there. This crossing was not rerun on the drawn block.
+- **Latch input gap (layout).** The taller preamplifier row reached below the gap where the
+  preamplifier outputs cross to the latch column. The latch column now starts 2.5 um under the
+  block top.
 - **Noise band narrowed at the preamplifier outputs.** With the latch edge now 5 to 7 ns after
   the falling clock edge, each preamplifier output has a 4 x 4 um cap_mim_m3_1 (about 32 fF) to
   vss, and the output pole falls from about 250 MHz to about 135 MHz at tt (by hand, from the

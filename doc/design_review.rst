@@ -205,3 +205,37 @@ unless stated otherwise.
        document): 50.0 dB at tt, 49.2 dB at ff_hot, 48.6 dB at ss_cold with seven codes
        clipped, codes within 0.59 LSB of the held value. Ramp at tt and ff_hot (0.463 and
        0.424 LSB), comparator and stability benches at the four corners.
+   * - DR20
+     - The model's comparator noise was referred to a current pushed from sump to sumn, which
+       moves the residue by twice its value, so the model carried half the circuit's noise.
+       Referred to the residue, the first drawn core made 0.70 to 0.94 uA rms and the model's
+       sine read 44.3 to 44.8 dB against 45. The comparator made 78 % of the noise power at
+       the preamplifier outputs.
+     - blocks the SNDR row at every corner
+     - The model bench refers the .noise figure to the residue by a factor that it measures at
+       dc (1 uA pushed each way against a held-input step, read at the preamplifier outputs).
+       The comparator trades sink gm for amplifier gm (W=5 sinks, 80 uA error amplifiers,
+       W=16 L=1 preamplifier pair), and a 4 x 4 um MIM capacitor on each preamplifier output
+       narrows the band that the later latch edge (DR22) leaves room for. The comparator is
+       redrawn.
+     - project rows decision_noise (0.37 to 0.51 uA at the four corners, at most 0.6) and
+       noise_referral (2.00, 1.98 to 2.02), both from the model bench; sndr_model 46.85 to
+       47.47 dB (clean-clone CI run on e227316, extracted comparator). The target of 0.5 uA
+       is missed at ff_hot by 0.006 uA.
+   * - DR22
+     - Every converter deck modelled the sequencer's outputs 0.3 ns after the clock, while the
+       routed sequencer drives them up to 1.76 ns after it and its constraint allows 2.0 ns. A
+       near-Nyquist sine at ss_hot on the drawn core fell from 50.15 to 43.31 dB with the
+       outputs at 1.8 ns, because the residue was still ringing at the latch edge.
+     - blocks the SNDR at ss_hot with the logic as routed
+     - Every converter deck, the comparator bench and the model's characterisation drive the
+       sequencer's outputs 2.0 ns after the clock edge (logic_delay in the fixtures). clkgen
+       delays the latch edge after the falling clock edge by a long NMOS discharging 50 fF
+       (3.7 ns at ff_hot, 4.6 at tt, 6.3 at ss_cold, 7.6 at ss_hot), and the sequencer's flow
+       takes cmp by 23.0 ns. The model fires its latch after the same delay and leaves the
+       settle bench's share of each DAC step at the latch edge. The comparator bench places its
+       0.5 uA by a secant step and fails when the applied difference is more than 5 % off.
+     - project rows summing_node_settling (0.433 uA at ss_hot, 0.020 at ss_cold, at most 0.5)
+       from the settle bench and decision_slack (2.17 to 6.97 ns, at least 2) from the
+       comparator bench, in the same CI run; transistor sine at ss_hot and ss_cold with the
+       2.0 ns logic in the Transistor sine notes.

@@ -19,7 +19,7 @@ set_load 0.02 [all_outputs]
 # COMPARATOR
 # The budgets count from the clock pin of the macro, because clkgen's latch clock and the
 # drivers see the clock there. cmp can change from the falling edge (12.5 ns). The latch edge
-# waits up to 7.3 ns after it for the summing nodes to settle (ss_hot), and the comparator and
+# waits up to 7.6 ns after it for the summing nodes to settle (ss_hot), and the comparator and
 # its SR latch decide within 3 ns of that edge, so cmp is settled by 23.0 ns.
 set_input_delay -clock clk -max 23.0 [get_ports cmp]
 set_input_delay -clock clk -min 12.5 [get_ports cmp]

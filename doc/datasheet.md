@@ -51,8 +51,9 @@ The ports are those of the didsar subcircuit in analog/didsar.spice, in this ord
 | vss | ground | 0 V | |
 
 In the benches the digital inputs are driven through 50 ohm with 0.5 ns edges, and the sequencer
-runs in ngspice as Verilator through d_cosim. Its outputs reach the transistor drivers through
-bridges with a 0.3 ns delay and 0.1 ns edges. start is taken into several registers without a
+runs in ngspice as Verilator through d_cosim. Its outputs reach the transistor drivers 2.0 ns
+after the clock edge, mid-rail to mid-rail, with 0.1 ns edges, the output constraint of the
+sequencer's flow. start is taken into several registers without a
 synchroniser, so it must come from logic clocked by clk (Sequencer flow notes, Not done).
 
 ## Operating conditions
@@ -81,18 +82,20 @@ A conversion takes ten cycles of 25 ns, counted from the rising edge that launch
 | launch edge | start and ready are high and the sequencer is idle or in cycle 9; trk_req is high and the DAC parks at 1000_0000 |
 | cycle 9 of the conversion before, and cycle 0 | the sampler tracks, 50 ns back to back |
 | rising edge ending cycle 0 | trk_req falls; the sampling instant is the opening of the bottom-plate switch, which clkgen opens 0.3 to 0.6 ns before the input switch |
-| cycles 1 to 8 | one bit a cycle from the MSB: the summing nodes settle in the high phase, the falling edge clocks the comparator's latch, and the rising edge that ends the cycle reads the decision and sets the next trial |
+| cycles 1 to 8 | one bit a cycle from the MSB: the sequencer sets the trial up to 2.0 ns after the rising edge, the summing nodes settle, clkgen fires the comparator's latch 3.7 to 7.6 ns after the falling edge, and the rising edge that ends the cycle reads the decision and sets the next trial |
 | rising edge ending cycle 8 | code loads, valid rises for one cycle, trk_req rises and the DAC parks |
 | rising edge ending cycle 9 | the next conversion launches if start is high |
 
 The code is therefore valid 200 ns after its sampling instant and stays for ten cycles when
 conversions run back to back. The sequencer's constraints leave half a clock period (12.5 ns) of
-each path from code, valid and ready to the SoC. The benches model the sequencer's clock-to-output
-delay as the bridges' 0.3 ns. The routed sequencer drives b, trk_req and cmp_en 1.68 to 1.76 ns
-after the clock edge at the slow library corner and 0.58 to 0.61 ns at the fast one, within the
-2.0 ns that its constraints give it, because the ramp at ss_hot read 0.49 LSB with the outputs
-up to 2.0 ns late and 2.60 LSB at 2.6 ns (Sequencer flow notes, Constraints; design notes,
-Sequencer timing).
+each path from code, valid and ready to the SoC. The routed sequencer drives b, trk_req and
+cmp_en 1.68 to 1.76 ns after the clock edge at the slow library corner and 0.58 to 0.61 ns at the
+fast one, within the 2.0 ns that its constraints give it, and every converter bench models them
+at those 2.0 ns. The latch delay (4.6 ns at tt, 6.3 at ss_cold, 7.6 at ss_hot and 3.7 at ff_hot,
+from the model bench) lets the residue settle to 0.43 uA or better after the largest DAC step,
+and the decision then reaches the sequencer 2.17 ns or more before the rising edge that reads it,
+inside the 23.0 ns input delay that its flow is timed with (Sequencer flow notes, Constraints;
+design notes, Summing-node settling).
 
 From idle, a conversion launches at the first rising edge at which start is high. While idle the
 sampler tracks, except for one cycle in ten in which trk_req falls to recharge the bootstrap
@@ -117,59 +120,65 @@ same wake sequence on release, but leaves the analog blocks biased.
 Every figure in this section names its run, and whether it comes from the schematic, the
 extracted layout, Icarus, the OpenROAD flow or the model.
 
-| run | command | date (2026-12-22, UTC) and tree | netlists |
+| run | command | date (UTC) and tree | netlists |
 |---|---|---|---|
-| R | `signoff run signoff/didsar.toml` (ngspice 45, Icarus 13, OpenROAD-flow-scripts) | 15:19 to 15:42, commit 56322d6 | vic, sumnode and comparator from their extracted netlists (Magic, capacitance only), bias, clkgen, sah and dac as schematics with junction areas and estimated wire loads; the model with parameters that its block benches measure on those netlists at each corner; the sequencer RTL and the model in Icarus; the routed sequencer on sky130_fd_sc_hd |
-| S | `bash .ci/run` in a clean clone, which also runs `signoff run` on signoff/vic.toml, sumnode.toml and comparator.toml (ngspice 45) | 13:50 to 14:10, commit 35a9c36 | each drawn block extracted, its neighbours schematics |
-| P | `signoff sim signoff/didsar.toml ramp wake pd ramp5 offset comparator dac sumnode stability sah vic sah_idle --schematic` (ngspice 45) | same day, with the analog blocks of run R (README, Results) | every block a schematic |
-| L | `make linearity` and `make sweep` (Icarus 13, model bench through ngspice 45) | 15:09 to 15:21, commits cdc37b4 and 56322d6 | the model with parameters from the model bench at each corner, on the extracted vic, sumnode and comparator |
+| C | `bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/didsar.toml, vic.toml, sumnode.toml and comparator.toml (ngspice 45, Icarus 13, OpenROAD-flow-scripts) | 2026-12-23 from 00:58, commit e227316 | vic, sumnode and comparator from their extracted netlists (Magic, capacitance only), bias, clkgen, sah and dac as schematics with junction areas and estimated wire loads; the model with parameters that its block benches measure on those netlists at each corner; the sequencer RTL and the model in Icarus; the routed sequencer on sky130_fd_sc_hd |
+| L | `make linearity` and `make sweep` (Icarus 13, model bench through ngspice 45) | 2026-12-22, 15:09 to 15:21, commits cdc37b4 and 56322d6 | the model with parameters from the model bench at each corner, on the first drawn comparator, before its noise redesign, with the noise referred to half the residue |
 
-The analog blocks, the sequencer RTL and the layout scripts are the same in all four runs. The
-values file of run R labels every figure of the converter's configuration "schematic", but its
-cell netlists and log show vic, sumnode and comparator extracted.
+The curves below also name two earlier runs of the first drawn comparator, with the benches'
+logic at 0.3 ns and the latch at the falling edge: R, `signoff run signoff/didsar.toml` on
+2026-12-22 from 15:19 to 15:42 at commit 56322d6, and S, `bash .ci/run` in a clean clone on the
+same day from 13:50 to 14:10 at commit 35a9c36.
 
-Each cell gives the figure of every run named in the last column, in that order, and a dash where
-that run has no figure at the corner. The dac and offset rows run ten mismatch seeds a corner and
-show the worst. An empty cell is a corner that the row does not name.
+The values file of run C labels every figure of the converter's configuration "schematic", but its
+cell netlists and log show vic, sumnode and comparator extracted. A schematic-only run of this
+design was not made.
+
+Each cell gives the figure of the run named in the last column. The dac and offset rows run ten
+mismatch seeds a corner and show the worst. An empty cell is a corner that the row does not name.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| converter_ramp_typical | at most 1.5 | LSB | 0.483 / 0.483 |  |  |  | schematic P / extracted R |
-| converter_ramp | at most 1.5 | LSB | 0.483 / 0.483 | 0.513 / 0.513 | 0.624 / 0.543 | 0.434 / 0.434 | schematic P / extracted R |
-| converter_monotonic | at most 0 | steps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted R |
-| wake | at most 1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted R |
-| power | at most 4.6 | mW | 2.278 / 2.286 |  |  |  | schematic P / extracted R |
-| powerdown_current | at most 2 | uA |  |  |  | 0.1779 / 0.1779 | schematic P / extracted R |
-| comparator_resolve | at most 8 | ns | 0.815 / 2.008 | 1.047 / 2.534 | 1.1 / 2.311 | 0.63 / 1.65 | schematic P / extracted R |
-| dac_dnl | at most 0.7 | LSB | 0.378 / 0.3741 | 0.4418 / 0.4407 | 0.3646 / 0.3615 | 0.3303 / 0.3323 | schematic P / extracted R |
-| summing_node_low | 0.95 to 1.2 | V |  | 1.073 / 1.073 | 1.071 / 1.071 |  | schematic P / extracted R |
-| summing_node_high | 0.95 to 1.2 | V |  | 1.079 / 1.079 | 1.078 / 1.078 |  | schematic P / extracted R |
-| loop_stability | at least 45 | degrees | 54.43 / 50.86 | 52.69 / 52.22 | 51.75 / 51.49 | 52.68 / 47.47 | schematic P / extracted R |
-| sndr_model | at least 45 | dB | 47.37 | 47.48 | 46.95 | 46.73 | model R, parameters from block benches on the extracted core |
-| model_agreement | at most 1 | LSB | 1 | 1 | 1 | 1 | model R against the extracted ramp |
-| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus R |
-| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus R |
-| sequencer_setup | at least 0 | ns | 0.0357 |  |  |  | flow R |
-| sequencer_hold | at least 0 | ns | 0.1204 |  |  |  | flow R |
-| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow R |
-| offset_untrimmed (stretch) | at most 4 | LSB | 3.25 / 6 |  |  |  | schematic P / extracted R |
-| rate_5msps (stretch) | at most 1.5 | LSB | 0.483 / 0.777 |  |  |  | schematic P / extracted R |
-| sah_tracking_low | at most 0.235 | mV | 0.02052 / 0.02535 | 0.01803 / 0.02258 | 0.04943 / 0.05952 | 0.01426 / 0.0196 | schematic P / extracted R |
-| sah_tracking_high | at most 0.235 | mV | 0.01205 / 0.01493 | 0.01059 / 0.01329 | 0.0289 / 0.03514 | 0.02566 / 0.02565 | schematic P / extracted R |
-| sah_hold_bend | at most 0.1 | LSB | 0.00786 / 0.007181 | 0.006738 / 0.006584 | 0.004311 / 0.00521 | 0.006088 / 0.004984 | schematic P / extracted R |
-| sah_droop | at most 0.25 | LSB | 0.001792 / 0.001984 | 0.001259 / 0.001792 | 0.001131 / 0.001344 | 0.002091 / 0.002347 | schematic P / extracted R |
-| sah_after_idle | at most 0.1 | LSB | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic P / extracted R |
-| sah_vds_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 | schematic P / extracted R |
-| sah_vgs_max | at most 1.95 | V | 1.875 / 1.875 | 1.789 / 1.789 | 1.771 / 1.771 | 1.946 / 1.946 | schematic P / extracted R |
-| sah_vbs_max | at most 1.95 | V | 1.829 / 1.829 | 1.737 / 1.737 | 1.74 / 1.74 | 1.931 / 1.931 | schematic P / extracted R |
-| sah_vbs_forward | at most 0.3 | V | 0.2003 / 0.2003 | 0.193 / 0.193 | 0.2195 / 0.2195 | 0.2248 / 0.2248 | schematic P / extracted R |
-| wake_bias | at most 0.25 | LSB | 0.01081 / 0.01059 | 0.07125 / 0.1014 | 0.007229 / 0.0222 | 0.04026 / 0.04026 | schematic P / extracted R |
-| vic_linearity | at most 0.4 | LSB | 0.04509 / 0.05021 | 0.0842 / 0.07542 | 0.05636 / 0.06286 | 0.1751 / 0.1772 | schematic P / extracted R |
-| vic_tail_margin | at least 0 | V | 0.218 / 0.2179 | 0.1817 / 0.1811 | 0.2184 / 0.2178 | 0.2451 / 0.2455 | schematic P / extracted R |
-| conversion_gain | 204 to 216 | LSB/V | 209.6 / 209.3 | 215.4 / 215.4 | 208.2 / 207.9 | 204.9 / 204.9 | schematic P / extracted R |
-| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9365 / 0.9259 | 0.9168 / 0.9087 |  | schematic P / extracted R |
-| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.183 / 1.187 | 1.194 / 1.199 |  | schematic P / extracted R |
-| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus R |
+| converter_ramp_typical | at most 1.5 | LSB | 0.521 |  |  |  | extracted C |
+| converter_ramp | at most 1.5 | LSB | 0.521 | 0.513 | 0.494 | 0.434 | extracted C |
+| converter_monotonic | at most 0 | steps | 0 | 0 | 0 | 0 | extracted C |
+| wake | at most 1 | LSB | 0 | 0 | 0 | 0 | extracted C |
+| power | at most 4.6 | mW | 2.501 |  |  |  | extracted C |
+| powerdown_current | at most 2 | uA |  |  |  | 0.1783 | extracted C |
+| comparator_resolve | at most 8 | ns | 2.041 | 2.623 | 2.726 | 1.756 | extracted C |
+| dac_dnl | at most 0.7 | LSB | 0.3807 | 0.4456 | 0.3701 | 0.3335 | extracted C |
+| summing_node_low | 0.95 to 1.2 | V |  | 1.076 | 1.074 |  | extracted C |
+| summing_node_high | 0.95 to 1.2 | V |  | 1.084 | 1.085 |  | extracted C |
+| loop_stability | at least 45 | degrees | 56.42 | 57.38 | 56.79 | 53.48 | extracted C |
+| sndr_model | at least 45 | dB | 47.06 | 47.47 | 47.16 | 46.85 | model C, parameters from block benches on the extracted core |
+| model_agreement | at most 1 | LSB | 1 | 0 | 1 | 1 | model C against the extracted ramp |
+| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus C |
+| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus C |
+| sequencer_setup | at least 0 | ns | 0.0536 |  |  |  | flow C |
+| sequencer_hold | at least 0 | ns | 0.1291 |  |  |  | flow C |
+| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow C |
+| offset_untrimmed (stretch) | at most 4 | LSB | 5.25 |  |  |  | extracted C |
+| rate_5msps (stretch) | at most 1.5 | LSB | 0.521 |  |  |  | extracted C |
+| sah_tracking_low | at most 0.235 | mV | 0.02535 | 0.02258 | 0.05952 | 0.0196 | extracted C |
+| sah_tracking_high | at most 0.235 | mV | 0.01493 | 0.01329 | 0.03514 | 0.02565 | extracted C |
+| sah_hold_bend | at most 0.1 | LSB | 0.007181 | 0.006584 | 0.00521 | 0.004984 | extracted C |
+| sah_droop | at most 0.25 | LSB | 0.001984 | 0.001792 | 0.001344 | 0.002347 | extracted C |
+| sah_after_idle | at most 0.1 | LSB | 0 | 0 | 0 | 0 | extracted C |
+| sah_vds_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted C |
+| sah_vgs_max | at most 1.95 | V | 1.875 | 1.789 | 1.771 | 1.946 | extracted C |
+| sah_vbs_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted C |
+| sah_vbs_forward | at most 0.3 | V | 0.2003 | 0.193 | 0.2195 | 0.2248 | extracted C |
+| wake_bias | at most 0.25 | LSB | 0.009819 | 0.1104 | 0.02582 | 0.04026 | extracted C |
+| vic_linearity | at most 0.4 | LSB | 0.04981 | 0.07526 | 0.06237 | 0.1745 | extracted C |
+| vic_tail_margin | at least 0 | V | 0.218 | 0.1812 | 0.2179 | 0.2456 | extracted C |
+| conversion_gain | 204 to 216 | LSB/V | 209.4 | 215.4 | 207.9 | 204.9 | extracted C |
+| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9632 | 0.9396 |  | extracted C |
+| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.173 | 1.189 |  | extracted C |
+| decision_noise | at most 0.6 | uA | 0.4365 | 0.3731 | 0.3704 | 0.5062 | extracted C, model bench (.noise estimate) |
+| noise_referral | 1.98 to 2.02 | uA/uA | 2 | 2 | 2 | 1.999 | extracted C, model bench |
+| summing_node_settling | at most 0.5 | uA |  | 0.02023 | 0.4327 |  | extracted C |
+| decision_slack | at least 2 | ns | 5.809 | 3.512 | 2.174 | 6.972 | extracted C |
+| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus C |
 
 The rows down to rate_5msps are the specification's, and the rest are the project's own. What the
 rows measure:
@@ -200,34 +209,46 @@ rows measure:
   outputs unknown after reset. sequencer_rtl: the RTL testbench around an ideal comparator
   (20 checks). sequencer_setup, sequencer_hold and sequencer_routed: worst slack at the flow's
   slow and fast corners with a 5 % derate, and the detailed router's violations.
+- decision_noise: the comparator's noise at the decision from .noise over 10 kHz to 10 GHz at
+  the preamplifier outputs, referred to the residue (1 LSB = 2 uA), an estimate because the
+  comparator is clocked. noise_referral: the dc check of that referral, the residue that 1 uA
+  pushed from one summing node to the other moves, which must be 2.
+- summing_node_settling: the residue at the first latch edge after each DAC step and sampling
+  edge of two conversions, against its value three cycles later, with the logic 2.0 ns after the
+  clock. decision_slack: from the slower 0.5 uA decision to the rising edge that reads it.
 
 Every binding figure meets its limit except summing_node_transient_low. The misses and thin margins:
 
-- summing_node_transient_low misses on both netlists, 0.9087 V at ss_hot and 0.9259 V at ss_cold
-  on the extracted core. The park step at the end of a conversion moves up to 125 units at once,
+- summing_node_transient_low misses at ss_hot, 0.940 V on the extracted core, and is met at
+  ss_cold (0.963 V). The park step at the end of a conversion moves up to 125 units at once,
   and the node dips for a few ns while the sampler tracks. Three recorded attempts did not fix it
   (design notes, Summing nodes). The ramp and wake rows still hold at both corners.
-- offset_untrimmed, a stretch row, reads 6 LSB on the extracted core against 4 (3.25 LSB on the
-  schematic over the same ten seeds). The cause of the wider spread is not found.
-- rate_5msps, the other stretch row, is met at 0.777 LSB on the extracted core.
-- model_agreement is met with no margin: at every corner the largest difference between a model
-  code and a transistor code is one. The ramp bench prints beneath it where the model's noiseless
-  residue equation puts each input inside the transistor's code, and the farthest input lies 0,
-  0.103, 0.080 and 0 LSB outside it at tt, ss_cold, ss_hot and ff_hot. At tt and ff_hot the
-  difference therefore comes from the model's seeded comparator noise (0.35 to 0.47 uA rms, an
-  estimate from .noise), and at ss_cold and ss_hot the noiseless equation already misses by about
-  a tenth of an LSB.
+- offset_untrimmed, a stretch row, reads 5.25 LSB on the extracted core against 4. The cause of
+  the drawn core's wider spread is not found.
+- rate_5msps, the other stretch row, is met at 0.521 LSB at tt. The latch delay is fixed in
+  time, so at 50 MHz the slow corners would leave the decision no time.
+- decision_noise is 0.506 uA at ff_hot against 0.6 uA, over the plan's 0.5 uA target.
+- summing_node_settling is 0.433 uA at ss_hot against 0.5 uA, decision_slack 2.17 ns at ss_hot
+  against 2 ns, summing_node_transient_high 1.189 V at ss_hot against 1.2 V, sah_vgs_max
+  1.946 V at ff_hot against 1.95 V and sequencer_setup 0.054 ns.
+- model_agreement is met with no margin at tt, ss_hot and ff_hot, where the largest difference
+  between a model code and a transistor code is one (0 at ss_cold). The ramp bench prints
+  beneath it where the model's noiseless residue equation puts each input inside the
+  transistor's code, and the farthest input lies 0.156, 0.080, 0 and 0.016 LSB outside it at tt,
+  ss_cold, ss_hot and ff_hot, so the differences come from inputs near a transition, moved by
+  the model's seeded comparator noise (0.37 to 0.51 uA rms, an estimate from .noise) or by the
+  noiseless equation's own error of up to 0.16 LSB.
 
 The drawn blocks have configurations of their own, each with one locked row on the extracted
-block and its neighbours as schematics, from the same run S (printed by the same command from the
+block and its neighbours as schematics, from the same run C (printed by the same command from the
 three blocks' values files).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| vic_linearity_drawn | at most 1.5 | LSB | 0.05026 | 0.07546 | 0.06292 | 0.1778 | extracted S |
-| summing_node_low_drawn | 0.95 to 1.2 | V |  | 1.073 | 1.07 |  | extracted S |
-| summing_node_high_drawn | 0.95 to 1.2 | V |  | 1.079 | 1.078 |  | extracted S |
-| comparator_resolve_drawn | at most 8 | ns | 1.985 | 2.504 | 2.399 | 1.669 | extracted S |
+| vic_linearity_drawn | at most 1.5 | LSB | 0.04986 | 0.07531 | 0.06245 | 0.1748 | extracted C |
+| summing_node_low_drawn | 0.95 to 1.2 | V |  | 1.075 | 1.073 |  | extracted C |
+| summing_node_high_drawn | 0.95 to 1.2 | V |  | 1.084 | 1.084 |  | extracted C |
+| comparator_resolve_drawn | at most 8 | ns | 2.016 | 2.615 | 2.65 | 1.668 | extracted C |
 
 ### Outside CI
 
@@ -296,18 +317,18 @@ bench at tt (run L, `make sweep`).
 
 vic, sumnode and comparator are drawn by one Magic script each from the kit's device generators,
 with their matched groups in common-centroid rows with dummies inside guard rings. All three pass
-DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) with zero errors in run S. The
-sequencer is placed and routed by the stock OpenROAD flow (run R). bias, clkgen, sah and dac are not
+DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) with zero errors in run C. The
+sequencer is placed and routed by the stock OpenROAD flow (run C). bias, clkgen, sah and dac are not
 drawn, and there is no macro floorplan yet, so the macro has no total area.
 
 | block | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|
 | vic | 33.15 x 62.51 | 2072 | 369 |
 | sumnode | 58.53 x 59.98 | 3511 | 939 |
-| comparator | 70.19 x 100.45 | 7051 | 613 |
+| comparator | 80.48 x 104.65 | 8422 | 705 |
 | seq | 67.54 x 67.54 | 4561, of which 1888 in cells | |
 
-The areas of the drawn blocks are run S's figures, and their sizes and wiring are those of the
+The areas of the drawn blocks are run C's figures, and their sizes and wiring are those of the
 README (README, Layout). The sequencer's die and cell area come from `make flow` on the same tree (Sequencer flow notes).
 
 | vic | sumnode | comparator |
@@ -321,29 +342,27 @@ The pictures show wells, diffusion, poly and metals one to four (`make pictures`
 - The specification leaves an offset trim and a tenth bit to later work.
 - The crossing corners ran outside CI and on the schematic only. At ss_cold_rc_low the conversion
   gain lies over the window that conversion_gain holds at the CI corners (above).
-- summing_node_transient_low is missed, and offset_untrimmed misses on the extracted core (above).
+- summing_node_transient_low is missed at ss_hot, and offset_untrimmed misses on the extracted core (above).
 - At ff_hot in the converter, clkgen's trkb and bpb overshoot vdd by about 70 mV, which puts the
   sampler's bottom-plate dummies and its base, hold and reset devices at 1.95 to 1.97 V. The sah
   rows drive the sampler from the sah bench's own inverters, and no row covers the converter's
   clock edges (design notes, Sampler and V-I converter).
-- The benches keep the bridges' 0.3 ns, so at the slow corners they give the summing nodes about
-  1.4 ns more settling than the routed sequencer (1.76 ns) leaves. The ramp at ss_hot held with
-  delays up to 2.0 ns in a separate run, and no CI row runs with the routed delays.
 - The sequencer's layout has had no LVS and no DRC of its own, and no gate-level simulation.
 - bias, clkgen, sah and dac have no layout, and the macro has no top-level assembly.
-- No input-referred noise figure is given. The comparator noise in the model's parameters can
-  only be an estimate from .noise, because ngspice has no periodic noise analysis and its devices
-  are silent in transient.
+- The noise at the decision is an estimate from .noise, because ngspice has no periodic noise
+  analysis and its devices are silent in transient. The model carries it as a seeded Gaussian
+  draw at each decision.
+- The model's records (run L) and the curves from the earlier runs predate the comparator's
+  noise redesign and the later latch edge; they were not made again.
 
 ## Regenerating the figures
 
 The results tables come from
 
-    python3 tools/results_table.py datasheet --printed "schematic P=README.md:1" \
-      --values "extracted R=RUN_R/values.csv" --commands "Icarus or flow R=RUN_R/values.csv" \
-      signoff/didsar.limits.toml signoff/didsar.toml
+    python3 tools/results_table.py datasheet --values "extracted C=RUN_C/values.csv" \
+      --commands "command C=RUN_C/values.csv" signoff/didsar.limits.toml signoff/didsar.toml
 
-where RUN_R is run R's spec folder (build/signoff/didsar/spec after `make signoff`), and the
+where RUN_C is run C's spec folder (build/signoff/didsar/spec after `make signoff`), and the
 last column of the model and sequencer rows was then named by hand (model, Icarus or flow).
 The drawn rows come from the same command with the three blocks' values files and limits. The
 curves come from tools/datasheet_plots.py, which needs matplotlib:

@@ -475,8 +475,10 @@ reading leaves out.
 - **Latch delay.** lat rises when cmp_en, the inverted clock and a delayed copy of it are all
   high, so only the latch edge waits (Summing-node settling). The delay is a long NMOS
   discharging a MIM capacitor, because it has to grow with temperature. It is fixed in time,
-  so at 50 MHz (ramp5) the latch edge comes about 17 ns into the 20 ns period at ss_hot and
-  14 ns at tt. ramp5 has not been run with it.
+  so at 50 MHz the latch edge comes about 17.6 ns into the 20 ns period at ss_hot, too late
+  for the decision, and 14.6 ns at tt. The stretch row rate_5msps runs at tt only and reads
+  0.521 LSB there (clean-clone CI run on e227316); the macro is not meant for 5 MS/s at the slow
+  corners with this delay.
 - **Delay line binning.** The S1 delay jumped between L=0.45 and L=0.5 in the delay inverters,
   which points at model bins. The delay spans 0.31 to 0.57 ns over the corners and the ff -40 C
   crossing, against a 0.3 to 0.6 ns window, so corner runs are repeated after any change there.
@@ -524,36 +526,41 @@ extracted vic, sumnode and comparator with the other blocks as schematics.
 - **A later latch edge.** clkgen now delays the latch edge after the falling clock edge, and
   leaves the reset at the rising edge where it was. A res_high_po and MIM RC that gave 6.3 ns
   at ss_hot gave 8.9 ns at ss_cold, where the 0.5 uA decision then came 0.61 ns before the
-  rising edge that reads it, because the poly resistance rises in the cold. A W=0.42 L=3 NMOS
-  discharging 50 fF is slower in the heat, as the shunt loops are. The latch edge now comes
-  19.5 ns after the rising clock edge at ss_hot, 18.3 ns at ss_cold, 16.7 ns at tt and 15.9 ns
-  at ff_hot, and the decision at 0.5 uA leaves 2.8, 4.1, 6.2 and 7.4 ns to the next rising edge
-  (comparator bench, less the 50 ps input bridge; ss_cold and ff_hot ran before the bench's
-  second input correction, at -0.50/+0.50 and -0.43/+0.44 uA).
-- **Settling left at ss_hot (open).** The settle bench reads 1.24 uA at ss_hot, 1.1 % of the
-  64-unit step 17.5 ns after the b edge, 0.005 uA at ss_cold and 0.65 uA at ff_hot, where the
-  delay is shortest. The 0.5 uA goal needs about 19.5 ns after the b edge at ss_hot, which
-  would leave about 1 ns for the decision, so the rest has to come from shunt loops that
-  settle faster at ss_hot or from less summing-node capacitance. The bench also prints the
-  part of each step left at the latch edge (settle_frac_N for N units) and its single-pole
-  time constant, 3.6 to 3.9 ns at ss_hot, for the model.
-- **Converter with the delayed latch edge.** The transistor sine (64 conversions near Nyquist)
-  reads 47.70 dB at ss_hot, 0.35 LSB rms and 1.01 LSB at worst from the line against the held
-  value, and 50.33 dB at ss_cold (0.28 and 0.54 LSB). The ramp reads 0.624 LSB at ss_hot,
-  0.513 at ss_cold and 0.483 at tt, against 0.490 and 0.513 at the slow corners with the logic
-  at 2.0 ns and the latch edge at the falling clock edge. Its inputs sit at bin centres, so it
-  moves only where a conversion is off by half an LSB or more: at ss_hot three codes moved by
-  one (25 to 24, 111 to 112 and 223 to 224). Power at tt is 2.30 mW and the power-down current
-  at ff_hot 0.18 uA.
+  rising edge that reads it, because the poly resistance rises in the cold. A W=0.42 NMOS of
+  L=3.3 discharging 50 fF is slower in the heat, as the shunt loops are. With the lower-noise
+  comparator the latch edge comes 20.05 ns after the rising clock edge at ss_hot, 18.82 ns at
+  ss_cold, 17.10 ns at tt and 16.22 ns at ff_hot, and the decision at 0.5 uA leaves 2.17,
+  3.51, 5.81 and 6.97 ns to the next rising edge (comparator bench on the extracted
+  comparator, less the 50 ps input bridge, clean-clone CI run on e227316).
+- **Settling left at ss_hot with the first comparator (mended).** With the comparator of the
+  first drawn core the settle bench read 1.24 uA at ss_hot, 1.1 % of the 64-unit step 17.5 ns
+  after the b edge, 0.005 uA at ss_cold and 0.65 uA at ff_hot. The lower-noise comparator
+  (Comparator, Noise at the decision) settles faster at ss_hot: with the same latch delay it
+  left 0.56 uA, 0.32 to 0.52 % of every step, nearly a single pole of 3.3 ns. The delaying
+  NMOS went from L=3 to L=3.3, which moves the latch edge 0.6 ns later at ss_hot, and the
+  bench now reads 0.433 uA at ss_hot and 0.020 uA at ss_cold (project row
+  summing_node_settling, at most 0.5 uA). The decision then leaves 2.17 ns to the rising edge
+  at ss_hot (project row decision_slack, at least 2 ns), and the sequencer's flow now takes
+  cmp by 23.0 ns after the rising edge in place of 21.0, which it meets (setup slack 0.0536 ns,
+  set by the b outputs as before).
+- **Converter with the delayed latch edge.** With the first comparator and L=3 the transistor
+  sine (64 conversions near Nyquist) read 47.70 dB at ss_hot, 0.35 LSB rms and 1.01 LSB at
+  worst from the line against the held value, and 50.33 dB at ss_cold (0.28 and 0.54 LSB), and
+  the ramp 0.624 LSB at ss_hot, where three codes moved by one. With the lower-noise comparator
+  and L=3.3 the clean-clone CI run reads the ramp at 0.521, 0.513, 0.494 and 0.434 LSB at tt,
+  ss_cold, ss_hot and ff_hot, and the sine is in the Transistor sine notes.
 - **Model's comparator deck after the delay.** model_cmp.inc read cmp 10 ns after each latch
   edge, which now lies past the next rising edge and, in the last cycle, past the end of the
   run, so the characterisation stopped on a failed measure. It now reads each decision at the
   rising edge that ends its cycle, as the sequencer does.
 - **Comparator bench inputs after a slow step.** The comparator bench's small inputs follow a
   64-unit step, so they carry its settling error. Its input correction assumed 2 uA per LSB at
-  213 LSB/V, 17 % too large a step at ss_hot, and with the later latch edge it left -0.24 and
-  +0.23 uA there and the comparator made no decision of either sign. A second correction from
-  the slope that the first one measured gives -0.50 and +0.50 uA at ss_hot and tt.
+  213 LSB/V, and one correction left -0.83 and +0.92 uA at ss_hot and -0.85 and +0.88 uA at
+  ff_hot even before the latch was delayed. With the later latch edge it left -0.24 and +0.23
+  uA at ss_hot, where the comparator made no decision of either sign. The bench now runs twice
+  to find the slope and places the measured run by a secant step between the two, which lands
+  within 0.0003 uA of 0.5 uA at every corner, and it gives t_resolve_ns only when the applied
+  sink difference lies within 5 % of 0.5 uA.
 
 ## Layout
 
@@ -633,7 +640,7 @@ configurations (KLayout and Magic DRC, netgen LVS, capacitance extraction).
 
 ## Model
 
-The model's parameters come from three decks that tools/characterise.tcl runs at the corner of
+The model's parameters come from four decks that tools/characterise.tcl runs at the corner of
 its bench, with the extracted vic, sumnode and comparator and every other block as a schematic.
 Each runs the front of the converter from the fixtures with the real bias, DAC, summing nodes and
 comparator around the block under test, and feeds it through 1 kohm a side.
@@ -642,8 +649,8 @@ comparator around the block under test, and feeds it through 1 kohm a side.
   probes) at 21 operating points: code 128 at 13 held inputs over +-0.63 V, for a least-squares
   fit of offset, linear and cubic terms, and zero input at code 0 and each of bits 0 to 6 alone
   for the weights. A .noise run at zero input refers the noise at the preamplifier outputs to the
-  input current by their low-frequency gain. That is an estimate, because the comparator is
-  clocked and ngspice has no periodic noise analysis.
+  residue, with the dc check of the referral (Comparator, Noise at the decision). That is an
+  estimate, because the comparator is clocked and ngspice has no periodic noise analysis.
 - benches/model_sah.inc samples -0.6 V, then a full-scale step to +0.6 V while tracking (time
   constant from 10 % to 1 % of the step), then 0 V, each after one cycle of hold and two cycles
   of tracking, and reads the held differential 5 ns after each sampling edge. An ac run gives the
@@ -652,7 +659,19 @@ comparator around the block under test, and feeds it through 1 kohm a side.
   climbs through the threshold in 0.15 uA steps of dc residue and then gives each sign at 2 and
   0.5 uA after a decision of the other sign. Each decision is referred to the dc residue at the
   held input of its cycle, the residue that the model computes. The slower sign gives delay and
-  regeneration time constant.
+  regeneration time constant, and the 13 latch edges give the latch delay after the falling
+  clock edge (lat_delay_ns).
+- benches/settle_body.inc is the settle bench's body. The model takes settle_frac_64, the part
+  of the 64-unit step still to come at the latch edge (the larger of its two directions,
+  negative past the step), as settle_left.
+
+The model drives b, trk_req and cmp_en 2.0 ns after the clock edge, as the transistor benches
+do, and fires the latch lat_delay_ns after the falling edge. After each DAC step the summing
+nodes approach the new DAC current along an exponential whose time constant leaves exactly
+settle_left of the step at the latch edge, with its sign, so the model's latch sees what the
+settle bench saw and a step from an earlier cycle has died away. The settle bench found the
+part left nearly the same for every step size at a corner (0.32 to 0.52 % at ss_hot), so one
+figure serves every bit.
 
 Each operating point of the front needs dynamic gmin stepping (about 1.2 s at tt, and raising
 itl1 and itl2 to 500 does not avoid it), so the VIC curve has 13 points, against the vic
@@ -680,10 +699,27 @@ weights) times the sampler gain.
 | sndr_db, model, 0.55 V sine | 47.37 | 47.48 | 46.95 | 46.73 |
 | model_diff_lsb, model against transistors | 1 | 1 | 1 | 1 |
 
-The comparator's threshold lies within 0.15 uA of zero at every corner, which is the step of
-the climb, so its offset reads +-0.075 uA. The noise estimate is about 18 pA per root Hz
-referred to the input, over a bandwidth set by the preamplifier outputs; the 100 MHz to 10 GHz
-decades carry most of it at tt.
+In that table the comparator's threshold lies within 0.15 uA of zero at every corner, which is
+the step of the climb, so its offset reads +-0.075 uA. Its noise estimate is about 18 pA per
+root Hz referred to the pushed current, over a bandwidth set by the preamplifier outputs; the
+100 MHz to 10 GHz decades carry most of it at tt.
+
+That table is the first drawn core's, with the noise referred to half the residue. With
+the lower-noise comparator, the later latch edge and the logic at 2.0 ns, the clean-clone CI run
+on e227316 (2026-12-23, model and ramp benches, extracted vic, sumnode and comparator) gives:
+
+| | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| cmp_noise, referred to the residue, estimate from .noise (uA rms) | 0.437 | 0.373 | 0.370 | 0.506 |
+| cmp_offset (uA) | +0.225 | +0.075 | +0.075 | +0.225 |
+| cmp_delay at 0.5 uA (ns) | 1.88 | 2.50 | 2.49 | 1.54 |
+| lat_delay after the falling edge (ns) | 4.60 | 6.32 | 7.55 | 3.74 |
+| settle_left, share of the 64-unit step at the latch edge | +0.00019 | -0.00018 | +0.0040 | -0.0010 |
+| sndr_db, model, 0.55 V sine | 47.06 | 47.47 | 47.16 | 46.85 |
+| model_diff_lsb, model against transistors | 1 | 0 | 1 | 1 |
+
+The settle deck adds about 280 s to each characterisation, so a ramp corner now takes 793 to
+847 s with eight runs at a time.
 
 Every ramp code difference is 1 LSB at most. A noiseless copy of the model's equations places
 each ramp input within -0.08 to +1.09 LSB of the bin of its transistor code at the four

@@ -49,7 +49,7 @@ SDC lacks it. Every input is driven by a sky130_fd_sc_hd__buf_2 and every output
 
 | port | constraint | reason |
 |---|---|---|
-| cmp | input delay 12.5 ns min, 23.0 ns max | the latch edge waits up to 7.3 ns after the falling edge for the summing nodes (ss_hot), and the comparator with its SR latch decides within 3 ns of it, leaving 2 ns for the sequencer's setup path |
+| cmp | input delay 12.5 ns min, 23.0 ns max | the latch edge waits up to 7.6 ns after the falling edge for the summing nodes (ss_hot), and the comparator with its SR latch decides within 3 ns of it, leaving 2 ns for the sequencer's setup path |
 | b[7:0], trk_req, cmp_en | output delay 23.0 ns max, 0 min | 2 ns from the clock edge to the pins, set by the transistor converter's ramp (below) |
 | boost | output delay 22.0 ns max, 0 min | 3 ns, because boost only raises the bias current, which settles over its 37 cycles |
 | code[7:0], valid, ready | output delay 12.5 ns max, 0 min | half the period for the SoC |

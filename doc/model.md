@@ -16,11 +16,11 @@ comes from the same logic as in the transistor runs. The ports are the macro's.
 
 | module | file | computes |
 |---|---|---|
-| didsar_clkgen | model/clkgen.sv | trk = trk_req and not pd, lat = cmp_en and clock low and not pd |
+| didsar_clkgen | model/clkgen.sv | trk = trk_req and not pd, lat = cmp_en and clock low and not pd, rising lat_delay_ns after the falling edge |
 | didsar_sampler | model/sampler.sv | tracks vin with sah_tau_ns while trk is high, holds on its falling edge |
 | didsar_vic | model/vic.sv | i_vic = vic_offset_ua + vic_gm_ua_per_v vh + vic_cubic_ua_per_v3 vh^3 |
 | didsar_dac | model/dac.sv | i_dac = dac_base_ua + sum of b[i] dac_weight<i>_ua |
-| didsar_sumnode | model/sumnode.sv | residue = i_vic - i_dac |
+| didsar_sumnode | model/sumnode.sv | residue = i_vic - i_dac(t), the DAC current settling after each step |
 | didsar_comparator | model/comparator.sv | decision on the rising edge of lat, with offset, noise and a delay |
 | didsar_params | model/params.sv | reads the parameter file at time 0, or sets the ideal values |
 
@@ -48,6 +48,16 @@ reads cmp) a decision still regenerating is dropped and cmp keeps its previous v
 latch holds it. With the ideal values this happens only for |x| below about 1e-23 uA, so it
 matters at corners with a slow comparator and for residues on a code edge.
 
+After each DAC step the summing nodes take up the new DAC current along
+
+    i_dac(t) = i_new + s (i_start - i_new) exp(-(t - t_step) ln(1 / |s|) / t_settle)
+
+with s = settle_left and t_settle the time from the step to the latch edge (12.5 ns plus
+lat_delay_ns less the 2.0 ns logic delay). At the latch edge exactly settle_left of the step is
+still to come, as in the settle bench, and a negative settle_left leaves the node past the new
+current by that share. i_start is the exact node value when the step came, and the value is
+updated every 0.1 ns, half an update off the clock grid.
+
 With ideal blocks one LSB is 2 uA of residue, the conversion gain is 213 LSB/V, and the code is
 floor(213 vh + 127.5), limited to 0 to 255. A zero input is the centre of code 127.
 
@@ -59,14 +69,15 @@ the cycle after the launch edge.
 | instant | what happens in the model |
 |---|---|
 | cycle 9 of the conversion before, and cycle 0 | trk_req high, the sampler tracks |
-| rising edge ending cycle 0 | trk_req falls (sampling instant), cmp_en rises, b is 1000_0000 |
-| falling edge in cycles 1 to 8 | lat rises, the comparator decides on the present residue |
-| rising edge ending cycles 1 to 8 | lat falls, the sequencer reads cmp and sets the next trial |
+| 2.0 ns after the rising edge ending cycle 0 | trk_req falls (sampling instant), cmp_en rises, b is 1000_0000 |
+| lat_delay_ns after the falling edge in cycles 1 to 8 | lat rises, the comparator decides on the present residue |
+| rising edge ending cycles 1 to 8 | lat falls, the sequencer reads cmp and sets the next trial, which reaches the DAC 2.0 ns later |
 | rising edge ending cycle 8 | code loads, valid for one cycle, trk_req rises |
 
-In the transistors the sampling instant is S2 opening, a few gate delays after trk_req falls, and
-the latch edge follows the clock through clkgen. These delays are a fraction of a nanosecond and
-are left out, as is the 0.3 ns bridge of the d_cosim runs.
+The sequencer's b, trk_req and cmp_en reach the blocks 2.0 ns after the clock edge, as the routed
+logic's constraint allows and as the transistor benches drive them. In the transistors the
+sampling instant is S2 opening, a few gate delays after trk_req falls; that fraction of a
+nanosecond is left out.
 
 ## Noise
 
@@ -79,8 +90,8 @@ both sources off, which the sequencer testbench uses.
 
 The characterisation writes one "name = value" a line, with "#" starting a comment. Every key is
 required, and the model stops (non-zero exit) on a missing, repeated, unknown or non-numeric key,
-on a line without "=", and on a time constant or capacitance that is not positive or a noise that
-is negative.
+on a line without "=", on a time constant or capacitance that is not positive, a noise or latch
+delay that is negative, and a settle_left outside -1 to 1.
 
 | key | meaning | ideal |
 |---|---|---|
@@ -95,9 +106,11 @@ is negative.
 | dac_base_ua | minus half the sum of the weights | -255 |
 | dac_weight0_ua to dac_weight7_ua | residue drop when bit i is set | 2, 4, 8 to 256 |
 | cmp_offset_ua | input current that balances the decision | 0 |
-| cmp_noise_ua | input-referred rms noise, an estimate from .noise | 0.1 |
+| cmp_noise_ua | rms noise referred to the residue, an estimate from .noise | 0.1 |
 | cmp_delay_ns | latch edge to cmp at 0.5 uA | 2 |
 | cmp_tau_ns | regeneration time constant | 0.2 |
+| settle_left | share of a DAC step still to come at the latch edge, negative past it (-1 to 1) | 0 |
+| lat_delay_ns | falling clock edge to the latch edge | 0 |
 
 ## Runner
 
@@ -180,6 +193,11 @@ included. `make linearity PARAMS=ideal` took 50 s for the four corners and `make
 PARAMS=ideal` 21 s for its 17 sines.
 
 ## Records with parameters from the block benches
+
+These records predate the comparator's noise redesign, the model's settling and latch delay, and
+the referral of the comparator noise to the residue: their cmp_noise_ua is half the residue's.
+They were not made again; the model bench's sine at each corner of the clean-clone CI run on
+e227316 is in the design notes (Model).
 
 `make linearity` on 2026-12-22 (15:09 to 15:16 UTC, commit cdc37b4, 7 minutes on one core), with
 the parameters that the model bench measured at each corner on the extracted vic, sumnode and

@@ -11,11 +11,12 @@ didsar sine with decision noise: the sine bench with a seeded current between th
 .include benches/fixtures.inc
 
 * DECISION NOISE
-* One Gaussian draw a bit cycle between the summing nodes, changed with the DAC step, so each
-* latch edge sees a draw of its own. The draw moves the residue by twice its value, so its rms
-* is half the residue-referred estimate from .noise (model bench at tt). The signoff header's
-* seed fixes the draws.
+* One Gaussian draw a bit cycle between the summing nodes, changed at each rising clock edge,
+* so each latch edge sees a draw of its own. The draw moves the residue by twice its value, so
+* its rms is half the residue-referred estimate from .noise (model bench at tt). The signoff
+* header's seed fixes the draws. ngspice's trrandom gives zero throughout when it has a delay,
+* so the draws start at time 0.
 .param noise_ua=0.437
-inoise xdut.xcore.sump xdut.xcore.sumn dc 0 trrandom(2 25n {0.25n + logic_delay} {noise_ua * 0.5e-6} 0)
+inoise xdut.xcore.sump xdut.xcore.sumn dc 0 trrandom(2 25n 0 {noise_ua * 0.5e-6} 0)
 .include benches/sine_body.inc
 .end

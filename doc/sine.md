@@ -65,6 +65,9 @@ the other blocks as schematics. All ran in ngspice 45 as installed on this machi
 | 2026-12-22 | ff_hot | drawn core (extracted vic, sumnode and comparator with the 40 uA preamplifier) | 48.98 | 7.84 | 0.299 | 0.328, 0.76 | 8 to 246 | 0 | met |
 | 2026-12-22 | ss_hot | drawn core, logic at 2.0 ns, latch edge delayed | 47.70 | 7.63 | 0.352 | 0.351, 1.01 | 7 to 248 | 0 | met, under 48 dB |
 | 2026-12-22 | ss_cold | drawn core, logic at 2.0 ns, latch edge delayed | 50.33 | 8.07 | 0.269 | 0.283, 0.54 | 2 to 252 | 0 | met |
+| 2026-12-23 | tt | lower-noise comparator, logic at 2.0 ns, latch delay L=3.3 | 49.12 | 7.87 | 0.300 | 0.300, 0.54 | 6 to 248 | 0 | met |
+| 2026-12-23 | ss_cold | lower-noise comparator, logic at 2.0 ns, latch delay L=3.3 | 50.31 | 8.06 | 0.270 | 0.273, 0.53 | 2 to 252 | 0 | met, 48 dB met |
+| 2026-12-23 | ss_hot | lower-noise comparator, logic at 2.0 ns, latch delay L=3.3 | 48.64 | 7.79 | 0.316 | 0.317, 0.55 | 7 to 248 | 0 | met, 48 dB met |
 
 The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked
 the comparator's sink gates at every latch edge and the two shunt loops recovered unequally, by
@@ -95,3 +98,13 @@ as close to their line as an ideal quantiser's. At ss_hot they miss it by 0.35 L
 LSB at worst, which we put down to the residue still settling at the latch edge (1.24 uA after a
 64-unit step in the settle bench), and the record reads 0.3 dB under the 48 dB that we aim for
 there.
+
+The three rows of 2026-12-23 are the design of this tree: the lower-noise comparator with its
+preamplifier output capacitors, the latch delay with L=3.3, which leaves 0.43 uA of the 64-unit
+step at ss_hot in the settle bench, and the sequencer's outputs at 2.0 ns (`signoff sim
+benches/records.toml sine --corner tt,ss_cold,ss_hot -j 3`, commit 4b8e09e, extracted vic,
+sumnode and comparator). Each took about 29 minutes of wall time on one thread, with the
+clean-clone CI run sharing the machine for part of it. At ss_hot the codes now sit within 0.32
+LSB rms and 0.55 LSB at worst of their line against the held value, as an ideal quantiser's do,
+and the record reads 48.64 dB against the 48 dB aim.
+

@@ -779,3 +779,15 @@ characterising and is not part of the project.
   which extraction renumbers and splits. It now runs the converter with 0 V probes in the source
   and VIC branches of each node (didsar_probed in the fixtures) and reads the same bias error at
   tt (0.0106 against 0.0100 LSB).
+- **Seeded noise that stayed at zero.** The first noise sine put a trrandom current between the
+  summing nodes with a delay of 2.25 ns, so that each draw would start with the DAC step. ngspice
+  45 then gives zero throughout (checked in a two-resistor deck: 0 A rms with the delay, the set
+  sigma without it), and the record came out identical to the noiseless one. The draws now start
+  at time 0 and change at each rising clock edge, 2 ns before the DAC step and 16 ns or more
+  before the latch edge.
+- **Shunt loops in differential mode (open).** The stability bench drives vsum, which both shunt
+  loops share, so it reads their common-mode margin. An exploration deck of the comparator's
+  noise work read the differential margin 5 to 8 degrees lower, and with a W=32 preamplifier
+  pair 41 degrees against 50.6. No bench reads the differential margin yet; the settle bench's
+  differential steps settle as nearly a single pole of 3.3 ns at ss_hot (0.32 to 0.52 % left of
+  every step), which shows no sign of a poorly damped loop.

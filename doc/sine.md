@@ -68,6 +68,7 @@ the other blocks as schematics. All ran in ngspice 45 as installed on this machi
 | 2026-12-23 | tt | lower-noise comparator, logic at 2.0 ns, latch delay L=3.3 | 49.12 | 7.87 | 0.300 | 0.300, 0.54 | 6 to 248 | 0 | met |
 | 2026-12-23 | ss_cold | lower-noise comparator, logic at 2.0 ns, latch delay L=3.3 | 50.31 | 8.06 | 0.270 | 0.273, 0.53 | 2 to 252 | 0 | met, 48 dB met |
 | 2026-12-23 | ss_hot | lower-noise comparator, logic at 2.0 ns, latch delay L=3.3 | 48.64 | 7.79 | 0.316 | 0.317, 0.55 | 7 to 248 | 0 | met, 48 dB met |
+| 2026-12-23 | tt | as above, with 0.437 uA rms of seeded decision noise (sine_noise) | 48.04 | 7.69 | 0.340 | 0.345, 0.70 | 6 to 248 | 0 | met |
 
 The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked
 the comparator's sink gates at every latch edge and the two shunt loops recovered unequally, by
@@ -107,4 +108,24 @@ sumnode and comparator). Each took about 29 minutes of wall time on one thread, 
 clean-clone CI run sharing the machine for part of it. At ss_hot the codes now sit within 0.32
 LSB rms and 0.55 LSB at worst of their line against the held value, as an ideal quantiser's do,
 and the record reads 48.64 dB against the 48 dB aim.
+
+## Decision noise in the transistors and in the model
+
+ngspice's devices are silent in transient, so the sine_noise bench (benches/sine_noise.sp,
+`signoff sim benches/records.toml sine_noise --corner tt`, commit ea85676) adds the noise that
+the model puts at the decision: a seeded Gaussian current between the summing nodes, one draw a
+bit cycle, of 0.2185 uA rms, which moves the residue by 0.437 uA rms, the model bench's .noise
+estimate at tt. Both runs below use the parameters or the circuits of the same tree at tt.
+
+| | noiseless | with 0.437 uA rms | noise added in quadrature |
+|---|---|---|---|
+| transistors, 64 conversions, 0.58 V at 1.9375 MHz (SNDR, rms error from the held line) | 49.12 dB, 0.300 LSB | 48.04 dB, 0.345 LSB | 0.17 LSB |
+| model, 1024 conversions, 0.55 V at 1.996 MHz (SNDR, rms error from the SNDR) | 48.92 dB | 47.06 dB | 0.21 LSB |
+
+The injected noise is 0.22 LSB rms at the decision. The model adds 0.21 LSB to its error and the
+transistors 0.17 LSB, which with 64 conversions lies within the record's own spread (the rms of 64
+samples is known to about 9 %), so the model puts the noise where the transistors take it and
+does not understate it. The model's figures are from `tclsh tools/model.tcl sine` on the tt
+parameters of the clean-clone CI run on e227316, once as measured and once with cmp_noise_ua set
+to 0. The transistor run took about 30 minutes of wall time on one thread.
 

@@ -253,9 +253,9 @@ three blocks' values files).
 ### Outside CI
 
 The transistor sine converts a 1.9375 MHz sine of 0.58 V peak, 64 conversions at 4 MS/s, on the
-whole macro (Transistor sine notes, `make sine CORNER=...`, 2026-12-22). ngspice's devices are
-silent in transient, so these records hold quantisation, distortion and settling, and no device
-noise. With 64 samples an ideal quantiser reads 48.5 to 51.3 dB.
+whole macro (Transistor sine notes, `make sine CORNER=...`, 2026-12-22 and 2026-12-23). ngspice's
+devices are silent in transient, so these records hold quantisation, distortion and settling, and
+no device noise, except the last row, which injects the model's noise estimate. With 64 samples an ideal quantiser reads 48.5 to 51.3 dB.
 
 | corner | netlists | SNDR (dB) | ENOB |
 |---|---|---|---|
@@ -263,6 +263,10 @@ noise. With 64 samples an ideal quantiser reads 48.5 to 51.3 dB.
 | ss_cold | schematic | 49.44 | 7.92 |
 | ff_hot | schematic | 48.72 | 7.80 |
 | ff_hot | extracted vic, sumnode and comparator | 48.98 | 7.84 |
+| tt | extracted, lower-noise comparator, logic at 2.0 ns, later latch edge (2026-12-23) | 49.12 | 7.87 |
+| ss_cold | the same | 50.31 | 8.06 |
+| ss_hot | the same | 48.64 | 7.79 |
+| tt | the same, with 0.437 uA rms of seeded decision noise between the summing nodes | 48.04 | 7.69 |
 
 Each block's shortest bench ran once on the schematic at the eight crossings that the
 specification's ranges allow, and the ramp at the three that looked worst (Crossing corners notes,

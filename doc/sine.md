@@ -103,7 +103,7 @@ there.
 The three rows of 2026-12-23 are the design of this tree: the lower-noise comparator with its
 preamplifier output capacitors, the latch delay with L=3.3, which leaves 0.43 uA of the 64-unit
 step at ss_hot in the settle bench, and the sequencer's outputs at 2.0 ns (`signoff sim
-benches/records.toml sine --corner tt,ss_cold,ss_hot -j 3`, commit 4b8e09e, extracted vic,
+benches/records.toml sine --corner tt,ss_cold,ss_hot -j 3`, circuits and decks of commit e227316, extracted vic,
 sumnode and comparator). Each took about 29 minutes of wall time on one thread, with the
 clean-clone CI run sharing the machine for part of it. At ss_hot the codes now sit within 0.32
 LSB rms and 0.55 LSB at worst of their line against the held value, as an ideal quantiser's do,

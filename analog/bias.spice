@@ -1,4 +1,4 @@
-.subckt bias iref pd boost vbp vbpc vbn vbnc vbcmp vsum vdd vss
+.subckt bias iref pd boost vbp vbpc vbn vbcmp vsum vdd vss
 
 * CONTROL
 xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long, low leakage in power-down
@@ -72,12 +72,6 @@ xnr0 s0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 mult=20 ad=0.55 as=
 xnc0 vbn vbpc s0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 mult=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ W/L 16: VIC tail is 16 x at L=1
 xoffn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ off rail in power-down
-
-* NMOS CASCODE GATE
-xnr1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=20 mult=20 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 20 uA
-xnc1 vbnc vbpc s1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=20 mult=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ W/L 1: about vbn + 0.3 V
-xoffnc vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR BIAS
 xnr2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=5.2 m=10 mult=10 ad=0.55 as=0.55 pd=4.38 ps=4.38   $ 10 uA

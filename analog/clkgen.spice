@@ -1,4 +1,4 @@
-.subckt clkgen clk pd trk_req cmp_en trk trkb bp bpb lat latb vdd vss
+.subckt clkgen clk pd trk_req cmp_en trk trkb bp bpb lat vdd vss
 
 * CLOCK GATE
 * The pd PMOS sits at the rail so that the clock input sees a discharged stack in power-down.
@@ -24,15 +24,11 @@ xlate_sq_p clk_late late_a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=
 xlat_nand_n1 lat_n cmp_en lat_x vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three at three times the width
 xlat_nand_n2 lat_x clk_low lat_y vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three at three times the width
 xlat_nand_n3 lat_y clk_late vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three at three times the width
-xlat_nand_p1 lat_n cmp_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the lat predrivers
-xlat_nand_p2 lat_n clk_low vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the lat predrivers
-xlat_nand_p3 lat_n clk_late vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the lat predrivers
+xlat_nand_p1 lat_n cmp_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the lat driver
+xlat_nand_p2 lat_n clk_low vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the lat driver
+xlat_nand_p3 lat_n clk_late vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the lat driver
 xlat_drv_n lat lat_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 ns edge into 40 fF
 xlat_drv_p lat lat_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 ns edge into 40 fF
-xlat_mid_n lat_m lat_n vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ fans out to the latb driver
-xlat_mid_p lat_m lat_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fans out to the latb driver
-xlatb_drv_n latb lat_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.2 ns edge into 40 fF
-xlatb_drv_p latb lat_m vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 ns edge into 40 fF
 
 * TRACK REQUEST
 xtrk_nand_n1 trk_q trk_req trk_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair at twice the width

@@ -1,4 +1,4 @@
-.subckt comparator sump sumn vsum lat latb cmp vbcmp vdd vss
+.subckt comparator sump sumn vsum lat cmp vbcmp vdd vss
 
 * SHUNT SINKS
 xsink_p sump gate_p vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.95 mS at Ib: more gate swing per uA of residue than W=10, so the preamplifier's noise and offset count for less, and the preamplifier tail gets 0.1 V more

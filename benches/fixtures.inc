@@ -27,15 +27,15 @@ xm2 iref m1 vsup vsup sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * reference input, which closes the shunt loops from outside.
 .subckt front inp inn clk pd iref boost trk_req cmp_en b7 b6 b5 b4 b3 b2 b1 b0 cmp sump sumn
 + vdd vss
-xbias iref pd boost vbp vbpc vbn vbnc vbcmp vsum vdd vss bias
-xclkgen clk pd trk_req cmp_en trk trkb bp bpb lat latb vdd vss clkgen
+xbias iref pd boost vbp vbpc vbn vbcmp vsum vdd vss bias
+xclkgen clk pd trk_req cmp_en trk trkb bp bpb lat vdd vss clkgen
 xsah inp inn hp hn trk trkb bp bpb vdd vss sah
 xvic hp hn vicp vicn vbn vdd vss vic
 xdac b7 b6 b5 b4 b3 b2 b1 b0 c7 c6 c5 c4 c3 c2 c1 c0 st7 st6 st5 st4 st3 st2 st1 st0
 + sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vbp vbpc vdd vss dac
 xsumnode srcp srcn c7 c6 c5 c4 c3 c2 c1 c0 st7 st6 st5 st4 st3 st2 st1 st0
 + sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vbp vbpc vdd vss sumnode
-xcomparator sump sumn vsumc lat latb cmp vbcmp vdd vss comparator
+xcomparator sump sumn vsumc lat cmp vbcmp vdd vss comparator
 vsumac vsumc vsum dc 0 ac 1
 vsrcp srcp sump 0
 vsrcn srcn sumn 0
@@ -62,14 +62,14 @@ cwc0 c0 vss 10f
 * bootstrap capacitor carries no charge, so its switch stops passing near 1.45 V.
 .subckt front_held hp hn clk pd iref boost trk_req cmp_en b7 b6 b5 b4 b3 b2 b1 b0 cmp sump sumn
 + vdd vss
-xbias iref pd boost vbp vbpc vbn vbnc vbcmp vsum vdd vss bias
-xclkgen clk pd trk_req cmp_en trk trkb bp bpb lat latb vdd vss clkgen
+xbias iref pd boost vbp vbpc vbn vbcmp vsum vdd vss bias
+xclkgen clk pd trk_req cmp_en trk trkb bp bpb lat vdd vss clkgen
 xvic hp hn vicp vicn vbn vdd vss vic
 xdac b7 b6 b5 b4 b3 b2 b1 b0 c7 c6 c5 c4 c3 c2 c1 c0 st7 st6 st5 st4 st3 st2 st1 st0
 + sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vbp vbpc vdd vss dac
 xsumnode srcp srcn c7 c6 c5 c4 c3 c2 c1 c0 st7 st6 st5 st4 st3 st2 st1 st0
 + sb7 sb6 sb5 sb4 sb3 sb2 sb1 sb0 vbp vbpc vdd vss sumnode
-xcomparator sump sumn vsum lat latb cmp vbcmp vdd vss comparator
+xcomparator sump sumn vsum lat cmp vbcmp vdd vss comparator
 vsrcp srcp sump 0
 vsrcn srcn sumn 0
 vvicp sump vicp 0

@@ -520,7 +520,6 @@ set y [row n $xb $b_width [expr {$y - 3.0}] 0.6 $input_units \
 to_edge lat [expr {$y - 0.5}]
 set y [row n $xb $b_width [expr {$y - 1.0}] 0.5 $tail_units \
     {common switch vss} {vbcmp lat}]
-pin metal2 latb [expr {$right_edge - 0.5}] [expr {$y - 0.7}] $right_edge [expr {$y - 0.3}]
 set latch_bottom $y
 
 # LOOP COLUMN

@@ -45,8 +45,9 @@ unless stated otherwise.
      - Body effect of the lvt pair scales Rdeg by about 1.19, so a 4.1 kohm Rdeg gives a Gm
        14 % low. At ss_cold an ordinary tail sits at its knee.
      - costs margin, blocks the ramp at ss_cold with a weak tail
-     - Rdeg sized by simulation with body effect (4.03 kohm, for a converter gain of
-       213 LSB/V at tt), tails at W/L 256.
+     - Rdeg sized by simulation with body effect: 4.03 kohm first, then 4.21 kohm with the
+       W=240 L=0.35 pair of DR14 (res_high_po w=1.41 l=17.05, 209 LSB/V at tt). Tails W=256
+       L=1.
      - project rows vic_tail_margin and vic_linearity at every corner; the vic bench also
        prints Gm referred to IREF (199 to 210 uA/V in ``signoff sim`` runs).
    * - DR5
@@ -148,9 +149,11 @@ unless stated otherwise.
      - mult equals m on every kit device that has m (tools/gen_dac.tcl writes both). The
        offset's contributors were read one matched group at a time (design notes, Offset): the
        latch pair on the sink gates (up to 19.5 LSB) and the sinks (up to 7.1 LSB) led. The
-       sinks are W=10 L=1, the error amplifiers run at 80 uA, and the preamplifier's pair,
-       which now takes the sink gates, is nfet_01v8 W=8 L=2. The offset script measures against
-       code 127, the centre for a zero input.
+       sinks became W=10 L=1 and the preamplifier's pair, which takes the sink gates,
+       nfet_01v8 W=8 L=2. The noise redesign of DR20 then set the sizes of the netlist:
+       sinks W=5 L=0.5, error amplifiers at 80 uA with W=8 L=0.25 pairs and W=4 L=0.25
+       mirrors, and a preamplifier pair of nfet_01v8 W=16 L=1. The offset script measures
+       against code 127, the centre for a zero input.
      - offset bench, ten seeds at tt (0 to 4.0 LSB, stretch row offset_untrimmed); dac bench,
        ten seeds at every corner.
    * - DR16
@@ -198,9 +201,11 @@ unless stated otherwise.
        the rest the other, and the difference (up to 25 mV at the gates before the latch
        outputs split) flipped 25 of 128 decisions in 16 saved conversions.
      - blocks the SNDR at ff_hot
-     - A resistor-loaded lvt pair (20 uA) takes the sink gates and the latch sits on its
-       outputs, so the kick lands on two matched nodes. The kick on the sink gates falls to
-       about 11 mV, and the conversion gain falls by about 2.5 % at every corner.
+     - A resistor-loaded pair takes the sink gates and the latch sits on its outputs, so the
+       kick lands on two matched nodes. The kick on the sink gates falls to about 11 mV, and
+       the conversion gain falls by about 2.5 % at every corner. The first pair was lvt at
+       20 uA; after DR15 and DR20 it is nfet_01v8 W=16 L=1 at 50 uA a side into 15 kohm
+       res_high_po loads, with a 4 x 4 um MIM capacitor on each output.
      - transistor sine (``make sine CORNER=...``, outside CI, records in the Transistor sine
        document): 50.0 dB at tt, 49.2 dB at ff_hot, 48.6 dB at ss_cold with seven codes
        clipped, codes within 0.59 LSB of the held value. Ramp at tt and ff_hot (0.463 and

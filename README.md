@@ -18,7 +18,7 @@ with the run that made it.
           ^ trk,bp                     common-mode sources     ^ lat          |
           |                            and steering pairs      |              v
         [clkgen] <-- clk, pd, trk_req, cmp_en -----------------+--------- [seq, SystemVerilog]
-        [bias] <-- iref, pd, boost : vbp vbpc vbn vbnc vbcmp vsum to every block
+        [bias] <-- iref, pd, boost : vbp vbpc vbn vbcmp vsum to every block
 ```
 
 | block | file | what it does |

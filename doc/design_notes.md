@@ -65,6 +65,9 @@ schematic in development decks at the corner named, unless a project bench is na
   wake bench in the sign-off run). The first conversion at 1 us still lands on the settled code
   at every corner, with 0.06 LSB of bias error at most (wake_bias). A boost of the vbr line
   itself, not only of vbp and vbpc, is the next step; it was not tried.
+- **Unused NMOS cascode line.** The bias generator made vbnc from a 20 uA branch of its own,
+  but no block took it. The branch and its power-down switch are gone, which saves 20 uA (36 uW
+  at tt).
 
 ## Summing nodes
 
@@ -479,6 +482,9 @@ reading leaves out.
   for the decision, and 14.6 ns at tt. The stretch row rate_5msps runs at tt only and reads
   0.521 LSB there (clean-clone CI run on e227316); the macro is not meant for 5 MS/s at the slow
   corners with this delay.
+- **Unused latb driver.** clkgen drove latb into 40 fF for a comparator port that nothing
+  inside the comparator used. The driver, its predriver and the port are gone from both blocks,
+  and the comparator's drawing lost its latb pin.
 - **Delay line binning.** The S1 delay jumped between L=0.45 and L=0.5 in the delay inverters,
   which points at model bins. The delay spans 0.31 to 0.57 ns over the corners and the ff -40 C
   crossing, against a 0.3 to 0.6 ns window, so corner runs are repeated after any change there.

@@ -17,6 +17,7 @@ module seq (
   localparam logic [7:0] PARK = 8'b1000_0000;   // MSB trial
   localparam logic [5:0] HOLDOFF = 6'd37;       // cycles from release to ready
   localparam logic [5:0] BOOST_CYCLES = 6'd37;  // boost until ready: vbp settles with 5x the current
+  localparam logic [3:0] RECHARGE = 4'd14;      // launch from idle: 14 recharges, 15 tracks, then cycle 0
 
   // POWER-DOWN SYNCHRONISER
   // Reset is handled as a power-down, so the hold-off and boost also run after reset.
@@ -80,10 +81,14 @@ module seq (
       start_waiting <= ~hold_over & (start | start_waiting);
       valid         <= 1'b0;
 
+      // The clock may have stood still for any time with trk_req high and the bootstrap
+      // capacitor drained. A launch from idle therefore drops trk_req for one cycle to recharge
+      // it and tracks for two before the sample, while a launch from cycle 9 goes straight to
+      // cycle 0.
       if (launch) begin
         busy    <= 1'b1;
-        cycle   <= '0;
-        trk_req <= 1'b1;
+        cycle   <= busy ? 4'd0 : RECHARGE;
+        trk_req <= busy;
         cmp_en  <= 1'b0;
         b       <= PARK;
       end else if (busy) begin
@@ -104,6 +109,7 @@ module seq (
             busy  <= 1'b0;
             cycle <= '0;
           end
+          RECHARGE, RECHARGE + 4'd1: trk_req <= 1'b1;
           default: b <= (b & ~trial) | (cmp ? trial : 8'd0) | (trial >> 1);
         endcase
       end else begin

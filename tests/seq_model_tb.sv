@@ -4,7 +4,8 @@ module seq_model_tb;
 
   localparam real PERIOD = 25.0;
   localparam int  READY_EDGES = 39;      // two synchroniser edges and the 37-cycle hold-off
-  localparam int  VALID_EDGES = 9;       // launch edge to the edge that raises valid
+  localparam int  LEAD_EDGES = 2;        // recharge and tracking cycles of a launch from idle
+  localparam int  VALID_EDGES = 9;       // cycle 0 to the edge that raises valid
   localparam int  CONVERSION_EDGES = 10;
   localparam real LSB_PER_V = 213.0;
   // Ideal blocks give the ideal quantiser's code exactly. Within this much of a transition
@@ -54,14 +55,15 @@ module seq_model_tb;
   endfunction
 
   // EXPECTED CONVERSIONS
-  // Each launch the scenario makes is queued with its valid edge and input; the monitor pops
-  // it when valid is seen, and a valid nobody expected fails.
+  // Each conversion the scenario makes is queued with its valid edge and input, counted from
+  // the edge that starts its cycle 0 (LEAD_EDGES after the launch edge from idle). The monitor
+  // pops it when valid is seen, and a valid nobody expected fails.
   int  expected_edge [$];
   real expected_level [$];
   string expected_case [$];
 
-  function automatic void expect_conversion(int launch, real level, string name);
-    expected_edge.push_back(launch + VALID_EDGES);
+  function automatic void expect_conversion(int first, real level, string name);
+    expected_edge.push_back(first + VALID_EDGES);
     expected_level.push_back(level);
     expected_case.push_back(name);
   endfunction
@@ -154,12 +156,12 @@ module seq_model_tb;
     ready_edge = edges;
   endtask
 
-  // Back-to-back conversions of the levels from a launch edge with start high; each level goes on at cycle 4
-  // of the conversion before, as in the transistor ramp. start falls after the last launch, and
-  // the task ends 1 ns after the idle state is entered.
-  task automatic convert(int launch, string name);
+  // Back-to-back conversions of the levels from the first one's cycle 0 with start high; each
+  // level goes on at cycle 4 of the conversion before, as in the transistor ramp. start falls
+  // after the last launch, and the task ends 1 ns after the idle state is entered.
+  task automatic convert(int first, string name);
     for (int index = 0; index < levels.size(); index++) begin
-      expect_conversion(launch + index * CONVERSION_EDGES, levels[index], $sformatf("%s %0d", name, index));
+      expect_conversion(first + index * CONVERSION_EDGES, levels[index], $sformatf("%s %0d", name, index));
       if (index + 1 == levels.size()) start = 1'b0;
       step(4);
       if (index + 1 < levels.size()) vin = levels[index + 1];
@@ -175,8 +177,8 @@ module seq_model_tb;
     vin = level;
     start = 1'b1;
     wake(name, ready_edge);
-    expect_conversion(ready_edge, level, name);
-    step(VALID_EDGES);
+    expect_conversion(ready_edge + LEAD_EDGES, level, name);
+    step(LEAD_EDGES + VALID_EDGES);
     start = 1'b0;
     step(1);
   endtask
@@ -221,8 +223,8 @@ module seq_model_tb;
         start = 1'b0;
       end
     join
-    expect_conversion(launch, vin, "start during hold-off");
-    step(VALID_EDGES + 1);
+    expect_conversion(launch + LEAD_EDGES, vin, "start during hold-off");
+    step(LEAD_EDGES + VALID_EDGES + 1);
     expect_that(expected_edge.size() == 0, "start during hold-off: no conversion");
 
     // IDLE
@@ -238,7 +240,7 @@ module seq_model_tb;
         levels.push_back((transitions[value] - 127.5 + offsets[offset]) / LSB_PER_V);
     vin = levels[0];
     start = 1'b1;
-    step(1);
+    step(1 + LEAD_EDGES);
     convert(edges, "conversion");
 
     // START IN EVERY IDLE CYCLE
@@ -248,8 +250,8 @@ module seq_model_tb;
       start = 1'b1;
       step(1);
       start = 1'b0;
-      expect_conversion(edges, vin, $sformatf("start in idle cycle %0d", cycle));
-      step(CONVERSION_EDGES);
+      expect_conversion(edges + LEAD_EDGES, vin, $sformatf("start in idle cycle %0d", cycle));
+      step(LEAD_EDGES + CONVERSION_EDGES);
     end
 
     // POWER-DOWN IN EVERY CYCLE OF A CONVERSION
@@ -259,8 +261,8 @@ module seq_model_tb;
         vin = next_mid_code();
         start = 1'b1;
         step(1);
-        expect_conversion(edges, vin, "conversion before power-down");
-        step(cycle);
+        expect_conversion(edges + LEAD_EDGES, vin, "conversion before power-down");
+        step(LEAD_EDGES + cycle);
         sleep_at(low ? 16.5 : 4.0, $sformatf("pd in conversion cycle %0d, %s phase", cycle, phase));
         wake_and_convert(next_mid_code(), $sformatf("wake after pd in conversion cycle %0d, %s phase", cycle, phase));
       end

@@ -8,6 +8,8 @@ module seq_tb;
   localparam int BOOST_CYCLES = 37;
   localparam int CYCLE_LIMIT = 3000;
   localparam int WAKE_LIMIT = 60;
+  localparam int LEAD_LIMIT = 6;
+  localparam realtime STOP_TIME = 2000.0;
 
   // DEVICE UNDER TEST
   logic       clk = 1'b0;
@@ -49,7 +51,8 @@ module seq_tb;
     CONVERSION_CODE, CONVERSION_VALID, CONVERSION_TRACKING, CONVERSION_PARK, CONVERSION_TRIALS,
     START_IGNORED, IDLE_START, STOPPED_CLOCK_PARK, STOPPED_CLOCK_HOLDOFF, STOPPED_CLOCK_BOOST,
     SHORT_PD_PULSE, PD_ABANDONS_CONVERSION, START_DURING_HOLDOFF,
-    READY_PD_BEFORE_EDGE, READY_PD_AFTER_EDGE, CHECK_COUNT
+    READY_PD_BEFORE_EDGE, READY_PD_AFTER_EDGE, LAUNCH_RECHARGE, STOPPED_CLOCK_RELAUNCH,
+    CHECK_COUNT
   } check_id;
 
   int    check_samples [CHECK_COUNT];
@@ -80,6 +83,8 @@ module seq_tb;
       START_DURING_HOLDOFF:   return "start_during_holdoff";
       READY_PD_BEFORE_EDGE:   return "ready_pd_before_edge";
       READY_PD_AFTER_EDGE:    return "ready_pd_after_edge";
+      LAUNCH_RECHARGE:        return "launch_recharge";
+      STOPPED_CLOCK_RELAUNCH: return "stopped_clock_relaunch";
       default:                return "unnamed";
     endcase
   endfunction
@@ -195,6 +200,24 @@ module seq_tb;
                 $sformatf("input %h at %t: valid=%b after cycle 9, %0d pulses",
                           value, $realtime, valid, valid_pulses - pulses_before));
     clean = conversion_errors() == errors_before;
+  endtask
+
+  // LAUNCH FROM IDLE
+  // Entered 1 ns after the edge that sees start with no conversion running, and left 1 ns
+  // after the edge that starts cycle 0: one recharge cycle, then one tracking cycle ahead of
+  // cycle 0.
+  task automatic lead_in(output bit clean);
+    bit recharge;
+    bit tracking;
+
+    recharge = trk_req === 1'b0 && cmp_en === 1'b0 && b === PARK && valid === 1'b0;
+    next_edge();
+    tracking = trk_req === 1'b1 && cmp_en === 1'b0 && b === PARK && valid === 1'b0;
+    next_edge();
+    clean = recharge && tracking;
+    expect_that(LAUNCH_RECHARGE, clean,
+                $sformatf("launch from idle before %t:%s%s", $realtime,
+                          note(!recharge, " no recharge cycle"), note(!tracking, " no tracking cycle")));
   endtask
 
   // IDLE
@@ -325,6 +348,10 @@ module seq_tb;
     bit launched;
     int pulses;
     int edges_before;
+    int lead;
+    int tracking;
+    bit sampled;
+    string pattern;
     logic [7:0] codes [$];
 
     $timeformat(-9, 1, " ns", 0);
@@ -357,12 +384,14 @@ module seq_tb;
     end
     start = 1'b1;
     next_edge();
+    lead_in(clean);
     for (int n = 0; n < codes.size(); n++)
       convert(codes[n], 1'b1, n < codes.size() - 1, clean);
 
     // START DURING A CONVERSION
     start = 1'b1;
     next_edge();
+    lead_in(clean);
     convert(8'h3C, 1'b1, 1'b0, clean);
     pulses = valid_pulses;
     launched = 1'b0;
@@ -381,14 +410,51 @@ module seq_tb;
       repeat (phase) next_edge();
       start = 1'b1;
       next_edge();
-      seen = trk_req === 1'b1 && cmp_en === 1'b0 && b === PARK;
+      lead_in(seen);
+      seen = seen && trk_req === 1'b1 && cmp_en === 1'b0 && b === PARK;
       value = $random(seed);
       convert(value[7:0], 1'b0, 1'b0, clean);
       expect_that(IDLE_START, seen && clean,
                   $sformatf("start %0d cycles after a recharge cycle, edge at %t: %s%s",
                             phase + 1, $realtime, note(seen, "conversion wrong"),
-                            note(!seen, "no cycle 0 at that edge")));
+                            note(!seen, "no recharge, tracking and cycle 0 from that edge")));
     end
+
+    // CLOCK STOPPED IN IDLE
+    // The clock stops in a tracking cycle with pd low, and start rises before it runs again.
+    // The launch must recharge for one cycle and track for at least one before the sampling
+    // edge, where cmp_en rises.
+    wait_recharge();
+    next_edge();
+    seen = ready === 1'b1 && trk_req === 1'b1 && cmp_en === 1'b0 && valid === 1'b0;
+    input_code = 8'h4B;
+    pulses = valid_pulses;
+    clock_on = 1'b0;
+    #(STOP_TIME);
+    seen = seen && ready === 1'b1 && trk_req === 1'b1;
+    start = 1'b1;
+    clock_on = 1'b1;
+
+    lead = 0;
+    tracking = 0;
+    sampled = 1'b0;
+    pattern = "";
+    while (!sampled && lead < LEAD_LIMIT) begin
+      next_edge();
+      start = 1'b0;
+      lead++;
+      pattern = $sformatf("%s %b", pattern, trk_req);
+      sampled = cmp_en === 1'b1;
+      if (lead == 1) seen = seen && trk_req === 1'b0 && cmp_en === 1'b0;
+      else if (!sampled) tracking += trk_req === 1'b1;
+    end
+    seen = seen && sampled && trk_req === 1'b0 && tracking == lead - 2;
+    repeat (8) next_edge();
+    expect_that(STOPPED_CLOCK_RELAUNCH,
+                seen && tracking >= 1 && valid === 1'b1 && code === 8'h4B && valid_pulses == pulses + 1,
+                $sformatf("trk_req after each edge from the restart to the sampling edge:%s, then valid=%b code=%h at %t",
+                          pattern, valid, code, $realtime));
+    next_edge();
 
     // POWER-DOWN WITH THE CLOCK STOPPED
     // The clock stops in cycle 9, where valid, trk_req and ready are high and code is loaded.
@@ -396,7 +462,7 @@ module seq_tb;
     next_edge();
     start = 1'b0;
     input_code = 8'hA5;
-    repeat (9) next_edge();
+    repeat (11) next_edge();
     seen = valid === 1'b1 && ready === 1'b1 && trk_req === 1'b1 && code === 8'hA5;
     clock_on = 1'b0;
     #30;
@@ -420,11 +486,11 @@ module seq_tb;
         clock_on = 1'b1;
       end
     join
-    seen = trk_req === 1'b1 && cmp_en === 1'b0;
+    lead_in(seen);
     convert(8'h96, 1'b0, 1'b0, clean);
     expect_that(STOPPED_CLOCK_HOLDOFF, wake_in_time() && seen && clean,
                 $sformatf("%s%s", wake_summary(),
-                          note(!seen, ", no cycle 0 at the end of the hold-off"),
+                          note(!seen, ", no recharge and tracking cycle at the end of the hold-off"),
                           note(seen && !clean, ", first conversion wrong")));
     expect_that(STOPPED_CLOCK_BOOST, wake_boosted() && wake_release_edge == 2, wake_summary());
 
@@ -443,6 +509,7 @@ module seq_tb;
     // The first conversion loads code, so the clear is visible.
     start = 1'b1;
     next_edge();
+    lead_in(clean);
     convert(8'hC3, 1'b1, 1'b1, clean);
     start = 1'b0;
     input_code = 8'h5A;
@@ -473,11 +540,11 @@ module seq_tb;
         #1 start = 1'b0;
       end
     join
-    seen = trk_req === 1'b1 && cmp_en === 1'b0;
+    lead_in(seen);
     convert(8'h69, 1'b0, 1'b0, clean);
     expect_that(START_DURING_HOLDOFF, wake_in_time() && seen && clean,
                 $sformatf("%s%s", wake_summary(),
-                          note(!seen, ", no cycle 0 at the end of the hold-off"),
+                          note(!seen, ", no recharge and tracking cycle at the end of the hold-off"),
                           note(seen && !clean, ", conversion wrong")));
 
     // READY AFTER A PD FALL NEAR AN EDGE

@@ -73,11 +73,12 @@ module model_tb;
     end
   endtask
 
-  // The ramp starts when ready rises, one cycle before the first sampling instant, and
-  // crosses its span in exactly the record.
+  // The ramp starts at the first conversion's cycle 0, two cycles after ready rises and one
+  // before the first sampling instant, and crosses its span in exactly the record.
   task automatic run_ramp();
     vin = -span;
     @(posedge ready);
+    repeat (2) @(posedge clk);
     ramp_start = $realtime;
     #(step / 2);
     forever begin

@@ -16,9 +16,10 @@ vdd vdd 0 {vdd}
 vsup vsup 0 {vdd}
 xiref iref vsup 0 iref_source
 
-* Reset ends before the second clock edge, start waits for the hold-off, and four
-* conversions follow, of -0.375, +0.125, -0.125 and +0.375 LSB at 213 LSB/V. Their mean code
-* less 127 resolves the offset to a quarter LSB, where a zero input alone resolves one LSB.
+* Reset ends before the second clock edge, start waits for the hold-off and the launch's
+* recharge and tracking cycles, and four conversions follow, of -0.375, +0.125, -0.125 and
+* +0.375 LSB at 213 LSB/V. Their mean code less 127 resolves the offset to a quarter LSB,
+* where a zero input alone resolves one LSB.
 vclk clkin 0 pulse(0 {vdd} 0 0.5n 0.5n 12n 25n)
 rclk clkin clk 50
 vrst rstin 0 pwl(0 0 12.5n 0 13n {vdd})
@@ -27,7 +28,7 @@ vpd pdin 0 0
 rpd pdin pd 50
 vstart startin 0 {vdd}
 rstart startin start 50
-.param t0={39*25n}
+.param t0={41*25n}
 .param d0={-0.375/213}
 .param d1={0.125/213}
 .param d2={-0.125/213}
@@ -52,7 +53,7 @@ ccode0 code0 0 5f
 cvalid valid 0 5f
 cready ready 0 5f
 
-.tran 0.5n 2000n
+.tran 0.5n 2050n
 
 .control
 save v(vdd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

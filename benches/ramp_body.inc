@@ -22,10 +22,11 @@
 .param v15=0.591549
 
 * TIMING
-* Reset ends before the second clock edge. The first conversion starts when the wake
-* hold-off ends, 39 edges later, and each input changes in cycle 4 of the conversion before.
+* Reset ends before the second clock edge. The launch at the end of the wake hold-off, 39
+* edges later, spends a recharge and a tracking cycle, so the first conversion's cycle 0
+* starts at edge 41. Each input changes in cycle 4 of the conversion before.
 .param edge=0.5n
-.param t0={39*period}
+.param t0={41*period}
 vperiod period 0 {period}
 
 vdd vdd 0 {vdd}
@@ -89,8 +90,8 @@ ccode0 code0 0 5f
 cvalid valid 0 5f
 cready ready 0 5f
 
-* 199 cycles: the hold-off and sixteen conversions
-.tran 0.5n {199*period}
+* 201 cycles: the hold-off, the launch and sixteen conversions
+.tran 0.5n {201*period}
 
 .control
 save v(period) v(dp) v(dn) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) v(vdd) v(xdut.xcore.sump) v(xdut.xcore.sumn)
@@ -98,7 +99,7 @@ run
 
 let period = v(period)[0]
 let half = v(vdd)[0] / 2
-let t0 = 39 * period
+let t0 = 41 * period
 echo "# differential input (V), code bits MSB first (V)" > ramp_codes.txt
 let k = 0
 let good = 0
@@ -132,7 +133,7 @@ end
 * POWER
 * Macro supply only: the reference mirror and the input sources have their own supplies.
 let tstart = t0
-let tstop = 199 * period
+let tstop = 201 * period
 meas tran idd avg i(vdd) from=$&tstart to=$&tstop
 let power_mw = -idd * v(vdd)[0] * 1e3
 if good = 16

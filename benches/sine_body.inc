@@ -6,16 +6,19 @@
 * INPUT
 * 31 cycles in 64 conversions (1.9375 MHz at 4 MS/s), 0.58 V peak differential around 1.2 V.
 * The samples fall on a 5.625 degree grid of phases, and the phase keeps every one of them
-* about 2.8 degrees off the zero crossings, where the input sits on a code edge.
+* about 2.8 degrees off the zero crossings, where the input sits on a code edge. The sine is
+* delayed by the launch's two cycles, so every sample keeps its phase.
 .param fin=1.9375e6
 .param peak=0.58
 .param phase=3
 
 * TIMING
-* Reset ends before the second clock edge, and the first conversion starts when the wake
-* hold-off ends, 39 edges later. Conversions run back to back, 10 cycles each.
+* Reset ends before the second clock edge. The launch at the end of the wake hold-off, 39
+* edges later, spends a recharge and a tracking cycle, so the first conversion's cycle 0
+* starts at edge 41. Conversions run back to back, 10 cycles each.
 .param edge=0.5n
-.param t0={39*period}
+.param lead={2*period}
+.param t0={41*period}
 vperiod period 0 {period}
 
 vdd vdd 0 {vdd}
@@ -31,8 +34,8 @@ rpd pdin pd 50
 vstart startin 0 {vdd}
 rstart startin start 50
 
-vinp dp 0 sin(1.2 {peak/2} {fin} 0 0 {phase})
-vinn dn 0 sin(1.2 {-peak/2} {fin} 0 0 {phase})
+vinp dp 0 sin(1.2 {peak/2} {fin} {lead} 0 {phase})
+vinn dn 0 sin(1.2 {-peak/2} {fin} {lead} 0 {phase})
 rinp dp inp 1k
 rinn dn inn 1k
 
@@ -48,8 +51,8 @@ ccode1 code1 0 5f
 ccode0 code0 0 5f
 cvalid valid 0 5f
 
-* 679 cycles: the hold-off and 64 conversions
-.tran 0.5n {679*period}
+* 681 cycles: the hold-off, the launch and 64 conversions
+.tran 0.5n {681*period}
 
 .control
 save v(period) v(vdd) v(dp) v(dn) v(xdut.xcore.hp) v(xdut.xcore.hn) v(valid)
@@ -60,7 +63,7 @@ run
 * The input is read at the sampling instant, the held value in the first bit cycle.
 let period = v(period)[0]
 let half = v(vdd)[0] / 2
-let t0 = 39 * period
+let t0 = 41 * period
 echo "# differential input (V), held differential (V), code bits MSB first (V)" > sine_codes.txt
 let k = 0
 let good = 0

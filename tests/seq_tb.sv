@@ -454,6 +454,8 @@ module seq_tb;
                 seen && tracking >= 1 && valid === 1'b1 && code === 8'h4B && valid_pulses == pulses + 1,
                 $sformatf("trk_req after each edge from the restart to the sampling edge:%s, then valid=%b code=%h at %t",
                           pattern, valid, code, $realtime));
+    // The launch edge is the first of the lead edges, and the sampling edge the last.
+    $display("launch from idle: valid rises %0d cycles after the edge that sees start", lead - 1 + 8);
     next_edge();
 
     // POWER-DOWN WITH THE CLOCK STOPPED

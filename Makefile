@@ -47,7 +47,7 @@ bench: build
 CROSSINGS := ff_low_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ff_hot_rc_high
 JOBS ?= 4
 crossings: build
-	signoff sim benches/records.toml vic sah sah_idle dac sumnode comparator stability pd \
+	signoff sim benches/records.toml vic sah sah_idle sah_relaunch dac sumnode comparator stability pd \
 	  --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 # Transistor sine, outside CI: about 30 CPU minutes a corner on the drawn core

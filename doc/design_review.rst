@@ -222,6 +222,20 @@ unless stated otherwise.
        noise_referral (2.00, 1.98 to 2.02), both from the model bench; sndr_model 46.85 to
        47.47 dB (clean-clone CI run on e227316, extracted comparator). The target of 0.5 uA
        is missed at ff_hot by 0.006 uA.
+   * - DR21
+     - While idle, trk_req fell one cycle in ten, counted in clock edges, to recharge the
+       bootstrap capacitor. With the clock stopped and pd low nothing recharged it, and after a
+       stop longer than its drain time a start launched at the first edge and sampled at the
+       second with S1 off, so the first code of a burst belonged to an old input.
+     - the first result of a burst can be wrong with nothing to flag it
+     - A launch from idle, and the one at the end of the hold-off, drops trk_req for one cycle
+       and then tracks for two before the sampling edge. The first conversion from idle takes
+       11 cycles from the edge that samples start to valid, and back-to-back conversions keep
+       their ten.
+     - sequencer testbench checks stopped_clock_relaunch (clock stopped in idle with pd low,
+       then a start) and launch_recharge (every launch from idle); project row
+       sah_after_relaunch from the sah_relaunch bench, one recharge cycle from drained
+       capacitors: 0.0045, 0.0036 and 0.0038 LSB at tt, ss_cold and ss_hot (at most 0.1).
    * - DR22
      - Every converter deck modelled the sequencer's outputs 0.3 ns after the clock, while the
        routed sequencer drives them up to 1.76 ns after it and its constraint allows 2.0 ns. A

@@ -20,7 +20,8 @@ latch read the decision and an SR latch holds it.
 A SystemVerilog sequencer runs the search from the MSB down, one bit per 40 MHz cycle. It parks the
 DAC at the MSB trial (1000_0000) while the sampler tracks, so the residue on either node stays
 within 128 uA for any input inside full scale. Ten cycles make a conversion: tracking, eight bit
-decisions and a spare cycle in which the sampler tracks again.
+decisions and a spare cycle in which the sampler tracks again. A conversion launched from idle
+first spends one cycle recharging the sampler's bootstrap capacitor and one tracking.
 
 One code step is 2 uA of differential residue, and the nominal transfer is
 
@@ -75,11 +76,13 @@ runs the converter at 5 MS/s from a 50 MHz clock at tt alone, and the logic flow
 
 ## Timing
 
-A conversion takes ten cycles of 25 ns, counted from the rising edge that launches it.
+Back to back, a conversion takes ten cycles of 25 ns, counted from the rising edge that launches
+it at the end of cycle 9 of the conversion before. A launch from idle adds two cycles ahead of
+cycle 0 (below).
 
 | instant | what happens |
 |---|---|
-| launch edge | start and ready are high and the sequencer is idle or in cycle 9; trk_req is high and the DAC parks at 1000_0000 |
+| launch edge | start and ready are high in cycle 9, or two cycles after a launch from idle; cycle 0 begins, trk_req is high and the DAC parks at 1000_0000 |
 | cycle 9 of the conversion before, and cycle 0 | the sampler tracks, 50 ns back to back |
 | rising edge ending cycle 0 | trk_req falls; the sampling instant is the opening of the bottom-plate switch, which clkgen opens 0.3 to 0.6 ns before the input switch |
 | cycles 1 to 8 | one bit a cycle from the MSB: the sequencer sets the trial up to 2.0 ns after the rising edge, the summing nodes settle, clkgen fires the comparator's latch 3.7 to 7.6 ns after the falling edge, and the rising edge that ends the cycle reads the decision and sets the next trial |
@@ -97,15 +100,30 @@ and the decision then reaches the sequencer 2.17 ns or more before the rising ed
 inside the 23.0 ns input delay that its flow is timed with (Sequencer flow notes, Constraints;
 design notes, Summing-node settling).
 
-From idle, a conversion launches at the first rising edge at which start is high. While idle the
-sampler tracks, except for one cycle in ten in which trk_req falls to recharge the bootstrap
-capacitor, so the tracking before an idle launch lasts at least cycle 0.
+While idle the sampler tracks, except for one cycle in ten in which trk_req falls to recharge the
+bootstrap capacitor. The clock may stop with pd low for any time, and trk_req then stays high while
+the capacitor drains. A conversion from idle therefore starts at the first rising edge at which
+start is high by dropping trk_req for one cycle, which recharges the capacitor. The next edge
+raises trk_req again, and the sampler tracks for that cycle and cycle 0 (50 ns, as back to back)
+before the sampling edge. The launch at the end of the wake hold-off does the same.
+
+| latency, from the rising edge that samples start to the edge that raises valid | cycles | at 40 MHz |
+|---|---|---|
+| back to back, start sampled at the edge ending cycle 9 | 9 | 225 ns |
+| first conversion from idle or from the end of the hold-off | 11 | 275 ns |
+
+The 11 cycles from idle are printed by seq_tb after the clock has stood still in idle with pd low
+(seq bench, `signoff sim signoff/didsar.toml seq --corner tt` at commit 904c8a0), whose
+idle_start check holds the same count for a start in each of the ten idle cycles. The ramp bench
+at tt on the same commit (`signoff sim signoff/didsar.toml ramp --corner tt`) reads its first
+code at edge 50, 11 cycles after the edge that raises ready. The sampler's first sample after one
+recharge cycle from drained bootstrap capacitors is in the design notes (Sequencer timing).
 
 **Wake-up.** pd reaches the sequencer through a two-flop synchroniser, after which a hold-off
 counts 37 cycles. ready is low for 38 rising edges after the release and rises on the 39th, 950 to
 975 ns after the pd edge at 40 MHz in either clock phase. The bias generator's 4x boost on vbp and
-vbpc runs through the whole hold-off. A start that arrives during the hold-off waits, and a
-conversion launches at the edge that raises ready. The specification's wake row converts 1 us
+vbpc runs through the whole hold-off. A start that arrives during the hold-off waits, and the edge
+that raises ready launches it as from idle. The specification's wake row converts 1 us
 after the release and compares the result with the settled code.
 
 **Power-down.** pd sets the synchroniser asynchronously, so even a pulse shorter than a clock

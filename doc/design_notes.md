@@ -500,6 +500,23 @@ reading leaves out.
   any decision error under half an LSB. Every converter and characterisation bench now drives
   the sequencer's outputs logic_delay (2.0 ns, benches/fixtures.inc) after the clock edge,
   mid-rail to mid-rail, and the summing nodes' settling was mended for it (next section).
+- **First code of a burst from a drained sampler.** While idle the sequencer recharged the
+  bootstrap capacitor by dropping trk_req one cycle in ten, counted in clock edges. With the
+  clock stopped and pd low, trk_req stayed high and nothing recharged the capacitor, which leaks
+  away in milliseconds at 85 C. A start then launched at the first edge and sampled at the
+  second with S1 off, so the first code belonged to the input from before the stop. A launch
+  from idle, and the one at the end of the hold-off, now drops trk_req for one cycle and tracks
+  for two before the sampling edge, as a back-to-back conversion does. The first conversion
+  from idle takes 11 cycles from the edge that samples start to valid instead of 9, and
+  back-to-back conversions keep their ten cycles. The sah_relaunch bench starts with both
+  bootstrap capacitors drained and the held value at the opposite full scale (still 238 LSB
+  from the input when the recharge cycle begins at tt), gives one 25 ns recharge cycle and 50 ns
+  of tracking, and reads the first sample 0.0045 LSB from a normal sample of the same input at
+  tt, 0.0036 at ss_cold and 0.0038 at ss_hot (project row sah_after_relaunch, at most 0.1). The
+  boost is back at the full supply by the end of the recharge cycle at all three corners. A copy
+  of the deck without the recharge cycle, tracking for 100 ns instead, sampled 227 LSB off at tt
+  and 240 LSB off at ss_hot. (`signoff sim signoff/didsar.toml sah_relaunch --corner CORNER` at
+  commit 904c8a0; the copy is not part of the project.)
 
 ## Summing-node settling
 

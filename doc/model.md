@@ -64,7 +64,9 @@ floor(213 vh + 127.5), limited to 0 to 255. A zero input is the centre of code 1
 ## Timing
 
 The clock is 40 MHz and a conversion takes 10 cycles (4 MS/s with start held high). Cycle 0 is
-the cycle after the launch edge.
+the cycle after the launch edge. A launch from idle or at the end of the hold-off puts a recharge
+cycle, with trk_req low, and a tracking cycle ahead of cycle 0, which the model's sampler sees
+as one more sample and a fresh track.
 
 | instant | what happens in the model |
 |---|---|
@@ -158,8 +160,9 @@ either neighbour is accepted. It checks:
 
 - 293 back-to-back conversions: the 16 ramp inputs, 200 seeded random levels from -0.65 to
   +0.65 V, and levels on eleven transitions and at 0.0005, 0.002 and 0.3 LSB on both sides;
-- valid one cycle wide at the ninth edge after each launch, no valid without a launch, and code
-  changing only with valid or to 0 in power-down;
+- valid one cycle wide at the ninth edge after each launch from cycle 9 and the eleventh after
+  each launch from idle, no valid without a launch, and code changing only with valid or to 0 in
+  power-down;
 - ready low for 38 edges and high on the 39th after each release (two synchroniser edges and the
   37-cycle hold-off), and high through conversions;
 - a start during the hold-off, which launches one conversion at ready, and a start in each of the

@@ -294,6 +294,19 @@ module seq_model_tb;
         wake_and_convert(next_mid_code(), $sformatf("wake after pd in idle cycle %0d, %s phase", cycle, phase));
       end
 
+    // POWER-DOWN IN THE RECHARGE AND TRACKING CYCLES OF A LAUNCH FROM IDLE
+    for (int cycle = 0; cycle < LEAD_EDGES; cycle++)
+      for (int low = 0; low < 2; low++) begin
+        phase = low ? "low" : "high";
+        vin = next_mid_code();
+        start = 1'b1;
+        step(1);
+        expect_conversion(edges + LEAD_EDGES, vin, "launch before power-down");
+        step(cycle);
+        sleep_at(low ? 16.5 : 4.0, $sformatf("pd in lead cycle %0d of a launch, %s phase", cycle, phase));
+        wake_and_convert(next_mid_code(), $sformatf("wake after pd in lead cycle %0d, %s phase", cycle, phase));
+      end
+
     step(2 * CONVERSION_EDGES);
     expect_that(expected_edge.size() == 0, "conversions left without valid at the end");
     $display("%0d passed, %0d failed", passed, failed);

@@ -167,9 +167,9 @@ either neighbour is accepted. It checks:
   37-cycle hold-off), and high through conversions;
 - a start during the hold-off, which launches one conversion at ready, and a start in each of the
   ten idle cycles;
-- pd in both clock phases of every cycle of a conversion, of the hold-off and of the idle count,
-  with ready, valid and code low at once, the conversion abandoned, and a correct conversion
-  after the next wake.
+- pd in both clock phases of every cycle of a conversion, of the hold-off, of the idle count and
+  of the recharge and tracking cycles of a launch from idle, with ready, valid and code low at
+  once, the conversion abandoned, and a correct conversion after the next wake.
 
 tests/seq_bench.sh prints its count of failed checks as failures, and make test runs it.
 

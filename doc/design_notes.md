@@ -624,9 +624,9 @@ configurations (KLayout and Magic DRC, netgen LVS, capacitance extraction).
   now covers both; dropping the rail shields gave p/n pairs unequal neighbours (pre_p to amp_tail
   1.66 against 0.76 fF) and a wrong decision at tt, so the shields stay; parallel pre links
   0.3 um apart coupled 8.2 fF, so they run 1.8 um apart (5.7 fF).
-- **Untrimmed offset wider on the drawn core (open).** The stretch row offset_untrimmed reads
-  6 LSB on the drawn core at tt (sample 7) against 3.25 LSB on the schematic over the same ten
-  seeds. With no mismatch both netlists read 0 LSB, so the drawing adds no systematic offset.
+- **Untrimmed offset wider on the drawn core (first reading).** The stretch row
+  offset_untrimmed reads 6 LSB on the drawn core at tt (sample 7) against 3.25 LSB on the
+  schematic over the same ten seeds. With no mismatch both netlists read 0 LSB, so the drawing adds no systematic offset.
   Over 30 seeds at tt (`signoff sim signoff/didsar.toml offset --corner tt --samples 30`, with
   and without --schematic) the signed offset has a standard deviation of 3.15 LSB on the drawn
   core (worst 7.25 LSB, 5 seeds over 4) and 2.14 LSB on the schematic (worst 4.75 LSB, 3 seeds
@@ -636,6 +636,72 @@ configurations (KLayout and Magic DRC, netgen LVS, capacitance extraction).
   cause is not found: no group-by-group reading was run on the extracted netlist. The row gates
   nothing and stays in signoff/pending. The schematic misses the stretch limit beyond the first
   ten seeds too, so offset trim is what closes it.
+- **Drawn offset against the schematic, device by device (comparator).** The extracted
+  comparator has the schematic's device types and lengths everywhere. It splits these devices
+  into fingers and adds 17 shorted dummies:
+
+  | devices | schematic | extracted |
+  |---|---|---|
+  | sinks xsink_p, xsink_n | W=5 L=0.5 | 2 x W=2.5 |
+  | error amplifier pairs xsense, xref | W=8 L=0.25 | 2 x W=4 |
+  | preamplifier pair xamp_p, xamp_n | W=16 L=1 | 2 x W=8 |
+  | latch pair xinput_p, xinput_n (lvt) | W=4 L=0.5 | 2 x W=2 |
+  | clock device xclock | W=4 L=0.15 | 2 x W=2 |
+  | tails xtail, xamp_tail, xlatch_tail | W=4 L=1, m and mult 8, 10, 8 | 8, 10, 8 separate W=4 |
+  | loads xamp_load | res_high_po 0.69 x 29 | two 0.69 x 14.5 bars in series |
+
+  The kit's continuous models, which signoff loads, are not binned in their mismatch. Each
+  device or finger draws a threshold shift of A/sqrt(W L mult), with A = 3.356 mV um for
+  nfet_01v8, 5.456 for nfet_01v8_lvt and 5.856 for pfet_01v8. Only nfet_01v8 multiplies it by
+  (0.992 + 0.064/L)(0.965 + 0.245/W)(0.999 + 0.056/(W L)). A device split into equal fingers
+  keeps its area's sigma, and its nfet_01v8 fingers add that factor's ratio: 7.1 % for the
+  W=2.5 sink fingers, 5.9 % for W=4, 1.9 % for W=8, and nothing for the lvt and PMOS devices.
+  Two load bars carry two res_high_po heads, which adds 3.6 % to the loads.
+
+  tools/offset_sensitivity.py shifts each device's threshold by 3 mV (a source in its gate) and
+  each resistor by 100 ohm in benches/comparator_offset.sp without mismatch, and adds the
+  shares that the kit's coefficients give. For every seed, the sum of the drawn thresholds
+  times these sensitivities tracks the deck's searched threshold with a correlation of 0.992 on
+  both netlists, so the linear reading covers the comparator's offset. In uA of sink difference at
+  tt, from commit 064be68:
+
+  | group | schematic | extracted |
+  |---|---|---|
+  | sinks, both sides | 3.03 | 3.19 |
+  | preamplifier pair | 1.07 | 1.08 |
+  | load resistors | 0.50 | 0.52 |
+  | latch pair | 0.61 | 0.58 |
+  | latch cross-coupled nfets | 0.33 | 0.24 |
+  | error amplifiers and mirrors | 0.10 | 0.10 |
+  | comparator | 3.33 (1.66 LSB) | 3.47 (1.74 LSB) |
+
+  The drawing thus adds 4 % to the comparator's offset sigma, nearly all of it in the narrow
+  sink fingers. Without mismatch the extracted threshold sits at -0.17 uA, against 0 on the
+  schematic. The comparator_offset deck over seeds 1 to 30 (`signoff sim CONFIG alone
+  --corner tt --samples 30`, with and without --schematic, where CONFIG is a scratch
+  configuration of kind analog that includes signoff/comparator.limits.toml, gives the
+  comparator its layout key, runs the deck as bench alone and holds one stretch row on
+  alone.offset_ua) gives a standard deviation of 4.85 uA on the schematic and 3.55 uA extracted.
+  That is the draw. The schematic's two sinks drew 1.18 and 1.23 times their sigma over these
+  seeds, and the two netlists read a correlation of only 0.11 seed by seed. ngspice hands out
+  the kit's draws in device order, so a seed draws other values wherever the device list
+  differs. This holds for the converter too, where removing devices from an earlier block
+  reshuffles every later one. Seed 8 read 5.25 LSB on the drawn core before 5dc01a9 removed
+  devices from bias and clkgen (signoff/pending), and reads -0.25 LSB after it.
+
+  The offset bench at tt over seeds 1 to 30 on 5dc01a9 (`signoff sim signoff/didsar.toml
+  offset --corner tt --samples 30`) gives a standard deviation of 1.94 LSB on the schematic
+  (worst 6.25 LSB, 1 seed over 4) and 2.32 LSB on the drawn core (worst 5 LSB, 2 over 4). With
+  only the comparator drawn (the same command with --samples 20 on a scratch copy of
+  signoff/didsar.toml without the vic and sumnode layout keys), seeds 1 to 20 give 1.68 LSB
+  (worst 4 LSB). A variance ratio of 1.43 over 30 seeds each is well within the draw. The
+  stretch row's ten seeds read 2.75 LSB on the drawn core. The first reading's 3.15 against
+  2.14 LSB came from the earlier comparator, and was most likely the draw as well.
+
+  We keep the drawing. One W=5 finger per sink would take the 5 % back at the cost of the
+  sinks' common centroid. The comparator alone (1.7 LSB, over 90 % of its variance in the sinks
+  and the preamplifier pair) already exceeds the 1.3 LSB that the budget gives the whole
+  converter, so trim or a larger sink area has to close the untrimmed offset.
 
 
 ## Model

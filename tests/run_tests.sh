@@ -9,7 +9,7 @@ passed=0
 failed=0
 status=0
 for suite in "tclsh $root/tests/test_measure.tcl" "python3 $root/tests/test_sndr.py" "python3 $root/tests/test_spectrum.py" "python3 $root/tests/test_results_table.py" \
-    "python3 $root/tests/test_flow_report.py" "python3 $root/tests/test_datasheet_plots.py" "bash $root/tests/run_seq_tests.sh"; do
+    "python3 $root/tests/test_flow_report.py" "python3 $root/tests/test_datasheet_plots.py" "python3 $root/tests/test_offset_sensitivity.py" "bash $root/tests/run_seq_tests.sh"; do
     output="$($suite 2>&1)" || status=1
     echo "$output"
     while read -r line; do

@@ -40,8 +40,12 @@ def resistor_sigma(w, l):
 def shifted_comparator(cells):
     """The comparator with a 0 V source in every gate and a 1 ohm resistor in every load."""
     lines = cells.replace("\n+", " ").split("\n")
-    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt comparator"))
-    end = next(i for i, line in enumerate(lines) if i > start and line.lower().startswith(".ends"))
+    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt comparator ")), None)
+    if start is None:
+        raise ValueError("no comparator subcircuit in the cell netlist")
+    end = next((i for i, line in enumerate(lines) if i > start and line.lower().startswith(".ends")), None)
+    if end is None:
+        raise ValueError("the comparator subcircuit has no .ends")
     body, shifts = [], []
     for line in lines[start + 1:end]:
         words = line.split("$")[0].split()
@@ -93,6 +97,8 @@ let found = (low + high) / 2
 
 def deck(folder):
     run = open(os.path.join(folder, "run.sp")).read()
+    if ".include cells.spice" not in run or ".control" not in run:
+        raise ValueError(f"{folder}/run.sp is not a comparator_offset deck")
     header, rest = run.split(".include cells.spice", 1)
     bench = rest[:rest.index(".control")]
     cells, shifts = shifted_comparator(open(os.path.join(folder, "cells.spice")).read())

@@ -47,12 +47,12 @@ xdly3_n dly3 dly2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.53 ad=0.174 as=0.174
 xdly3_p dly3 dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.53 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the S1 delay
 xtrk_pre_n trk_n dly3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives both trk drivers
 xtrk_pre_p trk_n dly3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both trk drivers
-* The output drivers take standard-Vt PMOS, because the rising input of an hvt driver coupled its
-* output up to 70 mV over vdd at ff_hot through the gate-drain overlap before the NMOS took over,
-* and the sampler's devices on trkb and bpb then saw 1.97 V. An always-off NMOS on trk_n, which
+* The trkb, bp and bpb drivers take standard-Vt PMOS, because the rising input of an hvt driver
+* coupled its output up to 70 mV over vdd at ff_hot through the gate-drain overlap before the NMOS
+* took over, and the sampler's devices on trkb and bpb then saw 1.97 V. An NMOS on trk_n, which
 * falls as trk_m rises, takes back most of the charge that the trkb driver couples in.
 xtrk_drv_n trk trk_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.2 ns edge into 50 fF
-xtrk_drv_p trk trk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard Vt holds the line through the input edge; W=4 rises as the hvt W=6 did
+xtrk_drv_p trk trk_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stays hvt: a faster trk rise releases the base reset sooner and the base dips further below ground
 xtrk_mid_n trk_m trk_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fans out to the trkb driver
 xtrk_mid_p trk_m trk_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fans out to the trkb driver
 xtrkb_drv_n trkb trk_m vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.2 ns edge into 50 fF

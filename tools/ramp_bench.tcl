@@ -14,9 +14,10 @@ set lines [list \
     ".include [file join $root benches fixtures.inc]" \
     ".model seq_cosim d_cosim simulation=\"[file join $root build cosim seq_cosim.so]\" delay={cosim_delay}" \
     ".param period=25n" \
-    ".include [file join $root benches ramp_body.inc]"]
+    ".include [file join $root benches ramp_body.inc]" \
+    ".include [file join $root benches ramp_sah.inc]"]
 set ramp [spice::run ramp "didsar ramp: 16 conversions at 4 MS/s, 40 MHz clock" $lines]
-foreach name {power_mw sum_min_v sum_max_v} { puts "$name = [spice::figure $ramp $name]" }
+foreach name {power_mw sum_min_v sum_max_v sah_vmax_v} { puts "$name = [spice::figure $ramp $name]" }
 puts [exec tclsh [file join $root tools ramp_post.tcl] [file join $dir ramp_codes.txt]]
 
 # MODEL

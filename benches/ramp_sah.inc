@@ -69,7 +69,7 @@ set sah_devices = ( xclockp -1 sah_baseclock sah_trk sah_vdd sah_vdd
 + xs2dummyn 1 sah_bottomn sah_bpb sah_bottomn sah_vss )
 
 * WORST VOLTAGE
-* Each figure starts below any real value and is checked after the loop, so a missing node
+* A failed let keeps the old value, so every voltage starts at a sentinel, and a missing node
 * leaves the figure unprinted.
 let sah_failed = 0
 let sah_vmax = -1
@@ -91,17 +91,23 @@ while row < rows
   set sah_body = $sah_devices[$&column]
 
   let sah_polarity = $sah_kind
-  let sah_each = vector(5)
-  let sah_each[0] = vecmax(abs($sah_drain - $sah_source))
-  let sah_each[1] = vecmax(abs($sah_gate - $sah_source))
-  let sah_each[2] = vecmax(abs($sah_gate - $sah_drain))
-  let sah_each[3] = vecmax(sah_polarity*($sah_source - $sah_body))
-  let sah_each[4] = vecmax(sah_polarity*($sah_drain - $sah_body))
-  if length(sah_each) <> 5
+  let sah_ds = -1e3
+  let sah_gs = -1e3
+  let sah_gd = -1e3
+  let sah_sb = -1e3
+  let sah_db = -1e3
+  let sah_ds = vecmax(abs($sah_drain - $sah_source))
+  let sah_gs = vecmax(abs($sah_gate - $sah_source))
+  let sah_gd = vecmax(abs($sah_gate - $sah_drain))
+  let sah_sb = vecmax(sah_polarity*($sah_source - $sah_body))
+  let sah_db = vecmax(sah_polarity*($sah_drain - $sah_body))
+  if (sah_ds < -100) | (sah_gs < -100) | (sah_gd < -100) | (sah_sb < -100) | (sah_db < -100)
+    echo "no voltages for $sah_name"
     let sah_failed = sah_failed + 1
   end
-  if vecmax(sah_each) > sah_vmax
-    let sah_vmax = vecmax(sah_each)
+  let sah_device = max(max(max(sah_ds, sah_gs), max(sah_gd, sah_sb)), sah_db)
+  if sah_device > sah_vmax
+    let sah_vmax = sah_device
     set sah_worst = $sah_name
   end
   let row = row + 1

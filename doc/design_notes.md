@@ -78,8 +78,9 @@ schematic in development decks at the corner named, unless a project bench is na
 
 - **Park step out of range at the slow corners (not fixed).** The full-scale ramp's last
   conversion ends at code 253, and the return to 1000_0000 at the end of cycle 8 moves 125
-  units off sump at once. With the present comparator the node falls to 0.917 V at ss_hot and
-  0.937 V at ss_cold about 3.6 ns after that edge (ramp bench, sum_min_v). Three attempts:
+  units off sump at once. On the drawn core with the lower-noise comparator the node falls to
+  0.939 V at ss_hot and 0.963 V at ss_cold about 3.6 ns after that edge (ramp bench, sum_min_v),
+  and the other node peaks at 1.189 and 1.173 V. Four attempts:
   - Returning halfway in cycle 9 and the rest in cycle 0 held the nodes within 1.01 to 1.14 V,
     but the DAC then stood away from 1000_0000 while the sampler tracked. A near-Nyquist input
     that jumps from one end to the other then needs up to 191 uA of residue a side, more than
@@ -91,9 +92,27 @@ schematic in development decks at the corner named, unless a project bench is na
     by 5 mV (0.922 V at ss_hot), because the fast make edge already moves half the current.
   - Sinks of L=0.25 with the lead-lag at l=1.2 (the loop before the offset sizing) gave
     0.941 V at ss_hot and would give back the offset.
-  A halfway step in the spare cycle with tracking in cycle 0 alone (25 ns instead of 50 ns)
-  keeps the residue bound, but it needs the sampler's tracking rows moved to 25 ns and was not
-  tried. The rows summing_node_transient_low at ss_cold and ss_hot stay in signoff/pending.
+  - A catch between the two nodes: an nfet_01v8 (W=20, L=0.15) with source and drain on sump
+    and sumn and its gate on vdd. It conducts only while one node is below about vdd less its
+    threshold (about 1.0 V at ss_hot), from the high node into the low one, so with both nodes
+    at vsum it carries nothing, and 0.1 uA with 10 mV between them at ss_hot. On the schematic
+    at ss_hot (a 62-cycle copy of the ramp deck whose first conversion ends at code 253) it
+    raised the dip from 0.943 to 0.958 V and lowered the other node's peak from 1.185 to 1.177 V.
+    Its onset follows vdd instead of vsum, so at tt and ff_hot it is on at rest: at ff_hot it
+    passes 16 uA with 10 mV between the nodes, a 1.6 mS shunt that takes part of every residue
+    and of the noise referral. It was not kept. A gate line at vsum plus one NMOS threshold,
+    from a replica in bias, would make the onset track the node. That needs a port on sumnode,
+    its redraw and the converter rows rerun.
+
+  The dip follows from the step and the loop. At ss_hot the park moves 125 units, 106 uA a side.
+  The node first falls at 0.106 V/ns, which is about 1 pF of node capacitance, and the shunt
+  loop, which settles as a single pole of about 3.3 ns, catches it 2.5 ns after the step, 137
+  mV below vsum on the schematic. The node is back within 1 mV of vsum 10 ns after the step. The
+  64-unit step moves the node 66 to 70 mV, so the dip scales with the step, and only a step of
+  about 115 units or less stays above 0.95 V. A halfway step in the spare cycle with tracking in
+  cycle 0 alone (25 ns instead of 50 ns) keeps the residue bound, but it needs the sampler's
+  tracking rows moved to 25 ns and was not tried. The rows summing_node_transient_low at
+  ss_cold and ss_hot stay in signoff/pending.
 
 ## Comparator
 
@@ -406,15 +425,23 @@ reading leaves out.
   driver overshoots vdd by 45 mV. Bend and tracking stayed within a few hundredths of an LSB of
   their old figures. S1 now turns off 0.15 to 0.4 ns after trk falls in the sah bench (ss_hot
   slowest), against 0.2 ns before, because the gate follows the base down.
-- **Clock overshoot and S1 turn-off in the converter (open).** In a development copy of the ramp
-  deck at ff_hot, clkgen's trkb and bpb overshoot vdd by 66 and 72 mV. Every sampler device
-  gated by them against a node near ground or vdd then sees 1.95 to 1.97 V: the S2 dummies
-  (1.97 V), the base drop devices (1.965 V), the hold and reset devices (1.96 V) and the base
-  switches (1.95 V). Every other sampler device stays under 1.935 V there. No row covers the
-  converter's clock edges, and the sah bench drives the sampler from its own inverters, whose
-  overshoot is 45 mV. In the same deck S1 is off 0.20 to 0.25 ns after trk falls and S2 recloses
-  0.44 to 0.46 ns after, so S1 is off first at ff_hot. The slow corners, where S1 takes up to
-  0.4 ns in the sah bench, have not been checked in the converter.
+- **Clock overshoot in the converter (mended).** In a 62-cycle copy of the ramp deck at ff_hot,
+  clkgen's trkb and bpb overshot vdd by 66 and 72 mV as they began to fall, and every sampler
+  device that they gate against a node near ground or vdd saw 1.95 to 1.965 V (base drop devices
+  1.965 V, S2 dummies 1.964 V, hold and reset devices 1.958 V). clkgen's drivers were mended
+  (Clock generator). The ramp bench now reads the largest gate, drain-source and reverse body
+  voltage of every sampler MOS inside the converter (project row sah_in_converter_vmax, at most
+  1.95 V at the four corners), which the sah bench cannot see with its own drivers. The same
+  copy of the deck read 1.9646 V before the mend and 1.9476 V after it, and the ramp bench reads
+  1.856, 1.800, 1.752 and 1.947 V at tt, ss_cold, ss_hot and ff_hot. The worst device is now
+  the N side control switch (gate to source), and it belongs to the sampler: as trkb falls at
+  the start of tracking, it couples each base about 50 mV below ground while trk stands at vdd.
+  With the former clkgen that device read 1.945 V in the same deck.
+- **S1 turn-off in the converter (open).** In the deck copy before the mend, S1 was off 0.20 to
+  0.25 ns after trk fell and S2 reclosed 0.44 to 0.46 ns after it, so S1 was off first at ff_hot.
+  The mended drivers reclose S2 about 0.05 ns sooner there (0.38 ns from trk to bp at mid-rail in
+  a clkgen and sampler deck). The slow corners, where S1 takes up to 0.4 ns in the sah bench,
+  have not been checked in the converter.
 - **Ramp at ff_hot moves with the deck's numerics.** The converter ramp with the base-first
   sampler gave a fit error of 0.935 LSB and 206.2 LSB/V from the ramp bench at ff_hot, and
   1.202 LSB and 204.6 LSB/V from a copy of the same deck that only saves more nodes. The former
@@ -479,6 +506,31 @@ reading leaves out.
   for the decision, and 14.6 ns at tt. The stretch row rate_5msps runs at tt only and reads
   0.521 LSB there (clean-clone CI run on e227316); the macro is not meant for 5 MS/s at the slow
   corners with this delay.
+- **Phase lines over vdd at ff_hot.** Each output driver had an hvt PMOS. Its input rises in
+  about 40 ps, and the pair's gate-drain overlap lifts the output before the NMOS takes over,
+  while the PMOS, its gate already rising, holds the line only weakly. In a deck of clkgen
+  driving the sampler and VIC, the lines peaked as follows at ff_hot (1.9 V).
+
+  | line | hvt drivers | mended |
+  |---|---|---|
+  | trkb | 1.966 V | 1.933 V |
+  | bpb | 1.976 V | 1.941 V |
+  | trk | 1.954 V | 1.947 V |
+  | bp | 1.944 V | 1.934 V |
+
+  The trkb, bp and bpb drivers now have standard-Vt PMOS of the same width, and bpb's fan-out
+  inverter has half its PMOS width for a slower input edge. An NMOS (W=4) with source and drain
+  on trkb and its gate on trk_n, which falls as trk_m rises, takes back most of the charge that
+  the trkb driver couples in. Two other mends lowered the lines but pushed the sampler's bases
+  further below ground at the start of tracking, which gave the control switches up to 1.97 V
+  gate to source: a slower trk_m (half the fan-out PMOS), which delayed the fall of trkb by
+  60 ps, and a standard-Vt trk driver, whose faster rise releases the base reset sooner. The
+  trk driver keeps its hvt PMOS.
+
+  The new NMOS loads trk_n, so S1 now opens 0.02 to 0.03 ns later. From bp to trk at mid-rail
+  the lead is 0.370, 0.549, 0.477 and 0.413 ns at ff_hot, ss_hot, ss_cold and tt (0.347, 0.517,
+  0.441 and 0.387 ns before), and S2 recloses 0.380, 0.597, 0.574 and 0.464 ns after trk falls.
+  The crossing corners were not rerun. The latch path is unchanged.
 - **Delay line binning.** The S1 delay jumped between L=0.45 and L=0.5 in the delay inverters,
   which points at model bins. The delay spans 0.31 to 0.57 ns over the corners and the ff -40 C
   crossing, against a 0.3 to 0.6 ns window, so corner runs are repeated after any change there.

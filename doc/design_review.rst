@@ -163,7 +163,11 @@ unless stated otherwise.
      - costs margin; the node leaves the range for a few ns while the sampler tracks
      - Not fixed. A park in two half steps held the node but broke the residue bound of DR5
        while tracking (near-Nyquist sine 37.8 dB at ss_cold); slower steering and faster sinks
-       moved the dip by 5 to 24 mV. The attempts are in the design notes.
+       moved the dip by 5 to 24 mV. A fourth attempt, an NMOS between the nodes with its gate
+       on vdd, lifted the dip by 15 mV at ss_hot but conducted at rest at tt and ff_hot, so it
+       was not kept. The dip scales with the step through about 1 pF of node capacitance and a
+       3.3 ns loop, and only a step of about 115 units or less stays above 0.95 V. The
+       attempts and this analysis are in the design notes (Summing nodes).
      - project rows summing_node_transient_low and summing_node_transient_high from the ramp
        at ss_cold and ss_hot; the low row is listed in signoff/pending.
    * - DR17
@@ -179,8 +183,12 @@ unless stated otherwise.
        sah bench now reads 1.74 to 1.93 V (VDS), 1.77 to 1.95 V (VGS) and 0.19 to 0.23 V of
        forward body bias at the four corners.
      - project rows sah_vds_max, sah_vgs_max and sah_vbs_max from the sah bench at every
-       corner. In the converter clkgen's trkb and bpb overshoot vdd by about 70 mV at ff_hot,
-       which puts a few devices at 1.95 to 1.97 V; no row covers that yet (pending).
+       corner. In the converter clkgen's trkb and bpb overshot vdd by about 70 mV at ff_hot,
+       which put a few devices at 1.95 to 1.97 V. clkgen's trkb, bp and bpb drivers now have
+       standard-Vt PMOS and an NMOS takes back the charge coupled into trkb, and the project
+       row sah_in_converter_vmax reads every sampler device inside the converter from the
+       ramp bench at the four corners: 1.857, 1.800, 1.752 and 1.947 V at tt, ss_cold, ss_hot
+       and ff_hot in the clean-clone CI run D on a1570f0 (at most 1.95 V).
    * - DR18
      - The first conversion after wake read one code from the settled one at tt and ff_hot,
        and at ss_cold the wake input read 255, so that corner could not see an upward error.
@@ -207,9 +215,10 @@ unless stated otherwise.
        20 uA; after DR15 and DR20 it is nfet_01v8 W=16 L=1 at 50 uA a side into 15 kohm
        res_high_po loads, with a 4 x 4 um MIM capacitor on each output.
      - transistor sine (``make sine CORNER=...``, outside CI, records in the Transistor sine
-       document): 50.0 dB at tt, 49.2 dB at ff_hot, 48.6 dB at ss_cold with seven codes
-       clipped, codes within 0.59 LSB of the held value. Ramp at tt and ff_hot (0.463 and
-       0.424 LSB), comparator and stability benches at the four corners.
+       notes) on the final sizing, the circuits of commit a1570f0: 49.12 dB at tt, 50.32 at
+       ss_cold, 48.64 at ss_hot and 49.23 at ff_hot, every code within 0.55 LSB of its line
+       against the held value. Ramp, comparator and stability rows at the four corners in the
+       clean-clone CI run D (datasheet, Results).
    * - DR20
      - The model's comparator noise was referred to a current pushed from sump to sumn, which
        moves the residue by twice its value, so the model carried half the circuit's noise.
@@ -240,7 +249,8 @@ unless stated otherwise.
      - sequencer testbench checks stopped_clock_relaunch (clock stopped in idle with pd low,
        then a start) and launch_recharge (every launch from idle); project row
        sah_after_relaunch from the sah_relaunch bench, one recharge cycle from drained
-       capacitors: 0.0045, 0.0036 and 0.0038 LSB at tt, ss_cold and ss_hot (at most 0.1).
+       capacitors: 0.0045, 0.0036, 0.0038 and 0.0048 LSB at tt, ss_cold, ss_hot and ff_hot
+       in the clean-clone CI run D on a1570f0 (at most 0.1).
    * - DR22
      - Every converter deck modelled the sequencer's outputs 0.3 ns after the clock, while the
        routed sequencer drives them up to 1.76 ns after it and its constraint allows 2.0 ns. A
@@ -250,11 +260,41 @@ unless stated otherwise.
      - Every converter deck, the comparator bench and the model's characterisation drive the
        sequencer's outputs 2.0 ns after the clock edge (logic_delay in the fixtures). clkgen
        delays the latch edge after the falling clock edge by a long NMOS discharging 50 fF
-       (3.7 ns at ff_hot, 4.6 at tt, 6.3 at ss_cold, 7.6 at ss_hot), and the sequencer's flow
+       (3.7 ns at ff_hot, 4.6 at tt, 6.3 at ss_cold, 7.5 at ss_hot in run D), and the sequencer's flow
        takes cmp by 23.0 ns. The model fires its latch after the same delay and leaves the
        settle bench's share of each DAC step at the latch edge. The comparator bench places its
        0.5 uA by a secant step and fails when the applied difference is more than 5 % off.
-     - project rows summing_node_settling (0.433 uA at ss_hot, 0.020 at ss_cold, at most 0.5)
-       from the settle bench and decision_slack (2.17 to 6.97 ns, at least 2) from the
-       comparator bench, in the same CI run; transistor sine at ss_hot and ss_cold with the
+     - project rows summing_node_settling (0.445 uA at ss_hot, 0.021 at ss_cold, at most 0.5)
+       from the settle bench and decision_slack (2.19 to 6.98 ns, at least 2) from the
+       comparator bench, in the clean-clone CI run D on a1570f0; transistor sine at ss_hot and ss_cold with the
        2.0 ns logic in the Transistor sine notes.
+   * - DR23
+     - Over 30 seeds at tt the offset's spread read 3.15 LSB sigma on the drawn core against
+       2.14 LSB on the schematic, and both read 0 without mismatch. The drawing splits the
+       comparator's devices into fingers, and narrow nfet_01v8 fingers might draw more mismatch
+       than their area implies.
+     - the drawing might cost offset
+     - Not a drawing fault. The kit's continuous models scale each finger's threshold draw by
+       1/sqrt(W L), so fingers keep their device's area, and only nfet_01v8 adds a small width
+       factor (7 % for the W=2.5 sink fingers). Device sensitivities times the kit's
+       coefficients give 3.33 uA (1.66 LSB) of comparator offset sigma on the schematic and
+       3.47 uA (1.74 LSB) extracted. ngspice hands out the draws in device order, so the same
+       seed gives other values wherever the device lists differ (same-seed correlation 0.11
+       to 0.29), and the gap was the draw. The drawing is kept. The comparator alone already
+       exceeds the 1.3 LSB that the budget gives the converter, so trim or larger sinks close
+       the untrimmed offset.
+     - benches/comparator_offset.sp and tools/offset_sensitivity.py (commit 064be68, design
+       notes, Layout); offset bench over seeds 1 to 30 at tt on 5dc01a9: 1.94 LSB sigma on the
+       schematic, 2.32 LSB drawn (variance ratio 1.43, within the draw); stretch row
+       offset_untrimmed on the drawn core, 3.75 LSB over its ten seeds (at most 4) in the
+       clean-clone CI run D on a1570f0.
+   * - DR24
+     - bias made vbnc, which reached no block, from a 20 uA branch; clkgen drove latb, which
+       the comparator did not use; the comparator bench printed the applied sink difference but
+       checked nothing against it.
+     - power, and a bench that could not see a wrong stimulus
+     - The vbnc branch, the latb driver and the comparator's latb port and pin are removed. The
+       comparator bench fails when the applied difference is more than 5 % off 0.5 uA.
+     - power row of the ramp bench: 2.463 mW at tt in the clean-clone CI run D on a1570f0,
+       against 2.501 mW in the clean-clone run on e227316; comparator bench (applied_error_ua) at the four corners;
+       comparator.toml ends SIGNOFF PASS on the drawing without the latb pin in run D.

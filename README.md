@@ -36,108 +36,124 @@ analog/didsar_core.spice joins the analog blocks, and analog/didsar.spice adds t
 ngspice runs through d_cosim with Verilator (rtl/seq_cosim.v, built by `make build`). Every
 converter bench drives the transistors with the sequencer's outputs 2.0 ns after the clock edge,
 mid-rail to mid-rail (logic_delay in benches/fixtures.inc: 1.9 ns in d_cosim and the bridges'
-0.1 ns), the output constraint of the sequencer's flow, which the routed sequencer meets at 1.68
-to 1.76 ns at its slow corner (Sequencer flow notes). clkgen waits 3.7 to 7.6 ns after the falling
-clock edge before it fires the latch, so that the summing nodes settle after each DAC step
-(design notes, Summing-node settling).
+0.1 ns). That is the output constraint of the sequencer's flow, and in run D (below) the routed
+sequencer's outputs arrive 1.69 to 1.75 ns after the clock at the flow's slow corner. In the same
+run the model bench reads clkgen's latch delay as 3.7 ns at ff_hot to 7.5 ns at ss_hot after the
+falling clock edge, which lets the summing nodes settle after each DAC step (design notes,
+Summing-node settling). A conversion launched from idle first recharges the sampler's bootstrap
+capacitor for one cycle and tracks for two, because the clock may have stood still with pd low,
+so its code comes 11 cycles after start instead of 9 (datasheet, Timing).
 
 ## Results
 
-Run C is `bash .ci/run` in a clean clone of commit e227316 on 2026-12-23 (00:58 UTC, 8 cores,
+Run D is `bash .ci/run` in a clean clone of commit a1570f0 on 2026-12-23 (06:32 UTC, 8 cores,
 with an empty HOME), which runs `signoff run` on signoff/didsar.toml and on each drawn block's
 configuration. It simulates vic, sumnode and comparator from their extracted netlists (Magic,
 capacitance only) and the other blocks as schematics with junction areas and estimated wire
 loads, in ngspice 45 as installed on this machine. In the same run the model bench and the ramp
 bench characterise the blocks at each corner and run the real-number model, the sequencer's
 benches run in Icarus and the flow bench runs the stock OpenROAD flow, as the last column says.
-The schematic-only run of the earlier comparator and clkgen was not repeated for this design, so
-every figure here is extracted. An empty cell is a corner that the row does not name. The ramp
-inputs are the bin centres of codes 1, 22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184, 204,
-215, 226 and 253, so the ends lie 1.8 LSB inside the full scale and the low four bits take every
-value. The dac and offset rows run ten mismatch seeds a corner and show the worst.
+"extracted D" marks a figure of a bench in which every drawn block is extracted; the sah, dac and
+wake rows measure the schematic sampler or DAC with extracted neighbours. A schematic-only run of
+this design was not made. An empty cell is a corner that the row does not name. The ramp inputs
+are the bin centres of codes 1, 22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184, 204, 215, 226
+and 253, so the ends lie 1.8 LSB inside the full scale and the low four bits take every value. The
+dac and offset rows run ten mismatch seeds a corner and show the worst.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| converter_ramp_typical | at most 1.5 | LSB | 0.521 |  |  |  | extracted C |
-| converter_ramp | at most 1.5 | LSB | 0.521 | 0.513 | 0.494 | 0.434 | extracted C |
-| converter_monotonic | at most 0 | steps | 0 | 0 | 0 | 0 | extracted C |
-| wake | at most 1 | LSB | 0 | 0 | 0 | 0 | extracted C |
-| power | at most 4.6 | mW | 2.501 |  |  |  | extracted C |
-| powerdown_current | at most 2 | uA |  |  |  | 0.1783 | extracted C |
-| comparator_resolve | at most 8 | ns | 2.041 | 2.623 | 2.726 | 1.756 | extracted C |
-| dac_dnl | at most 0.7 | LSB | 0.3807 | 0.4456 | 0.3701 | 0.3335 | extracted C |
-| summing_node_low | 0.95 to 1.2 | V |  | 1.076 | 1.074 |  | extracted C |
-| summing_node_high | 0.95 to 1.2 | V |  | 1.084 | 1.085 |  | extracted C |
-| loop_stability | at least 45 | degrees | 56.42 | 57.38 | 56.79 | 53.48 | extracted C |
-| sndr_model | at least 45 | dB | 47.06 | 47.47 | 47.16 | 46.85 | model bench C, extracted core |
-| model_agreement | at most 1 | LSB | 1 | 0 | 1 | 1 | model C against the extracted ramp |
-| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus C |
-| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus C |
-| sequencer_setup | at least 0 | ns | 0.0536 |  |  |  | flow C |
-| sequencer_hold | at least 0 | ns | 0.1291 |  |  |  | flow C |
-| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow C |
-| offset_untrimmed (stretch) | at most 4 | LSB | 5.25 |  |  |  | extracted C |
-| rate_5msps (stretch) | at most 1.5 | LSB | 0.521 |  |  |  | extracted C |
+| converter_ramp_typical | at most 1.5 | LSB | 0.521 |  |  |  | extracted D |
+| converter_ramp | at most 1.5 | LSB | 0.521 | 0.513 | 0.494 | 0.434 | extracted D |
+| converter_monotonic | at most 0 | steps | 0 | 0 | 0 | 0 | extracted D |
+| wake | at most 1 | LSB | 0 | 0 | 0 | 0 | extracted D |
+| power | at most 4.6 | mW | 2.463 |  |  |  | extracted D |
+| powerdown_current | at most 2 | uA |  |  |  | 0.3028 | extracted D |
+| comparator_resolve | at most 8 | ns | 2.043 | 2.621 | 2.731 | 1.762 | extracted D |
+| dac_dnl | at most 0.7 | LSB | 0.3144 | 0.3684 | 0.3077 | 0.2767 | extracted D |
+| summing_node_low | 0.95 to 1.2 | V |  | 1.076 | 1.074 |  | extracted D |
+| summing_node_high | 0.95 to 1.2 | V |  | 1.084 | 1.085 |  | extracted D |
+| loop_stability | at least 45 | degrees | 56.43 | 57.4 | 56.8 | 53.49 | extracted D |
+| sndr_model | at least 45 | dB | 46.83 | 47.59 | 47.01 | 46.74 | model bench D, extracted core |
+| model_agreement | at most 1 | LSB | 1 | 0 | 0 | 0 | model D against the extracted ramp |
+| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus D |
+| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus D |
+| sequencer_setup | at least 0 | ns | 0.0458 |  |  |  | flow D |
+| sequencer_hold | at least 0 | ns | 0.1421 |  |  |  | flow D |
+| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow D |
+| offset_untrimmed (stretch) | at most 4 | LSB | 3.75 |  |  |  | extracted D |
+| rate_5msps (stretch) | at most 1.5 | LSB | 0.521 |  |  |  | extracted D |
 
-Every binding row meets its limit. model_agreement is met with no margin at tt, ss_hot and
-ff_hot, where the largest difference between a model code and a transistor code is one. The ramp
-bench prints beneath it where the model's noiseless residue equation puts each input inside the
-code that the transistors gave it, and the farthest input lies 0.156, 0.080, 0 and 0.016 LSB
-outside that code at tt, ss_cold, ss_hot and ff_hot. The stretch row offset_untrimmed reads
-5.25 LSB on the drawn core against 4. A stretch row gates nothing; the cause of the drawn
-core's wider offset spread is not found, and the row is listed in signoff/pending. The offset
-bench converts four inputs from -0.375 to +0.375 LSB, so its figure resolves a quarter LSB.
+Every binding row meets its limit. model_agreement is met with no margin at tt, where one model
+code differs from its transistor code by one (0 at the other corners). The ramp bench prints
+beneath it where the model's noiseless residue equation puts each input inside the code that the
+transistors gave it, and the farthest input lies 0.017, 0.041, 0 and 0.015 LSB outside that code
+at tt, ss_cold, ss_hot and ff_hot. The stretch row offset_untrimmed reads 3.75 LSB against 4 on
+the drawn core, with 0.25 LSB to spare. The earlier 5.25 LSB and the drawn core's wider spread
+over 30 seeds were the mismatch draw, not the drawing: ngspice hands out the kit's draws in device
+order, so a seed draws other values wherever the netlist changes, and the comparator's offset
+sigma from device sensitivities is 1.66 LSB on the schematic and 1.74 LSB extracted (design
+notes, Layout). The offset bench converts four inputs from -0.375 to +0.375 LSB, so its figure
+resolves a quarter LSB.
 
 The project adds rows of its own for the plan's budgets of blocks that the specification does
 not bound, and for cases of the design review that need a bench of their own, from the same run.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| sah_tracking_low | at most 0.235 | mV | 0.02535 | 0.02258 | 0.05952 | 0.0196 | extracted C |
-| sah_tracking_high | at most 0.235 | mV | 0.01493 | 0.01329 | 0.03514 | 0.02565 | extracted C |
-| sah_hold_bend | at most 0.1 | LSB | 0.007181 | 0.006584 | 0.00521 | 0.004984 | extracted C |
-| sah_droop | at most 0.25 | LSB | 0.001984 | 0.001792 | 0.001344 | 0.002347 | extracted C |
-| sah_after_idle | at most 0.1 | LSB | 0 | 0 | 0 | 0 | extracted C |
-| sah_vds_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted C |
-| sah_vgs_max | at most 1.95 | V | 1.875 | 1.789 | 1.771 | 1.946 | extracted C |
-| sah_vbs_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted C |
-| sah_vbs_forward | at most 0.3 | V | 0.2003 | 0.193 | 0.2195 | 0.2248 | extracted C |
-| wake_bias | at most 0.25 | LSB | 0.009819 | 0.1104 | 0.02582 | 0.04026 | extracted C |
-| vic_linearity | at most 0.4 | LSB | 0.04981 | 0.07526 | 0.06237 | 0.1745 | extracted C |
-| vic_tail_margin | at least 0 | V | 0.218 | 0.1812 | 0.2179 | 0.2456 | extracted C |
-| conversion_gain | 204 to 216 | LSB/V | 209.4 | 215.4 | 207.9 | 204.9 | extracted C |
-| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9632 | 0.9396 |  | extracted C |
-| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.173 | 1.189 |  | extracted C |
-| decision_noise | at most 0.6 | uA | 0.4365 | 0.3731 | 0.3704 | 0.5062 | model bench C, extracted core |
-| noise_referral | 1.98 to 2.02 | uA/uA | 2 | 2 | 2 | 1.999 | model bench C, extracted core |
-| summing_node_settling | at most 0.5 | uA |  | 0.02023 | 0.4327 |  | extracted C |
-| decision_slack | at least 2 | ns | 5.809 | 3.512 | 2.174 | 6.972 | extracted C |
-| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus C |
+| sah_tracking_low | at most 0.235 | mV | 0.02535 | 0.02258 | 0.05952 | 0.0196 | extracted D |
+| sah_tracking_high | at most 0.235 | mV | 0.01493 | 0.01329 | 0.03514 | 0.02565 | extracted D |
+| sah_hold_bend | at most 0.1 | LSB | 0.007181 | 0.006584 | 0.00521 | 0.004984 | extracted D |
+| sah_droop | at most 0.25 | LSB | 0.001984 | 0.001792 | 0.001344 | 0.002347 | extracted D |
+| sah_after_idle | at most 0.1 | LSB | 0 | 0 | 0 | 0 | extracted D |
+| sah_after_relaunch | at most 0.1 | LSB | 0.00448 | 0.003648 | 0.00384 | 0.004843 | extracted D |
+| sah_vds_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted D |
+| sah_vgs_max | at most 1.95 | V | 1.875 | 1.789 | 1.771 | 1.946 | extracted D |
+| sah_vbs_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted D |
+| sah_in_converter_vmax | at most 1.95 | V | 1.857 | 1.8 | 1.752 | 1.947 | extracted D |
+| sah_vbs_forward | at most 0.3 | V | 0.2003 | 0.193 | 0.2195 | 0.2248 | extracted D |
+| wake_bias | at most 0.25 | LSB | 0.006289 | 0.06935 | 0.009423 | 0.02876 | extracted D |
+| vic_linearity | at most 0.4 | LSB | 0.04981 | 0.07526 | 0.06237 | 0.1745 | extracted D |
+| vic_tail_margin | at least 0 | V | 0.218 | 0.1812 | 0.2179 | 0.2456 | extracted D |
+| conversion_gain | 204 to 216 | LSB/V | 209.4 | 215.4 | 207.9 | 204.9 | extracted D |
+| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9629 | 0.9393 |  | extracted D |
+| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.173 | 1.189 |  | extracted D |
+| decision_noise | at most 0.6 | uA | 0.4365 | 0.3731 | 0.3704 | 0.5062 | model bench D, extracted core |
+| noise_referral | 1.98 to 2.02 | uA/uA | 2 | 2 | 2 | 1.999 | model bench D, extracted core |
+| summing_node_settling | at most 0.5 | uA |  | 0.0211 | 0.4451 |  | extracted D |
+| decision_slack | at least 2 | ns | 5.823 | 3.533 | 2.194 | 6.981 | extracted D |
+| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus D |
 
-summing_node_transient_low misses at ss_hot (0.940 V) and stays in signoff/pending with its three
-recorded attempts; ss_cold now meets it. decision_noise is the comparator's noise at the decision
-referred to the residue, an estimate from .noise because the comparator is clocked, and
-noise_referral is the dc check of that referral. Every other project row is met. The thinnest
-margins are decision_noise at ff_hot (0.506 uA against 0.6, and over the 0.5 uA target),
-summing_node_settling at ss_hot (0.433 against 0.5 uA), decision_slack at ss_hot (2.17 against
-2 ns), summing_node_transient_high at ss_hot (1.189 against 1.2 V), sah_vgs_max at ff_hot (1.946
-against 1.95 V) and sequencer_setup (0.054 ns).
+summing_node_transient_low misses at ss_hot (0.939 V) and stays in signoff/pending with four
+recorded attempts and the analysis of the dip in the design notes (Summing nodes); ss_cold meets
+it. decision_noise is the comparator's noise at the decision referred to the residue, an
+estimate from .noise because the comparator is clocked, and noise_referral is the dc check of
+that referral. sah_in_converter_vmax reads every sampler device under clkgen's phases inside the
+converter, which the sah bench's own drivers cannot show. Every other project row is met. The
+thinnest margins in run D are sah_in_converter_vmax at ff_hot (1.947 against 1.95 V), sah_vgs_max
+at ff_hot (1.946 against 1.95 V), summing_node_transient_high at ss_hot (1.189 against 1.2 V),
+summing_node_settling at ss_hot (0.445 against 0.5 uA), decision_slack at ss_hot (2.19 against
+2 ns), decision_noise at ff_hot (0.506 against 0.6 uA, and over the 0.5 uA target),
+loop_stability at ff_hot (53.5 against 45 degrees, under the plan's 60 degree target) and
+sequencer_setup (0.046 ns).
 
-The datasheet prints the same tables with `python3 tools/results_table.py datasheet` from run C's
+The datasheet prints the same tables with `python3 tools/results_table.py datasheet` from run D's
 values.csv (the datasheet, Regenerating the figures).
 
-Run C also planted four faults, each in a copy of the project, and each failed its row: the SR
-latch's set and clear crossed in the comparator's schematic and drawing alike
-(comparator_resolve), b[0] and b[2] crossed between sequencer and DAC (converter_ramp_typical), a
-power-down synchroniser set only at clock edges (sequencer_rtl), and a DAC generator that gives
-every bit one unit too many (sndr_model).
+Run D also planted four faults in the converter's configuration, each in a copy of the project,
+and each failed its row: the SR latch's set and clear crossed in the
+comparator's schematic and drawing alike (comparator_resolve), b[0] and b[2] crossed between
+sequencer and DAC (converter_ramp_typical), a power-down synchroniser set only at clock edges
+(sequencer_rtl), and a DAC generator that gives every bit one unit too many (sndr_model). The VIC's
+configuration planted a pair unit crossed in the drawing, which LVS caught.
 
-Outside CI, the transistor sine near Nyquist and the same sine with a seeded current noise of the
-.noise figure between the summing nodes are recorded in the Transistor sine notes. The model's
-DNL, INL and spectrum at each corner and its SNDR against input frequency and amplitude are in the
-Real-number model notes (`make linearity`, `make sweep`), made with the comparator before its
-noise redesign. The block benches and the ramp at the crossing corners ran on the schematic of the
-first drawn core and are in the Crossing corners notes.
+Outside CI, the transistor sine near Nyquist ran at the four corners on the circuits of run D
+(49.12, 50.32, 48.64 and 49.23 dB at tt, ss_cold, ss_hot and ff_hot), and the same sine with a
+seeded current noise of the .noise figure between the summing nodes ran on an earlier tree; both
+are recorded in the Transistor sine notes. The model's DNL, INL and spectrum at each corner and
+its SNDR against input frequency and amplitude are in the Real-number model notes (`make
+linearity`, `make sweep`), made with the comparator before its noise redesign. The block benches
+and the ramp at the crossing corners ran on the schematic of the first drawn core and are in the
+Crossing corners notes.
 
 ## Layout
 
@@ -148,23 +164,24 @@ their ends, inside guard rings: the VIC pair and its tails in ABBA over BAAB, th
 sources and their cascodes in ABBA, and the comparator's sinks, error-amplifier pairs,
 preamplifier pair and latch input pair each in ABBA, with the two sides of the comparator drawn as
 mirror images. Each block has a configuration of its own with one locked row, run on its
-extracted netlist with its real neighbours as schematics (run C):
+extracted netlist with its real neighbours as schematics (run D):
 
 | row | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | vic_linearity_drawn (LSB, at most 1.5) | 0.04986 | 0.07531 | 0.06245 | 0.1748 |
 | summing_node_low_drawn (V, 0.95 to 1.2) |  | 1.075 | 1.073 |  |
 | summing_node_high_drawn (V, 0.95 to 1.2) |  | 1.084 | 1.084 |  |
-| comparator_resolve_drawn (ns, at most 8) | 2.016 | 2.615 | 2.65 | 1.668 |
+| comparator_resolve_drawn (ns, at most 8) | 2.017 | 2.612 | 2.653 | 1.671 |
 
 | block | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|
 | vic | 33.15 x 62.51 | 2072 | 369 |
 | sumnode | 58.53 x 59.98 | 3511 | 939 |
-| comparator | 80.48 x 104.65 | 8422 | 705 |
+| comparator | 80.48 x 104.65 | 8422 | 704 |
 
-All three pass DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) with zero
-errors, and `signoff run` ends SIGNOFF PASS on each of signoff/vic.toml, signoff/sumnode.toml and
+The areas are run D's figures, and the extracted wiring is the sum of the capacitors in each
+block's extracted netlist of run D. All three pass DRC (the kit's KLayout deck and Magic's full
+rules) and LVS (netgen) with zero errors in run D, and `signoff run` ends SIGNOFF PASS on each of signoff/vic.toml, signoff/sumnode.toml and
 signoff/comparator.toml. The pictures (`make pictures`) show wells, diffusion, poly and metals
 one to four.
 
@@ -173,12 +190,12 @@ one to four.
 | ![vic layout](doc/img/vic_layout.png) | ![sumnode layout](doc/img/sumnode_layout.png) | ![comparator layout](doc/img/comparator_layout.png) |
 
 The drawn comparator's loops keep 53.5 to 57.4 degrees of phase margin and it decides 0.5 uA in
-1.76 to 2.73 ns (run C). The first drawn comparator decided +0.54 uA wrongly at ff_hot, which led
+1.76 to 2.73 ns (run D). The first drawn comparator decided +0.54 uA wrongly at ff_hot, which led
 to the preamplifier (design notes, Layout), and its noise redesign added the output capacitors
-and the taller preamplifier row (design notes, Noise at the decision). A ramp corner took 793 to
-847 s in run C, eight runs at a time, read from the file times of each run folder; the ramp bench
-now also characterises the blocks for the model, and the settle deck alone takes about 280 s of
-that.
+and the taller preamplifier row (design notes, Noise at the decision). A ramp corner took 839 to
+927 s in run D, eight runs at a time with the four transistor sines sharing the machine, read
+from the file times of each run folder; the ramp bench also characterises the blocks for the
+model, and the settle deck alone takes 293 to 355 s of that.
 
 ## Sign-off
 

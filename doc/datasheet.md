@@ -85,18 +85,19 @@ cycle 0 (below).
 | launch edge | start and ready are high in cycle 9, or two cycles after a launch from idle; cycle 0 begins, trk_req is high and the DAC parks at 1000_0000 |
 | cycle 9 of the conversion before, and cycle 0 | the sampler tracks, 50 ns back to back |
 | rising edge ending cycle 0 | trk_req falls; the sampling instant is the opening of the bottom-plate switch, which clkgen opens 0.3 to 0.6 ns before the input switch |
-| cycles 1 to 8 | one bit a cycle from the MSB: the sequencer sets the trial up to 2.0 ns after the rising edge, the summing nodes settle, clkgen fires the comparator's latch 3.7 to 7.6 ns after the falling edge, and the rising edge that ends the cycle reads the decision and sets the next trial |
+| cycles 1 to 8 | one bit a cycle from the MSB: the sequencer sets the trial up to 2.0 ns after the rising edge, the summing nodes settle, clkgen fires the comparator's latch 3.7 to 7.5 ns after the falling edge (run D), and the rising edge that ends the cycle reads the decision and sets the next trial |
 | rising edge ending cycle 8 | code loads, valid rises for one cycle, trk_req rises and the DAC parks |
 | rising edge ending cycle 9 | the next conversion launches if start is high |
 
 The code is therefore valid 200 ns after its sampling instant and stays for ten cycles when
 conversions run back to back. The sequencer's constraints leave half a clock period (12.5 ns) of
 each path from code, valid and ready to the SoC. The routed sequencer drives b, trk_req and
-cmp_en 1.68 to 1.76 ns after the clock edge at the slow library corner and 0.58 to 0.61 ns at the
-fast one, within the 2.0 ns that its constraints give it, and every converter bench models them
-at those 2.0 ns. The latch delay (4.6 ns at tt, 6.3 at ss_cold, 7.6 at ss_hot and 3.7 at ff_hot,
-from the model bench) lets the residue settle to 0.43 uA or better after the largest DAC step,
-and the decision then reaches the sequencer 2.17 ns or more before the rising edge that reads it,
+cmp_en 1.69 to 1.75 ns after the clock edge at the slow library corner and 0.58 to 0.60 ns at the
+fast one (flow bench, run D), within the 2.0 ns that its constraints give it, and every converter
+bench models them at those 2.0 ns. The latch delay (4.6 ns at tt, 6.3 at ss_cold, 7.5 at ss_hot
+and 3.7 at ff_hot, from the model bench in run D) lets the residue settle to 0.45 uA or better
+after the largest DAC step, and the decision then reaches the sequencer 2.19 ns or more before the
+rising edge that reads it (settle and comparator benches, run D),
 inside the 23.0 ns input delay that its flow is timed with (Sequencer flow notes, Constraints;
 design notes, Summing-node settling).
 
@@ -140,7 +141,7 @@ extracted layout, Icarus, the OpenROAD flow or the model.
 
 | run | command | date (UTC) and tree | netlists |
 |---|---|---|---|
-| C | `bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/didsar.toml, vic.toml, sumnode.toml and comparator.toml (ngspice 45, Icarus 13, OpenROAD-flow-scripts) | 2026-12-23 from 00:58, commit e227316 | vic, sumnode and comparator from their extracted netlists (Magic, capacitance only), bias, clkgen, sah and dac as schematics with junction areas and estimated wire loads; the model with parameters that its block benches measure on those netlists at each corner; the sequencer RTL and the model in Icarus; the routed sequencer on sky130_fd_sc_hd |
+| D | `bash .ci/run` in a clean clone with an empty HOME, which runs `signoff run` on signoff/didsar.toml, vic.toml, sumnode.toml and comparator.toml (ngspice 45, Icarus 13, OpenROAD-flow-scripts) | 2026-12-23 from 06:32, commit a1570f0 | vic, sumnode and comparator from their extracted netlists (Magic, capacitance only), bias, clkgen, sah and dac as schematics with junction areas and estimated wire loads; the model with parameters that its block benches measure on those netlists at each corner; the sequencer RTL and the model in Icarus; the routed sequencer on sky130_fd_sc_hd |
 | L | `make linearity` and `make sweep` (Icarus 13, model bench through ngspice 45) | 2026-12-22, 15:09 to 15:21, commits cdc37b4 and 56322d6 | the model with parameters from the model bench at each corner, on the first drawn comparator, before its noise redesign, with the noise referred to half the residue |
 
 The curves below also name two earlier runs of the first drawn comparator, with the benches'
@@ -148,7 +149,7 @@ logic at 0.3 ns and the latch at the falling edge: R, `signoff run signoff/didsa
 2026-12-22 from 15:19 to 15:42 at commit 56322d6, and S, `bash .ci/run` in a clean clone on the
 same day from 13:50 to 14:10 at commit 35a9c36.
 
-The values file of run C labels every figure of the converter's configuration "schematic", but its
+The values file of run D labels every figure of the converter's configuration "schematic", but its
 cell netlists and log show vic, sumnode and comparator extracted. A schematic-only run of this
 design was not made.
 
@@ -157,46 +158,48 @@ mismatch seeds a corner and show the worst. An empty cell is a corner that the r
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| converter_ramp_typical | at most 1.5 | LSB | 0.521 |  |  |  | extracted C |
-| converter_ramp | at most 1.5 | LSB | 0.521 | 0.513 | 0.494 | 0.434 | extracted C |
-| converter_monotonic | at most 0 | steps | 0 | 0 | 0 | 0 | extracted C |
-| wake | at most 1 | LSB | 0 | 0 | 0 | 0 | extracted C |
-| power | at most 4.6 | mW | 2.501 |  |  |  | extracted C |
-| powerdown_current | at most 2 | uA |  |  |  | 0.1783 | extracted C |
-| comparator_resolve | at most 8 | ns | 2.041 | 2.623 | 2.726 | 1.756 | extracted C |
-| dac_dnl | at most 0.7 | LSB | 0.3807 | 0.4456 | 0.3701 | 0.3335 | extracted C |
-| summing_node_low | 0.95 to 1.2 | V |  | 1.076 | 1.074 |  | extracted C |
-| summing_node_high | 0.95 to 1.2 | V |  | 1.084 | 1.085 |  | extracted C |
-| loop_stability | at least 45 | degrees | 56.42 | 57.38 | 56.79 | 53.48 | extracted C |
-| sndr_model | at least 45 | dB | 47.06 | 47.47 | 47.16 | 46.85 | model C, parameters from block benches on the extracted core |
-| model_agreement | at most 1 | LSB | 1 | 0 | 1 | 1 | model C against the extracted ramp |
-| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus C |
-| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus C |
-| sequencer_setup | at least 0 | ns | 0.0536 |  |  |  | flow C |
-| sequencer_hold | at least 0 | ns | 0.1291 |  |  |  | flow C |
-| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow C |
-| offset_untrimmed (stretch) | at most 4 | LSB | 5.25 |  |  |  | extracted C |
-| rate_5msps (stretch) | at most 1.5 | LSB | 0.521 |  |  |  | extracted C |
-| sah_tracking_low | at most 0.235 | mV | 0.02535 | 0.02258 | 0.05952 | 0.0196 | extracted C |
-| sah_tracking_high | at most 0.235 | mV | 0.01493 | 0.01329 | 0.03514 | 0.02565 | extracted C |
-| sah_hold_bend | at most 0.1 | LSB | 0.007181 | 0.006584 | 0.00521 | 0.004984 | extracted C |
-| sah_droop | at most 0.25 | LSB | 0.001984 | 0.001792 | 0.001344 | 0.002347 | extracted C |
-| sah_after_idle | at most 0.1 | LSB | 0 | 0 | 0 | 0 | extracted C |
-| sah_vds_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted C |
-| sah_vgs_max | at most 1.95 | V | 1.875 | 1.789 | 1.771 | 1.946 | extracted C |
-| sah_vbs_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted C |
-| sah_vbs_forward | at most 0.3 | V | 0.2003 | 0.193 | 0.2195 | 0.2248 | extracted C |
-| wake_bias | at most 0.25 | LSB | 0.009819 | 0.1104 | 0.02582 | 0.04026 | extracted C |
-| vic_linearity | at most 0.4 | LSB | 0.04981 | 0.07526 | 0.06237 | 0.1745 | extracted C |
-| vic_tail_margin | at least 0 | V | 0.218 | 0.1812 | 0.2179 | 0.2456 | extracted C |
-| conversion_gain | 204 to 216 | LSB/V | 209.4 | 215.4 | 207.9 | 204.9 | extracted C |
-| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9632 | 0.9396 |  | extracted C |
-| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.173 | 1.189 |  | extracted C |
-| decision_noise | at most 0.6 | uA | 0.4365 | 0.3731 | 0.3704 | 0.5062 | extracted C, model bench (.noise estimate) |
-| noise_referral | 1.98 to 2.02 | uA/uA | 2 | 2 | 2 | 1.999 | extracted C, model bench |
-| summing_node_settling | at most 0.5 | uA |  | 0.02023 | 0.4327 |  | extracted C |
-| decision_slack | at least 2 | ns | 5.809 | 3.512 | 2.174 | 6.972 | extracted C |
-| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus C |
+| converter_ramp_typical | at most 1.5 | LSB | 0.521 |  |  |  | extracted D |
+| converter_ramp | at most 1.5 | LSB | 0.521 | 0.513 | 0.494 | 0.434 | extracted D |
+| converter_monotonic | at most 0 | steps | 0 | 0 | 0 | 0 | extracted D |
+| wake | at most 1 | LSB | 0 | 0 | 0 | 0 | extracted D |
+| power | at most 4.6 | mW | 2.463 |  |  |  | extracted D |
+| powerdown_current | at most 2 | uA |  |  |  | 0.3028 | extracted D |
+| comparator_resolve | at most 8 | ns | 2.043 | 2.621 | 2.731 | 1.762 | extracted D |
+| dac_dnl | at most 0.7 | LSB | 0.3144 | 0.3684 | 0.3077 | 0.2767 | extracted D |
+| summing_node_low | 0.95 to 1.2 | V |  | 1.076 | 1.074 |  | extracted D |
+| summing_node_high | 0.95 to 1.2 | V |  | 1.084 | 1.085 |  | extracted D |
+| loop_stability | at least 45 | degrees | 56.43 | 57.4 | 56.8 | 53.49 | extracted D |
+| sndr_model | at least 45 | dB | 46.83 | 47.59 | 47.01 | 46.74 | model D, parameters from block benches on the extracted core |
+| model_agreement | at most 1 | LSB | 1 | 0 | 0 | 0 | model D against the extracted ramp |
+| sequencer_bench | at most 0 | checks | 0 |  |  |  | Icarus D |
+| sequencer_reset | at most 0 | outputs | 0 |  |  |  | Icarus D |
+| sequencer_setup | at least 0 | ns | 0.0458 |  |  |  | flow D |
+| sequencer_hold | at least 0 | ns | 0.1421 |  |  |  | flow D |
+| sequencer_routed | at most 0 | violations | 0 |  |  |  | flow D |
+| offset_untrimmed (stretch) | at most 4 | LSB | 3.75 |  |  |  | extracted D |
+| rate_5msps (stretch) | at most 1.5 | LSB | 0.521 |  |  |  | extracted D |
+| sah_tracking_low | at most 0.235 | mV | 0.02535 | 0.02258 | 0.05952 | 0.0196 | extracted D |
+| sah_tracking_high | at most 0.235 | mV | 0.01493 | 0.01329 | 0.03514 | 0.02565 | extracted D |
+| sah_hold_bend | at most 0.1 | LSB | 0.007181 | 0.006584 | 0.00521 | 0.004984 | extracted D |
+| sah_droop | at most 0.25 | LSB | 0.001984 | 0.001792 | 0.001344 | 0.002347 | extracted D |
+| sah_after_idle | at most 0.1 | LSB | 0 | 0 | 0 | 0 | extracted D |
+| sah_after_relaunch | at most 0.1 | LSB | 0.00448 | 0.003648 | 0.00384 | 0.004843 | extracted D |
+| sah_vds_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted D |
+| sah_vgs_max | at most 1.95 | V | 1.875 | 1.789 | 1.771 | 1.946 | extracted D |
+| sah_vbs_max | at most 1.95 | V | 1.829 | 1.737 | 1.74 | 1.931 | extracted D |
+| sah_in_converter_vmax | at most 1.95 | V | 1.857 | 1.8 | 1.752 | 1.947 | extracted D |
+| sah_vbs_forward | at most 0.3 | V | 0.2003 | 0.193 | 0.2195 | 0.2248 | extracted D |
+| wake_bias | at most 0.25 | LSB | 0.006289 | 0.06935 | 0.009423 | 0.02876 | extracted D |
+| vic_linearity | at most 0.4 | LSB | 0.04981 | 0.07526 | 0.06237 | 0.1745 | extracted D |
+| vic_tail_margin | at least 0 | V | 0.218 | 0.1812 | 0.2179 | 0.2456 | extracted D |
+| conversion_gain | 204 to 216 | LSB/V | 209.4 | 215.4 | 207.9 | 204.9 | extracted D |
+| summing_node_transient_low | 0.95 to 1.2 | V |  | 0.9629 | 0.9393 |  | extracted D |
+| summing_node_transient_high | 0.95 to 1.2 | V |  | 1.173 | 1.189 |  | extracted D |
+| decision_noise | at most 0.6 | uA | 0.4365 | 0.3731 | 0.3704 | 0.5062 | extracted D, model bench (.noise estimate) |
+| noise_referral | 1.98 to 2.02 | uA/uA | 2 | 2 | 2 | 1.999 | extracted D, model bench |
+| summing_node_settling | at most 0.5 | uA |  | 0.0211 | 0.4451 |  | extracted D |
+| decision_slack | at least 2 | ns | 5.823 | 3.533 | 2.194 | 6.981 | extracted D |
+| sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus D |
 
 The rows down to rate_5msps are the specification's, and the rest are the project's own. What the
 rows measure:
@@ -217,15 +220,17 @@ rows measure:
   conversions, with DAC and park steps.
 - loop_stability: smallest phase margin of any feedback loop.
 - sah rows: tracking error 50 ns after a full-scale step through 1 kohm, bend of the held value,
-  droop over 225 ns, the first sample after a long idle, and the largest device voltages against
-  the kit's 1.95 V model range.
+  droop over 225 ns, the first sample after a long idle, the first sample of a launch from idle
+  with one recharge cycle from drained bootstrap capacitors, and the largest device voltages
+  against the kit's 1.95 V model range, in the sah bench and (sah_in_converter_vmax) under
+  clkgen's phases in the ramp bench.
 - vic_linearity and vic_tail_margin: the V-I converter's distance from its line over +-0.6 V,
   and its tail headroom.
 - offset_untrimmed: converter offset at zero input over ten mismatch seeds, before trim.
   rate_5msps: the ramp at 5 MS/s from a 50 MHz clock.
-- sequencer_bench: the self-checking testbench around the model (30418 checks). sequencer_reset:
-  outputs unknown after reset. sequencer_rtl: the RTL testbench around an ideal comparator
-  (20 checks). sequencer_setup, sequencer_hold and sequencer_routed: worst slack at the flow's
+- sequencer_bench: the self-checking testbench around the model (31634 checks in run D).
+  sequencer_reset: outputs unknown after reset. sequencer_rtl: the RTL testbench around an ideal
+  comparator (22 checks in run D). sequencer_setup, sequencer_hold and sequencer_routed: worst slack at the flow's
   slow and fast corners with a 5 % derate, and the detailed router's violations.
 - decision_noise: the comparator's noise at the decision from .noise over 10 kHz to 10 GHz at
   the preamplifier outputs, referred to the residue (1 LSB = 2 uA), an estimate because the
@@ -235,56 +240,65 @@ rows measure:
   edge of two conversions, against its value three cycles later, with the logic 2.0 ns after the
   clock. decision_slack: from the slower 0.5 uA decision to the rising edge that reads it.
 
-Every binding figure meets its limit except summing_node_transient_low. The misses and thin margins:
+Every binding figure meets its limit except summing_node_transient_low. The misses and thin
+margins, all from run D:
 
-- summing_node_transient_low misses at ss_hot, 0.940 V on the extracted core, and is met at
+- summing_node_transient_low misses at ss_hot, 0.939 V on the extracted core, and is met at
   ss_cold (0.963 V). The park step at the end of a conversion moves up to 125 units at once,
-  and the node dips for a few ns while the sampler tracks. Three recorded attempts did not fix it
-  (design notes, Summing nodes). The ramp and wake rows still hold at both corners.
-- offset_untrimmed, a stretch row, reads 5.25 LSB on the extracted core against 4. The cause of
-  the drawn core's wider spread is not found.
+  and the node dips for a few ns while the sampler tracks. Four recorded attempts did not fix
+  it, and the design notes (Summing nodes) show why the dip scales with the step. The ramp and
+  wake rows still hold at both corners.
+- sah_in_converter_vmax is 1.947 V at ff_hot and sah_vgs_max 1.946 V at ff_hot, against the
+  kit's 1.95 V. In the converter the worst device is the sampler's own control switch, whose
+  base the falling trkb couples about 50 mV below ground.
+- summing_node_transient_high is 1.189 V at ss_hot against 1.2 V.
+- summing_node_settling is 0.445 uA at ss_hot against 0.5 uA, and decision_slack 2.19 ns at
+  ss_hot against 2 ns. Both depend on the latch delay, and pull against each other.
+- decision_noise is 0.506 uA at ff_hot against 0.6 uA, over the plan's 0.5 uA target.
+- loop_stability is 53.5 degrees at ff_hot against 45, under the plan's 60 degree target. The
+  comparator before the noise redesign read 47.5 degrees.
+- sequencer_setup is 0.046 ns.
+- offset_untrimmed, a stretch row, reads 3.75 LSB on the extracted core against 4. The earlier
+  5.25 LSB was the mismatch draw, not the drawing (design notes, Layout), and the comparator
+  alone has an offset sigma of 1.74 LSB, over the 1.3 LSB that the plan gives the whole
+  converter, so trim is what makes this row safe.
 - rate_5msps, the other stretch row, is met at 0.521 LSB at tt. The latch delay is fixed in
   time, so at 50 MHz the slow corners would leave the decision no time.
-- decision_noise is 0.506 uA at ff_hot against 0.6 uA, over the plan's 0.5 uA target.
-- summing_node_settling is 0.433 uA at ss_hot against 0.5 uA, decision_slack 2.17 ns at ss_hot
-  against 2 ns, summing_node_transient_high 1.189 V at ss_hot against 1.2 V, sah_vgs_max
-  1.946 V at ff_hot against 1.95 V and sequencer_setup 0.054 ns.
-- model_agreement is met with no margin at tt, ss_hot and ff_hot, where the largest difference
-  between a model code and a transistor code is one (0 at ss_cold). The ramp bench prints
-  beneath it where the model's noiseless residue equation puts each input inside the
-  transistor's code, and the farthest input lies 0.156, 0.080, 0 and 0.016 LSB outside it at tt,
-  ss_cold, ss_hot and ff_hot, so the differences come from inputs near a transition, moved by
-  the model's seeded comparator noise (0.37 to 0.51 uA rms, an estimate from .noise) or by the
-  noiseless equation's own error of up to 0.16 LSB.
+- model_agreement is met with no margin at tt, where one model code differs from its transistor
+  code by one (0 at the other corners). The ramp bench prints beneath it where the model's
+  noiseless residue equation puts each input inside the transistor's code, and the farthest
+  input lies 0.017, 0.041, 0 and 0.015 LSB outside it at tt, ss_cold, ss_hot and ff_hot, so the
+  difference comes from an input near a transition, moved by the model's seeded comparator
+  noise (0.37 to 0.51 uA rms, an estimate from .noise).
 
 The drawn blocks have configurations of their own, each with one locked row on the extracted
-block and its neighbours as schematics, from the same run C (printed by the same command from the
+block and its neighbours as schematics, from the same run D (printed by the same command from the
 three blocks' values files).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| vic_linearity_drawn | at most 1.5 | LSB | 0.04986 | 0.07531 | 0.06245 | 0.1748 | extracted C |
-| summing_node_low_drawn | 0.95 to 1.2 | V |  | 1.075 | 1.073 |  | extracted C |
-| summing_node_high_drawn | 0.95 to 1.2 | V |  | 1.084 | 1.084 |  | extracted C |
-| comparator_resolve_drawn | at most 8 | ns | 2.016 | 2.615 | 2.65 | 1.668 | extracted C |
+| vic_linearity_drawn | at most 1.5 | LSB | 0.04986 | 0.07531 | 0.06245 | 0.1748 | extracted D |
+| summing_node_low_drawn | 0.95 to 1.2 | V |  | 1.075 | 1.073 |  | extracted D |
+| summing_node_high_drawn | 0.95 to 1.2 | V |  | 1.084 | 1.084 |  | extracted D |
+| comparator_resolve_drawn | at most 8 | ns | 2.017 | 2.612 | 2.653 | 1.671 | extracted D |
 
 ### Outside CI
 
 The transistor sine converts a 1.9375 MHz sine of 0.58 V peak, 64 conversions at 4 MS/s, on the
-whole macro (Transistor sine notes, `make sine CORNER=...`, 2026-12-22 and 2026-12-23). ngspice's
-devices are silent in transient, so these records hold quantisation, distortion and settling, and
-no device noise, except the last row, which injects the model's noise estimate. With 64 samples an ideal quantiser reads 48.5 to 51.3 dB.
+whole macro (Transistor sine notes). ngspice's devices are silent in transient, so these records
+hold quantisation, distortion and settling, and no device noise, except the row that injects the
+model's noise estimate. With 64 samples an ideal quantiser reads 48.5 to 51.3 dB. The first four
+rows are the design of run D: `signoff sim benches/records.toml sine --corner
+tt,ss_cold,ss_hot,ff_hot` on commit a1570f0, extracted vic, sumnode and comparator, 2026-12-23.
 
-| corner | netlists | SNDR (dB) | ENOB |
-|---|---|---|---|
-| tt | schematic | 50.12 | 8.03 |
-| ss_cold | schematic | 49.44 | 7.92 |
-| ff_hot | schematic | 48.72 | 7.80 |
-| ff_hot | extracted vic, sumnode and comparator | 48.98 | 7.84 |
-| tt | extracted, lower-noise comparator, logic at 2.0 ns, later latch edge (2026-12-23) | 49.12 | 7.87 |
-| ss_cold | the same | 50.31 | 8.06 |
-| ss_hot | the same | 48.64 | 7.79 |
-| tt | the same, with 0.437 uA rms of seeded decision noise between the summing nodes | 48.04 | 7.69 |
+| corner | design and run | SNDR (dB) | ENOB | codes from the held value, rms and worst (LSB) |
+|---|---|---|---|---|
+| tt | run D's design | 49.12 | 7.87 | 0.301, 0.51 |
+| ss_cold | run D's design | 50.32 | 8.07 | 0.279, 0.52 |
+| ss_hot | run D's design | 48.64 | 7.79 | 0.314, 0.55 |
+| ff_hot | run D's design | 49.23 | 7.89 | 0.289, 0.55 |
+| tt | the design of commit e227316, with 0.437 uA rms of seeded decision noise between the summing nodes (`signoff sim benches/records.toml sine_noise --corner tt`) | 48.04 | 7.69 | 0.345, 0.70 |
+| ff_hot | first drawn core (extracted vic, sumnode and comparator with the 40 uA preamplifier), logic at 0.3 ns, 2026-12-22 | 48.98 | 7.84 | 0.328, 0.76 |
 
 Each block's shortest bench ran once on the schematic at the eight crossings that the
 specification's ranges allow, and the ramp at the three that looked worst (Crossing corners notes,
@@ -339,19 +353,20 @@ bench at tt (run L, `make sweep`).
 
 vic, sumnode and comparator are drawn by one Magic script each from the kit's device generators,
 with their matched groups in common-centroid rows with dummies inside guard rings. All three pass
-DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) with zero errors in run C. The
-sequencer is placed and routed by the stock OpenROAD flow (run C). bias, clkgen, sah and dac are not
+DRC (the kit's KLayout deck and Magic's full rules) and LVS (netgen) with zero errors in run D. The
+sequencer is placed and routed by the stock OpenROAD flow (run D). bias, clkgen, sah and dac are not
 drawn, and there is no macro floorplan yet, so the macro has no total area.
 
 | block | size (um) | area (um2) | extracted wiring (fF) |
 |---|---|---|---|
 | vic | 33.15 x 62.51 | 2072 | 369 |
 | sumnode | 58.53 x 59.98 | 3511 | 939 |
-| comparator | 80.48 x 104.65 | 8422 | 705 |
-| seq | 67.54 x 67.54 | 4561, of which 1888 in cells | |
+| comparator | 80.48 x 104.65 | 8422 | 704 |
+| seq | 69.09 x 69.09 | 4773, of which 1978 in cells | |
 
-The areas of the drawn blocks are run C's figures, and their sizes and wiring are those of the
-README (README, Layout). The sequencer's die and cell area come from `make flow` on the same tree (Sequencer flow notes).
+The areas of the drawn blocks are run D's figures, and their sizes and wiring are those of the
+README (README, Layout). The sequencer's die and cell area come from the flow bench of run D
+(its 6_final.def and final report).
 
 | vic | sumnode | comparator |
 |---|---|---|
@@ -364,11 +379,10 @@ The pictures show wells, diffusion, poly and metals one to four (`make pictures`
 - The specification leaves an offset trim and a tenth bit to later work.
 - The crossing corners ran outside CI and on the schematic only. At ss_cold_rc_low the conversion
   gain lies over the window that conversion_gain holds at the CI corners (above).
-- summing_node_transient_low is missed at ss_hot, and offset_untrimmed misses on the extracted core (above).
-- At ff_hot in the converter, clkgen's trkb and bpb overshoot vdd by about 70 mV, which puts the
-  sampler's bottom-plate dummies and its base, hold and reset devices at 1.95 to 1.97 V. The sah
-  rows drive the sampler from the sah bench's own inverters, and no row covers the converter's
-  clock edges (design notes, Sampler and V-I converter).
+- summing_node_transient_low is missed at ss_hot (above).
+- The S1 turn-off order against S2's reclosing was read in the converter at ff_hot only, not at
+  the slow corners (design notes, Sampler and V-I converter), and the crossing corners were not
+  run again after clkgen's drivers changed.
 - The sequencer's layout has had no LVS and no DRC of its own, and no gate-level simulation.
 - bias, clkgen, sah and dac have no layout, and the macro has no top-level assembly.
 - The noise at the decision is an estimate from .noise, because ngspice has no periodic noise
@@ -381,10 +395,10 @@ The pictures show wells, diffusion, poly and metals one to four (`make pictures`
 
 The results tables come from
 
-    python3 tools/results_table.py datasheet --values "extracted C=RUN_C/values.csv" \
-      --commands "command C=RUN_C/values.csv" signoff/didsar.limits.toml signoff/didsar.toml
+    python3 tools/results_table.py datasheet --values "extracted D=RUN_D/values.csv" \
+      --commands "command D=RUN_D/values.csv" signoff/didsar.limits.toml signoff/didsar.toml
 
-where RUN_C is run C's spec folder (build/signoff/didsar/spec after `make signoff`), and the
+where RUN_D is run D's spec folder (build/signoff/didsar/spec after `make signoff`), and the
 last column of the model and sequencer rows was then named by hand (model, Icarus or flow).
 The drawn rows come from the same command with the three blocks' values files and limits. The
 curves come from tools/datasheet_plots.py, which needs matplotlib:

@@ -88,15 +88,16 @@ attempt 2's placement) lengthened the tree to 1.28 ns.
 
 ## Figures
 
-From `make flow` on 2026-12-22 (15:12 UTC), and the same figures from `signoff sim
-signoff/didsar.toml flow --out build/flowbench` that day (15:13 UTC). Slack is timed on the
-routed layout with the flow's own extraction (OpenRCX with the platform's rules, one nominal RC at
-both library corners), both corners loaded and the 5 % derate.
+From the flow bench of the clean-clone CI run D (`bash .ci/run` on commit a1570f0, 2026-12-23,
+which runs `bash flow/bench.sh` through `signoff run signoff/didsar.toml`), with the sequencer
+that recharges and tracks on a launch from idle. Slack is timed on the routed layout with the
+flow's own extraction (OpenRCX with the platform's rules, one nominal RC at both library
+corners), both corners loaded and the 5 % derate.
 
 | row | figure | limit | worst at |
 |---|---|---|---|
-| sequencer_setup | 0.0357 ns | at least 0 | slow, b[7] output (1.19 ns at fast) |
-| sequencer_hold | 0.1204 ns | at least 0 | fast, removal of wake_count at the synchroniser's release (0.343 ns at slow) |
+| sequencer_setup | 0.0458 ns | at least 0 | slow, b[7] output (1.196 ns at fast) |
+| sequencer_hold | 0.1421 ns | at least 0 | fast, removal at the synchroniser's release (0.401 ns at slow) |
 | sequencer_routed | 0 violations | at most 0 | detailed router, last iteration |
 
 Latest arrival at the pins after the rising clock edge at the clock port, from
@@ -104,23 +105,23 @@ Latest arrival at the pins after the rising clock edge at the clock port, from
 
 | port | slow (ss, 1.6 V, 100 C) | fast (ff, 1.95 V, -40 C) | budget |
 |---|---|---|---|
-| b[7] | 1.764 ns | 0.610 ns | 1.8 ns |
-| b[6:1] | 1.705 to 1.716 ns | 0.594 to 0.601 ns | 1.8 ns |
-| b[0] | 1.678 ns | 0.577 ns | 1.8 ns |
-| trk_req | 1.680 ns | 0.577 ns | 1.8 ns |
-| cmp_en | 1.677 ns | 0.576 ns | 1.8 ns |
-| boost | 2.154 ns | 0.766 ns | 2.8 ns |
+| b[7] | 1.754 ns | 0.604 ns | 1.8 ns |
+| b[6:1] | 1.696 to 1.712 ns | 0.588 to 0.597 ns | 1.8 ns |
+| b[0] | 1.695 ns | 0.587 ns | 1.8 ns |
+| trk_req | 1.705 ns | 0.592 ns | 1.8 ns |
+| cmp_en | 1.688 ns | 0.583 ns | 1.8 ns |
+| boost | 2.178 ns | 0.776 ns | 2.8 ns |
 
-The comparator input keeps 2.81 ns of setup slack at the slow corner, and the start path 2.82 ns
-under its 5 ns bound. The flow's own checks report no slew, capacitance or fanout violation.
+Before the relaunch, the flow bench of the clean-clone run on e227316 read 0.0536 ns of setup
+and 0.1291 ns of hold slack. The relaunch adds a few flip-flop enables and raises the
+synthesised area from 1718 to 1800 um2; the worst setup path is still b[7]'s flip-flop to its
+port, with no logic in it, so the change in setup slack comes from placement.
 
 | item | value |
 |---|---|
-| die | 67.54 x 67.54 um (4561 um2), core 4058 um2 |
-| cells | 158 and 50 taps: 35 flip-flops, 112 logic cells, 3 repair buffers, 8 clock-tree cells |
-| cell area | 1888 um2, 47 % of the core |
-| clock latency | 0.65 to 0.73 ns at the slow corner, 0.24 to 0.27 ns at the fast corner |
-| runtime | 64 s and 75 s wall in two `make flow` runs on three cores (NUM_CORES=3), 69 s in the sign-off bench, 16 to 18 s of each in detailed routing |
+| die | 69.09 x 69.09 um (4773 um2) |
+| cell area | 1978 um2 after placement and repair, 45 % utilisation (final report); 1800 um2 from synthesis |
+| runtime | 86 s in the sign-off bench of run D on three cores (NUM_CORES=3), with the rest of CI sharing the machine |
 
 The bench reads the slack from the report that flow/seq.tcl writes during the final report, one
 line for each corner and check, and takes the worse corner. The violations come from the

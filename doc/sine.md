@@ -69,6 +69,10 @@ the other blocks as schematics. All ran in ngspice 45 as installed on this machi
 | 2026-12-23 | ss_cold | lower-noise comparator, logic at 2.0 ns, latch delay L=3.3 | 50.31 | 8.06 | 0.270 | 0.273, 0.53 | 2 to 252 | 0 | met, 48 dB met |
 | 2026-12-23 | ss_hot | lower-noise comparator, logic at 2.0 ns, latch delay L=3.3 | 48.64 | 7.79 | 0.316 | 0.317, 0.55 | 7 to 248 | 0 | met, 48 dB met |
 | 2026-12-23 | tt | as above, with 0.437 uA rms of seeded decision noise (sine_noise) | 48.04 | 7.69 | 0.340 | 0.345, 0.70 | 6 to 248 | 0 | met |
+| 2026-12-23 | tt | relaunch from idle, clkgen phase drivers mended, commit a1570f0 | 49.12 | 7.87 | 0.300 | 0.301, 0.51 | 6 to 248 | 0 | met |
+| 2026-12-23 | ss_cold | the same | 50.32 | 8.07 | 0.269 | 0.279, 0.52 | 2 to 252 | 0 | met, 48 dB met |
+| 2026-12-23 | ss_hot | the same | 48.64 | 7.79 | 0.316 | 0.314, 0.55 | 7 to 248 | 0 | met, 48 dB met |
+| 2026-12-23 | ff_hot | the same | 49.23 | 7.89 | 0.290 | 0.289, 0.55 | 8 to 246 | 0 | met |
 
 The first cut lost its SNDR at ff_hot during conversion, not in the sampler: the latch kicked
 the comparator's sink gates at every latch edge and the two shunt loops recovered unequally, by
@@ -78,7 +82,7 @@ conversion gain (222 LSB/V in the ramp) puts the 0.58 V sine's peak at 128 LSB, 
 conversion gain is set for the corners. At tt both designs sit at the quantisation limit, and the
 1.3 dB between them comes from where the samples fall against the code edges.
 
-The final sizing is the design of this tree: the W=240 VIC pair with Rdeg 4.21 kohm, the
+The final sizing rows are the design before the comparator's noise redesign: the W=240 VIC pair with Rdeg 4.21 kohm, the
 cascoded reference sinks, the comparator with its preamplifier and offset sizing (sinks L=0.5,
 40 uA amplifiers), and the sampler that turns off base first. Its conversion gain (209 LSB/V at
 tt, 215 at ss_cold) keeps the sine off the rails at every corner. A park of the DAC in two half
@@ -100,7 +104,7 @@ LSB at worst, which we put down to the residue still settling at the latch edge 
 64-unit step in the settle bench), and the record reads 0.3 dB under the 48 dB that we aim for
 there.
 
-The three rows of 2026-12-23 are the design of this tree: the lower-noise comparator with its
+The three rows of 2026-12-23 marked latch delay L=3.3 are the lower-noise comparator with its
 preamplifier output capacitors, the latch delay with L=3.3, which leaves 0.43 uA of the 64-unit
 step at ss_hot in the settle bench, and the sequencer's outputs at 2.0 ns (`signoff sim
 benches/records.toml sine --corner tt,ss_cold,ss_hot -j 3`, circuits and decks of commit e227316, extracted vic,
@@ -108,6 +112,15 @@ sumnode and comparator). Each took about 29 minutes of wall time on one thread, 
 clean-clone CI run sharing the machine for part of it. At ss_hot the codes now sit within 0.32
 LSB rms and 0.55 LSB at worst of their line against the held value, as an ideal quantiser's do,
 and the record reads 48.64 dB against the 48 dB aim.
+
+The four rows of commit a1570f0 are the design of this tree, the circuits of the clean-clone CI
+run D of the datasheet: the relaunch from idle, with the deck's sine delayed by two cycles so
+that every sample keeps its phase, clkgen's mended phase drivers, and bias and clkgen without
+their unused lines (`signoff sim benches/records.toml sine --corner tt,ss_cold,ss_hot,ff_hot -j
+4`, extracted vic, sumnode and comparator). They ran at the lowest priority beside run D and
+took about 48 minutes of wall time each. tt, ss_cold and ss_hot read what the three rows above
+read to within 0.01 dB, and ff_hot, first run with the lower-noise comparator, reads 49.23 dB
+with every code within 0.55 LSB of its line.
 
 ## Decision noise in the transistors and in the model
 

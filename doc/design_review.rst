@@ -296,5 +296,6 @@ unless stated otherwise.
      - The vbnc branch, the latb driver and the comparator's latb port and pin are removed. The
        comparator bench fails when the applied difference is more than 5 % off 0.5 uA.
      - power row of the ramp bench: 2.463 mW at tt in the clean-clone CI run D on a1570f0,
-       against 2.501 mW in the clean-clone run on e227316; comparator bench (applied_error_ua) at the four corners;
-       comparator.toml ends SIGNOFF PASS on the drawing without the latb pin in run D.
+       against 2.501 mW in the clean-clone run on e227316; comparator bench
+       (applied_error_ua) at the four corners; comparator.toml ends SIGNOFF PASS on the
+       drawing without the latb pin in run D.

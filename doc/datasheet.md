@@ -4,7 +4,8 @@ didsar is an 8-bit, 4 MS/s successive-approximation ADC macro for a microcontrol
 burst-sampled sensor inputs, built with SKY130 1.8 V devices. It converts by subtracting currents
 rather than charge. The input sees one 1 pF sampling capacitor per side and no capacitor array, so
 a 1 kohm source can drive it directly. Between bursts the macro sleeps in power-down and draws
-well under a microamp, and it wakes in under 1 us.
+0.30 uA at ff_hot, and its first conversion 1 us after waking lands on the settled code at every
+corner (powerdown_current and wake rows, clean-clone CI run D below).
 
 ## Conversion
 
@@ -122,7 +123,8 @@ recharge cycle from drained bootstrap capacitors is in the design notes (Sequenc
 
 **Wake-up.** pd reaches the sequencer through a two-flop synchroniser, after which a hold-off
 counts 37 cycles. ready is low for 38 rising edges after the release and rises on the 39th, 950 to
-975 ns after the pd edge at 40 MHz in either clock phase. The bias generator's 4x boost on vbp and
+975 ns after the pd edge at 40 MHz in either clock phase (the sequencer's RTL testbench checks the
+39 edges, run D). The bias generator's 4x boost on vbp and
 vbpc runs through the whole hold-off. A start that arrives during the hold-off waits, and the edge
 that raises ready launches it as from idle. The specification's wake row converts 1 us
 after the release and compares the result with the settled code.

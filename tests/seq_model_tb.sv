@@ -183,6 +183,18 @@ module seq_model_tb;
     step(1);
   endtask
 
+  // A launch from idle, then pd in the high or low phase of the given edge after it.
+  task automatic sleep_after_launch(int wait_edges, bit low, string where);
+    string phase = low ? "low" : "high";
+    vin = next_mid_code();
+    start = 1'b1;
+    step(1);
+    expect_conversion(edges + LEAD_EDGES, vin, $sformatf("launch before pd in %s", where));
+    step(wait_edges);
+    sleep_at(low ? 16.5 : 4.0, $sformatf("pd in %s, %s phase", where, phase));
+    wake_and_convert(next_mid_code(), $sformatf("wake after pd in %s, %s phase", where, phase));
+  endtask
+
   // pd rises at the given delay after the present instant and stays for three edges.
   task automatic sleep_at(real delay, string name);
     #(delay);
@@ -256,16 +268,8 @@ module seq_model_tb;
 
     // POWER-DOWN IN EVERY CYCLE OF A CONVERSION
     for (int cycle = 0; cycle < CONVERSION_EDGES; cycle++)
-      for (int low = 0; low < 2; low++) begin
-        phase = low ? "low" : "high";
-        vin = next_mid_code();
-        start = 1'b1;
-        step(1);
-        expect_conversion(edges + LEAD_EDGES, vin, "conversion before power-down");
-        step(LEAD_EDGES + cycle);
-        sleep_at(low ? 16.5 : 4.0, $sformatf("pd in conversion cycle %0d, %s phase", cycle, phase));
-        wake_and_convert(next_mid_code(), $sformatf("wake after pd in conversion cycle %0d, %s phase", cycle, phase));
-      end
+      for (int low = 0; low < 2; low++)
+        sleep_after_launch(LEAD_EDGES + cycle, low, $sformatf("conversion cycle %0d", cycle));
 
     // POWER-DOWN IN EVERY CYCLE OF THE HOLD-OFF
     // The release falls in the low phase, so its own cycle has only a low phase left.
@@ -296,16 +300,8 @@ module seq_model_tb;
 
     // POWER-DOWN IN THE RECHARGE AND TRACKING CYCLES OF A LAUNCH FROM IDLE
     for (int cycle = 0; cycle < LEAD_EDGES; cycle++)
-      for (int low = 0; low < 2; low++) begin
-        phase = low ? "low" : "high";
-        vin = next_mid_code();
-        start = 1'b1;
-        step(1);
-        expect_conversion(edges + LEAD_EDGES, vin, "launch before power-down");
-        step(cycle);
-        sleep_at(low ? 16.5 : 4.0, $sformatf("pd in lead cycle %0d of a launch, %s phase", cycle, phase));
-        wake_and_convert(next_mid_code(), $sformatf("wake after pd in lead cycle %0d, %s phase", cycle, phase));
-      end
+      for (int low = 0; low < 2; low++)
+        sleep_after_launch(cycle, low, $sformatf("lead cycle %0d of a launch", cycle));
 
     step(2 * CONVERSION_EDGES);
     expect_that(expected_edge.size() == 0, "conversions left without valid at the end");

@@ -532,6 +532,9 @@ reading leaves out.
   gate to source: a slower trk_m (half the fan-out PMOS), which delayed the fall of trkb by
   60 ps, and a standard-Vt trk driver, whose faster rise releases the base reset sooner. The
   trk driver keeps its hvt PMOS.
+  The standard-Vt PMOS leak more with their lines low in power-down: powerdown_current at
+  ff_hot rose from 0.178 uA (clean-clone run on e227316) to 0.303 uA (clean-clone CI run D on
+  a1570f0), against the 2 uA limit and the plan's 0.3 uA for logic and drivers.
 
   The new NMOS loads trk_n, so S1 now opens 0.02 to 0.03 ns later. From bp to trk at mid-rail
   the lead is 0.370, 0.549, 0.477 and 0.413 ns at ff_hot, ss_hot, ss_cold and tt (0.347, 0.517,

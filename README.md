@@ -58,7 +58,9 @@ wake rows measure the schematic sampler or DAC with extracted neighbours. A sche
 this design was not made. An empty cell is a corner that the row does not name. The ramp inputs
 are the bin centres of codes 1, 22, 43, 48, 69, 90, 111, 116, 137, 158, 163, 184, 204, 215, 226
 and 253, so the ends lie 1.8 LSB inside the full scale and the low four bits take every value. The
-dac and offset rows run ten mismatch seeds a corner and show the worst.
+dac and offset rows run ten mismatch seeds a corner and show the worst. A second clean-clone run
+of `bash .ci/run` on commit 1850e93 (07:30 UTC, alone on the machine), whose changes after a1570f0
+touch documents and one testbench task only, exited 0 in 40 min 7 s with the same values.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|---|

@@ -103,6 +103,11 @@ end
 if t1 = sentinel
   let failed = failed + 1
 end
+* at least half the full scale still to travel
+if abs(d1 - t1)/lsb < 128
+  echo "held value no longer stale at the launch edge"
+  let failed = failed + 1
+end
 
 * BOOST AFTER THE RECHARGE CYCLE
 * smaller of the two sides at the end of the recharge cycle

@@ -25,6 +25,8 @@ ccmp cmp 0 5f
 * lat rises. out_p wins above the threshold. Thirteen halvings of +-40 uA leave 10 nA.
 .control
 save v(xc.out_p) v(xc.out_n)
+* A failed meas keeps the old value, so each starts at a sentinel below ground.
+let failed = 0
 let low = -40u
 let high = 40u
 let step = 0
@@ -33,8 +35,13 @@ while step < 13
   alter isump dc = 200u - middle / 2
   alter isumn dc = 200u + middle / 2
   tran 20p 9n
+  let out_p = -1
+  let out_n = -1
   meas tran out_p find v(xc.out_p) at=9n
   meas tran out_n find v(xc.out_n) at=9n
+  if (out_p < 0) | (out_n < 0)
+    let failed = failed + 1
+  end
   if out_p > out_n
     let high = middle
   else
@@ -45,7 +52,13 @@ while step < 13
 end
 let offset_ua = (low + high) / 2 * 1e6
 let offset_lsb = offset_ua / 2
-echo "offset_ua = $&offset_ua"
-echo "offset_lsb = $&offset_lsb"
+* a threshold at either end of the range lies outside it
+if abs(offset_ua) > 39.9
+  let failed = failed + 1
+end
+if failed = 0
+  echo "offset_ua = $&offset_ua"
+  echo "offset_lsb = $&offset_lsb"
+end
 .endc
 .end

@@ -81,8 +81,14 @@ while step < {steps}
   alter isump dc = 200u - middle / 2
   alter isumn dc = 200u + middle / 2
   tran 20p 9n
+  let out_p = -1
+  let out_n = -1
   meas tran out_p find v(xc.out_p) at=9n
   meas tran out_n find v(xc.out_n) at=9n
+  if (out_p < 0) | (out_n < 0)
+    echo "no latch reading"
+    quit 1
+  end
   if out_p > out_n
     let high = middle
   else
@@ -125,6 +131,8 @@ def main():
     log = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment,
                          capture_output=True, text=True).stdout
     open(os.path.join(folder, "sensitivity.log"), "w").write(log)
+    if "no latch reading" in log or not re.search(r"^base = (\S+)", log, re.M):
+        sys.exit("the sensitivity deck gave no threshold without shifts")
     base = float(re.search(r"^base = (\S+)", log, re.M)[1])
     found = {m[1]: float(m[2]) for m in re.finditer(r"^shift (\S+) = (\S+)", log, re.M)}
     if len(found) != len(shifts):

@@ -299,3 +299,9 @@ unless stated otherwise.
        against 2.501 mW in the clean-clone run on e227316; comparator bench
        (applied_error_ua) at the four corners; comparator.toml ends SIGNOFF PASS on the
        drawing without the latb pin in run D.
+   * - DR25
+     - A near-Nyquist input lifts the node that gains current above 1.2 V at ss_cold while the
+       sampler tracks.
+     - costs margin
+     - Not fixed: the step response of DR16.
+     - No bench reads it; listed in signoff/pending under summing_node_transient_low.

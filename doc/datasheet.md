@@ -245,15 +245,17 @@ rows measure:
 Every binding figure meets its limit except summing_node_transient_low. The misses and thin
 margins, all from run D:
 
-- summing_node_transient_low misses at ss_hot, 0.939 V on the extracted core, and is met at
-  ss_cold (0.963 V). The park step at the end of a conversion moves up to 125 units at once,
-  and the node dips for a few ns while the sampler tracks. Four recorded attempts did not fix
-  it, and the design notes (Summing nodes) show why the dip scales with the step. The ramp and
-  wake rows still hold at both corners.
+- summing_node_transient_low misses at ss_hot, 0.939 V on the extracted core, and is met on
+  the ramp at ss_cold (0.963 V). The park step at the end of a conversion moves up to 125 units
+  at once, and the node dips for a few ns while the sampler tracks. Four recorded attempts did
+  not fix it, and the design notes (Summing nodes) show why the dip scales with the step. The
+  ramp and wake rows still hold at both corners.
 - sah_in_converter_vmax is 1.947 V at ff_hot and sah_vgs_max 1.946 V at ff_hot, against the
   kit's 1.95 V. In the converter the worst device is the sampler's own control switch, whose
   base the falling trkb couples about 50 mV below ground.
-- summing_node_transient_high is 1.189 V at ss_hot against 1.2 V.
+- summing_node_transient_high holds on the ramp (1.189 V at ss_hot). A near-Nyquist input lifts
+  the node that gains current above 1.2 V at ss_cold while the sampler tracks, by the same step
+  response as the dip.
 - summing_node_settling is 0.445 uA at ss_hot against 0.5 uA, and decision_slack 2.19 ns at
   ss_hot against 2 ns. Both depend on the latch delay, and pull against each other.
 - decision_noise is 0.506 uA at ff_hot against 0.6 uA, over the plan's 0.5 uA target.
@@ -381,7 +383,8 @@ The pictures show wells, diffusion, poly and metals one to four (`make pictures`
 - The specification leaves an offset trim and a tenth bit to later work.
 - The crossing corners ran outside CI and on the schematic only. At ss_cold_rc_low the conversion
   gain lies over the window that conversion_gain holds at the CI corners (above).
-- summing_node_transient_low is missed at ss_hot (above).
+- The summing node leaves its 0.95 to 1.2 V window in transient at both slow corners: below it
+  at ss_hot after the park step, and above it at ss_cold with a near-Nyquist input (above).
 - The S1 turn-off order against S2's reclosing was read in the converter at ff_hot only, not at
   the slow corners (design notes, Sampler and V-I converter), and the crossing corners were not
   run again after clkgen's drivers changed.

@@ -115,7 +115,9 @@ schematic in development decks at the corner named, unless a project bench is na
   about 115 units or less stays above 0.95 V. A halfway step in the spare cycle with tracking in
   cycle 0 alone (25 ns instead of 50 ns) keeps the residue bound, but it needs the sampler's
   tracking rows moved to 25 ns and was not tried. The rows summing_node_transient_low at
-  ss_cold and ss_hot stay in signoff/pending.
+  ss_cold and ss_hot stay in signoff/pending. An input that jumps between the ends of the range
+  while the sampler tracks lifts the node that gains current above 1.2 V at ss_cold through the
+  same step response.
 
 ## Comparator
 

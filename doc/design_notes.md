@@ -114,8 +114,8 @@ schematic in development decks at the corner named, unless a project bench is na
   64-unit step moves the node 66 to 70 mV, so the dip scales with the step, and only a step of
   about 115 units or less stays above 0.95 V. A halfway step in the spare cycle with tracking in
   cycle 0 alone (25 ns instead of 50 ns) keeps the residue bound, but it needs the sampler's
-  tracking rows moved to 25 ns and was not tried. The rows summing_node_transient_low at
-  ss_cold and ss_hot stay in signoff/pending. An input that jumps between the ends of the range
+  tracking rows moved to 25 ns and was not tried. The row summing_node_transient_low stays in
+  signoff/pending for its miss at ss_hot. An input that jumps between the ends of the range
   while the sampler tracks lifts the node that gains current above 1.2 V at ss_cold through the
   same step response.
 

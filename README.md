@@ -126,18 +126,18 @@ not bound, and for cases of the design review that need a bench of their own, fr
 | sequencer_rtl | at most 0 | checks | 0 |  |  |  | Icarus D |
 
 summing_node_transient_low misses at ss_hot (0.939 V) and stays in signoff/pending with four
-recorded attempts and the analysis of the dip in the design notes (Summing nodes); ss_cold meets
-it on the ramp, but a near-Nyquist input lifts the other node above 1.2 V there. decision_noise
-is the comparator's noise at the decision referred to the residue, an estimate from .noise
-because the comparator is clocked, and noise_referral is the dc check of that referral.
-sah_in_converter_vmax reads every sampler device under clkgen's phases inside the converter,
-which the sah bench's own drivers cannot show. Every other project row is met. The thinnest
-margins in run D are sah_in_converter_vmax at ff_hot (1.947 against 1.95 V), sah_vgs_max at
-ff_hot (1.946 against 1.95 V), summing_node_transient_high on the ramp at ss_hot (1.189 against
-1.2 V), summing_node_settling at ss_hot (0.445 against 0.5 uA), decision_slack at ss_hot (2.19
-against 2 ns), decision_noise at ff_hot (0.506 against 0.6 uA, and over the 0.5 uA target),
-loop_stability at ff_hot (53.5 against 45 degrees, under the plan's 60 degree target) and
-sequencer_setup (0.046 ns).
+recorded attempts and the analysis of the dip in the design notes (Summing nodes); ss_cold meets it
+on the ramp, but a near-Nyquist input lifts the other node above 1.2 V there (a run outside the
+project's benches; none reads it). decision_noise is the comparator's noise at the decision
+referred to the residue, an estimate from .noise because the comparator is clocked, and
+noise_referral is the dc check of that referral. sah_in_converter_vmax reads every sampler device
+under clkgen's phases inside the converter, which the sah bench's own drivers cannot show. Every
+other project row is met. The thinnest margins in run D are sah_in_converter_vmax at ff_hot (1.947
+against 1.95 V), sah_vgs_max at ff_hot (1.946 against 1.95 V), summing_node_transient_high on the
+ramp at ss_hot (1.189 against 1.2 V), summing_node_settling at ss_hot (0.445 against 0.5 uA),
+decision_slack at ss_hot (2.19 against 2 ns), decision_noise at ff_hot (0.506 against 0.6 uA, and
+over the 0.5 uA target), loop_stability at ff_hot (53.5 against 45 degrees, under the plan's 60
+degree target) and sequencer_setup (0.046 ns).
 
 The datasheet prints the same tables with `python3 tools/results_table.py datasheet` from run D's
 values.csv (the datasheet, Regenerating the figures).

@@ -255,7 +255,8 @@ margins, all from run D:
   base the falling trkb couples about 50 mV below ground.
 - summing_node_transient_high holds on the ramp (1.189 V at ss_hot). A near-Nyquist input lifts
   the node that gains current above 1.2 V at ss_cold while the sampler tracks, by the same step
-  response as the dip.
+  response as the dip. This comes from a whole-macro transistor run outside the project's
+  benches, not from run D; no project bench reads the nodes on a sine.
 - summing_node_settling is 0.445 uA at ss_hot against 0.5 uA, and decision_slack 2.19 ns at
   ss_hot against 2 ns. Both depend on the latch delay, and pull against each other.
 - decision_noise is 0.506 uA at ff_hot against 0.6 uA, over the plan's 0.5 uA target.

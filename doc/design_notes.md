@@ -117,7 +117,8 @@ schematic in development decks at the corner named, unless a project bench is na
   tracking rows moved to 25 ns and was not tried. The row summing_node_transient_low stays in
   signoff/pending for its miss at ss_hot. An input that jumps between the ends of the range
   while the sampler tracks lifts the node that gains current above 1.2 V at ss_cold through the
-  same step response.
+  same step response (a near-Nyquist sine on the whole macro, vic, sumnode and comparator
+  extracted, run outside the project's benches; no project bench reads the nodes on a sine).
 
 ## Comparator
 
